@@ -1,0 +1,32 @@
+// furl_clkdel_1: the local delayed clock of Furl's Razor flip-flops. CLK_DEL is CLK inverted, so it rises
+// half a period after CLK; one cell serves the CLK_DEL pins of up to four Razor flops beside it.
+// Functional model, written as the kit writes its cells' models, supplies under USE_POWER_PINS.
+`ifndef FURL_CLKDEL_1_V
+`define FURL_CLKDEL_1_V
+`timescale 1ns / 1ps
+`default_nettype none
+`celldefine
+module furl_clkdel_1 (
+    CLK_DEL,
+    CLK
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output CLK_DEL;
+    input  CLK;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`endif
+    not not0 (CLK_DEL, CLK);
+endmodule
+`endcelldefine
+`default_nettype wire
+`endif

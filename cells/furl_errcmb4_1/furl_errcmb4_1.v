@@ -1,0 +1,38 @@
+// furl_errcmb4_1: combines four active-low Razor error flags; any low input pulls ERROR_L low.
+// ERROR_L = E0_L & E1_L & E2_L & E3_L. Cells chain into trees.
+// Functional model, written as the kit writes its cells' models, supplies under USE_POWER_PINS.
+`ifndef FURL_ERRCMB4_1_V
+`define FURL_ERRCMB4_1_V
+`timescale 1ns / 1ps
+`default_nettype none
+`celldefine
+module furl_errcmb4_1 (
+    ERROR_L,
+    E0_L,
+    E1_L,
+    E2_L,
+    E3_L
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output ERROR_L;
+    input  E0_L;
+    input  E1_L;
+    input  E2_L;
+    input  E3_L;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`endif
+    and and0 (ERROR_L, E0_L, E1_L, E2_L, E3_L);
+endmodule
+`endcelldefine
+`default_nettype wire
+`endif

@@ -1,0 +1,225 @@
+"""Furl's LEF writer: one abstract a cell, written from its layout and the pin directions of its CDL.
+
+Signal pins are the li1 polygons under the li1 labels of the top cell; VPWR and VGND are the met1 rails
+(SHAPE ABUTMENT), VPB the nwell and VNB the pwell under the row, as the kit writes them; every other li1 and
+met1 shape is OBS. Antenna areas: the gate area (poly over diffusion) that each input reaches through its
+poly contacts, and the drain area (diffusion less gates) under each output's diffusion contacts.
+
+Run: python3 -m furl.lef LAYOUT.gds CELL.cdl OUT.lef
+"""
+
+import os
+import re
+import sys
+
+import klayout.db as db
+
+from . import rules as R
+from .layers import LAYERS
+
+SUPPLY_USE = {"VPWR": ("INOUT", "POWER"), "VGND": ("INOUT", "GROUND"),
+              "VPB": ("INOUT", "POWER"), "VNB": ("INOUT", "GROUND")}
+DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+
+
+class LefError(ValueError):
+    """The layout or the schematic cannot give a true abstract."""
+
+
+def read_pininfo(cdl_path, cell):
+    """{pin: 'I'|'O'|'B'} and the port order from CELL's .SUBCKT and *.PININFO lines."""
+    if not os.path.isfile(cdl_path):
+        raise LefError(f"{cdl_path}: no such schematic")
+    text = open(cdl_path).read()
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+([^\n]*)$", text, re.M | re.I)
+    if not m:
+        raise LefError(f"{cdl_path}: no .SUBCKT {cell}")
+    ports = m.group(1).split()
+    info = re.search(r"^\*\.PININFO\s+([^\n]*)$", text[m.end():], re.M)
+    if not info:
+        raise LefError(f"{cdl_path}: .SUBCKT {cell} has no *.PININFO line")
+    dirs = {}
+    for item in info.group(1).split():
+        name, _, d = item.partition(":")
+        if d not in DIRECTION:
+            raise LefError(f"{cdl_path}: pin {item!r} has no direction I, O or B")
+        dirs[name] = d
+    missing = set(ports) ^ set(dirs)
+    if missing:
+        raise LefError(f"{cdl_path}: ports and *.PININFO differ in {sorted(missing)}")
+    return ports, dirs
+
+
+def _region(cell, name):
+    layout = cell.layout()
+    li = layout.find_layer(*LAYERS[name])
+    if li is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(li)).merged()
+
+
+def _labels(cell, name):
+    layout = cell.layout()
+    li = layout.find_layer(*LAYERS[name])
+    if li is None:
+        return []
+    return [(s.text_string, s.text_pos) for s in cell.shapes(li).each() if s.is_text()]
+
+
+def _rects(region):
+    """Manhattan polygons as rectangles, bottom to top."""
+    out = []
+    for poly in region.merged().each():
+        for piece in poly.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            b = piece.bbox()
+            if piece.num_points() != 4 or db.Polygon(b) != db.Polygon(piece):
+                raise LefError(f"non-Manhattan shape {piece} cannot be written as LEF rectangles")
+            out.append(b)
+    return sorted(out, key=lambda b: (b.bottom, b.left))
+
+
+def _um(v):
+    return f"{v / 1000:.3f}"
+
+
+def _rect_line(b, indent="        "):
+    return f"{indent}RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;"
+
+
+class Abstract:
+    """What the LEF says of one cell, taken from its layout."""
+
+    def __init__(self, gds_path, cell_name, cdl_path):
+        if not os.path.isfile(gds_path):
+            raise LefError(f"{gds_path}: no such layout")
+        layout = db.Layout()
+        try:
+            layout.read(gds_path)
+        except RuntimeError as e:
+            raise LefError(f"{gds_path}: unreadable layout ({e})") from None
+        cell = layout.cell(cell_name)
+        if cell is None:
+            raise LefError(f"{gds_path}: no cell {cell_name}")
+        if abs(layout.dbu - 0.001) > 1e-9:
+            raise LefError(f"{gds_path}: database unit {layout.dbu} um, not 0.001")
+        self.name = cell_name
+        self.ports, self.dirs = read_pininfo(cdl_path, cell_name)
+        boundary = _region(cell, "prBoundary")
+        if boundary.count() != 1 or not boundary[0].is_box():
+            raise LefError(f"{gds_path}: {cell_name} needs one prBoundary rectangle")
+        self.outline = boundary[0].bbox()
+        if self.outline.left != 0 or self.outline.bottom != 0:
+            raise LefError(f"{gds_path}: prBoundary does not start at the origin")
+        site, row = round(R.SITE_W * 1000), round(R.ROW_H * 1000)
+        if self.outline.height() != row or self.outline.width() % site:
+            raise LefError(f"{gds_path}: outline {_um(self.outline.width())} x {_um(self.outline.height())} um "
+                           f"is not whole unithd sites of {R.SITE_W} x {R.ROW_H} um")
+        li1, met1 = _region(cell, "li1"), _region(cell, "met1")
+        poly, diff, licon = _region(cell, "poly"), _region(cell, "diff"), _region(cell, "licon1")
+        gate = poly & diff
+        self.pins = {}
+        self.antenna = {}
+        for text, pos in _labels(cell, "li1.label"):
+            if text not in self.dirs:
+                raise LefError(f"{gds_path}: li1 label {text!r} is no port of the schematic")
+            if text in SUPPLY_USE:
+                raise LefError(f"{gds_path}: supply {text} is labelled on li1; supplies are met1 rails or wells")
+            probe = db.Region(db.Box(pos.x - 1, pos.y - 1, pos.x + 1, pos.y + 1))
+            shapes = li1.interacting(probe)
+            if shapes.is_empty():
+                raise LefError(f"{gds_path}: label {text!r} at ({_um(pos.x)}, {_um(pos.y)}) is on no li1 shape")
+            self.pins[text] = self.pins.get(text, db.Region()) + shapes
+            contacts = licon.interacting(shapes)
+            if self.dirs[text] == "I":
+                self.antenna[text] = ("ANTENNAGATEAREA", gate.interacting(poly.interacting(contacts)).area())
+            else:
+                drains = (diff - poly).interacting(contacts)
+                self.antenna[text] = ("ANTENNADIFFAREA", drains.area())
+        signals = [p for p in self.ports if p not in SUPPLY_USE]
+        missing = [p for p in signals if p not in self.pins]
+        if missing:
+            raise LefError(f"{gds_path}: signal ports {missing} have no li1 label in {cell_name}")
+        rail_names = {t for t, _ in _labels(cell, "met1.label")}
+        if {"VPWR", "VGND"} - rail_names:
+            raise LefError(f"{gds_path}: {cell_name} lacks met1 labels for {sorted({'VPWR', 'VGND'} - rail_names)}")
+        body_names = {t for t, _ in _labels(cell, "nwell.label")} | {t for t, _ in _labels(cell, "pwell.label")}
+        if {"VPB", "VNB"} - body_names:
+            raise LefError(f"{gds_path}: {cell_name} lacks well labels for {sorted({'VPB', 'VNB'} - body_names)}")
+        w = self.outline.width()
+        self.rails = {"VGND": db.Box(0, -240, w, 240), "VPWR": db.Box(0, row - 240, w, row + 240)}
+        for net, rail in self.rails.items():
+            if met1.interacting(db.Region(rail)).is_empty() or not (db.Region(rail) - met1).is_empty():
+                raise LefError(f"{gds_path}: {net} rail {rail} is not drawn in met1")
+        nwell = _region(cell, "nwell")
+        if nwell.is_empty():
+            raise LefError(f"{gds_path}: {cell_name} has no nwell for VPB")
+        self.nwell = nwell.bbox()
+        self.pwell = db.Box(0, 0, w, self.nwell.bottom)
+        pin_li = db.Region()
+        for r in self.pins.values():
+            pin_li += r
+        self.obs_li1 = li1 - pin_li
+        self.obs_met1 = met1 - db.Region(self.rails["VGND"]) - db.Region(self.rails["VPWR"])
+
+    def text(self):
+        w, h = self.outline.width(), self.outline.height()
+        out = [f"MACRO {self.name}",
+               "  CLASS CORE ;",
+               f"  FOREIGN {self.name} ;",
+               "  ORIGIN 0.000 0.000 ;",
+               f"  SIZE {_um(w)} BY {_um(h)} ;",
+               "  SYMMETRY X Y R90 ;",
+               "  SITE unithd ;"]
+        for name in self.ports:  # the schematic's port order, which LVS compares
+            out.append(f"  PIN {name}")
+            if name in SUPPLY_USE:
+                direction, use = SUPPLY_USE[name]
+                out += [f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+                if name in self.rails:
+                    out += ["    SHAPE ABUTMENT ;", "    PORT", "      LAYER met1 ;", _rect_line(self.rails[name])]
+                elif name == "VPB":
+                    out += ["    PORT", "      LAYER nwell ;", _rect_line(self.nwell)]
+                else:
+                    out += ["    PORT", "      LAYER pwell ;", _rect_line(self.pwell)]
+            else:
+                out += [f"    DIRECTION {DIRECTION[self.dirs[name]]} ;", "    USE SIGNAL ;"]
+                kind, area = self.antenna[name]
+                out.append(f"    {kind} {area / 1e6:.6f} ;")
+                out += ["    PORT", "      LAYER li1 ;"] + [_rect_line(b) for b in _rects(self.pins[name])]
+            out += ["    END", f"  END {name}"]
+        out.append("  OBS")
+        for layer, region in (("li1", self.obs_li1), ("met1", self.obs_met1)):
+            if not region.is_empty():
+                out.append(f"      LAYER {layer} ;")
+                out += [_rect_line(b) for b in _rects(region)]
+        out += ["  END", f"END {self.name}"]
+        return "\n".join(out) + "\n"
+
+
+def write_lef(gds_path, cdl_path, out_path, cell_name=None):
+    """Write OUT_PATH, the abstract of CELL_NAME (default: the layout's file name)."""
+    cell_name = cell_name or os.path.splitext(os.path.basename(gds_path))[0]
+    abstract = Abstract(gds_path, cell_name, cdl_path)
+    header = ("# Generated by furl/lef.py from the layout (build/gds) and the schematic (cells/); "
+              "do not edit.\n"
+              "VERSION 5.7 ;\n  NOWIREEXTENSIONATPIN ON ;\n  DIVIDERCHAR \"/\" ;\n  BUSBITCHARS \"[]\" ;\n")
+    os.makedirs(os.path.dirname(out_path) or ".", exist_ok=True)
+    with open(out_path, "w") as f:
+        f.write(header + abstract.text() + "END LIBRARY\n")
+    return abstract
+
+
+def main(argv):
+    if len(argv) != 4:
+        sys.stderr.write("usage: python3 -m furl.lef LAYOUT.gds CELL.cdl OUT.lef\n")
+        return 2
+    try:
+        write_lef(argv[1], argv[2], argv[3])
+    except LefError as e:
+        sys.stderr.write(f"furl.lef: {e}\n")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

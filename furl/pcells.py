@@ -1,0 +1,165 @@
+"""Furl's parametric cells on klayout.db: a fingered FET row with its contacted diffusion, poly and li1
+straps, poly contacts and rail stubs. Sizes are in um; each PCell refuses a size that breaks a rule of
+furl.rules, naming the rule, rather than drawing it."""
+
+import klayout.db as db
+
+from . import rules as R
+from .layers import layer_index
+
+
+class RuleError(ValueError):
+    """A PCell was asked for a size that breaks one of the kit's rules."""
+
+
+EPS = 1e-6
+
+
+def nm(x):
+    """um -> database units (1 nm), refusing coordinates off the 5 nm manufacturing grid (x.1b)."""
+    if not R.on_grid(x):
+        raise RuleError(f"x.1b: {x:.4f} um is off the {R.GRID} um grid")
+    return int(round(x * 1000))
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    """A rectangle on the kit layer LAYER, corners in um."""
+    if x1 < x0:
+        x0, x1 = x1, x0
+    if y1 < y0:
+        y0, y1 = y1, y0
+    b = db.Box(nm(x0), nm(y0), nm(x1), nm(y1))
+    cell.shapes(layer_index(cell.layout(), layer)).insert(b)
+    return (x0, y0, x1, y1)
+
+
+def li_strap(cell, x0, y0, x1, y1):
+    """A li1 strap; li.1 sets its least width."""
+    if min(abs(x1 - x0), abs(y1 - y0)) < R.LI_W - EPS:
+        raise RuleError(f"li.1: li1 strap {abs(x1 - x0):.3f} x {abs(y1 - y0):.3f} um is under {R.LI_W} um")
+    return box(cell, "li1", x0, y0, x1, y1)
+
+
+def poly_strap(cell, x0, y0, x1, y1):
+    """A poly strap; poly.1a sets its least width."""
+    if min(abs(x1 - x0), abs(y1 - y0)) < R.POLY_W - EPS:
+        raise RuleError(f"poly.1a: poly strap {abs(x1 - x0):.3f} x {abs(y1 - y0):.3f} um is under {R.POLY_W} um")
+    return box(cell, "poly", x0, y0, x1, y1)
+
+
+def licon_stack(y_lo, y_hi):
+    """Centres of as many licons as fit between y_lo and y_hi at licon.2 spacing, the stack centred."""
+    pitch = R.LICON + R.LICON_SPACE
+    room = y_hi - y_lo
+    if room < R.LICON - EPS:
+        raise RuleError(f"licon.1: {room:.3f} um of diffusion holds no {R.LICON} um contact")
+    count = int((room - R.LICON + EPS) // pitch) + 1
+    first = y_lo + (room - (R.LICON + (count - 1) * pitch)) / 2 + R.LICON / 2
+    return [R.snap(first + i * pitch) for i in range(count)]
+
+
+class FetRow:
+    """One diffusion strip with its gates: a fingered FET, a series stack, or both.
+
+    kind      'n' (sky130_fd_pr__nfet_01v8) or 'p' (sky130_fd_pr__pfet_01v8_hvt; the template draws hvtp)
+    gates     centre x of each gate, left to right
+    y_bot, w  bottom edge and width of the diffusion (the FET width W)
+    contacts  {region: net}: region i lies left of gate i, region len(gates) right of the last; a region
+              not named is shared diffusion without a contact (a series node)
+    window    {region: (lo, hi)}: keep that column's licons inside lo..hi (for li1 clear of a rail)
+    end_gap   extra diffusion between the outer gates and the end columns, (left, right)
+    """
+
+    def __init__(self, cell, kind, gates, y_bot, w, contacts, l=R.POLY_W, window=None, end_gap=(0.0, 0.0)):
+        if kind not in ("n", "p"):
+            raise RuleError(f"FET kind {kind!r} is neither 'n' nor 'p'")
+        w_min = R.NFET_W_MIN if kind == "n" else R.PFET_W_MIN
+        if w < w_min - EPS:
+            raise RuleError(f"diff/tap.2: {kind}fet width {w:.3f} um is under {w_min} um")
+        if l < R.POLY_W - EPS:
+            raise RuleError(f"poly.1a: gate length {l:.3f} um is under {R.POLY_W} um")
+        if not gates:
+            raise RuleError("a FET row needs at least one gate")
+        window = window or {}
+        self.cell, self.kind, self.gates, self.l = cell, kind, list(gates), l
+        self.y_bot, self.y_top = y_bot, R.snap(y_bot + w)
+        contacted_pitch = l + 2 * R.LICON_SPACE_GATE + R.LICON
+        for i in range(1, len(gates)):
+            pitch = gates[i] - gates[i - 1]
+            if i in contacts and pitch < contacted_pitch - EPS:
+                raise RuleError(f"licon.11: gates {pitch:.3f} um apart leave no room for a contact "
+                                f"({contacted_pitch:.3f} um needed)")
+            if pitch < l + R.POLY_SPACE - EPS:
+                raise RuleError(f"poly.2: gates {pitch:.3f} um apart are closer than {R.POLY_SPACE} um")
+        # columns: centre x of each contacted region
+        self.columns = {}
+        reach = l / 2 + R.LICON_SPACE_GATE + R.LICON / 2
+        for region, net in contacts.items():
+            if region == 0:
+                x = gates[0] - reach - end_gap[0]
+            elif region == len(gates):
+                x = gates[-1] + reach + end_gap[1]
+            elif 0 < region < len(gates):
+                x = (gates[region - 1] + gates[region]) / 2
+            else:
+                raise RuleError(f"contact region {region} is outside the row of {len(gates)} gates")
+            self.columns[region] = R.snap(x)
+        left = (self.columns[0] - R.LICON / 2 - R.DIFF_ENC_LICON if 0 in self.columns
+                else gates[0] - l / 2 - R.DIFF_EXT_GATE)
+        right = (self.columns[len(gates)] + R.LICON / 2 + R.DIFF_ENC_LICON if len(gates) in self.columns
+                 else gates[-1] + l / 2 + R.DIFF_EXT_GATE)
+        self.x_left, self.x_right = R.snap(left), R.snap(right)
+        box(cell, "diff", self.x_left, self.y_bot, self.x_right, self.y_top)
+        # gates, with the poly.8 endcap
+        self.gate_boxes = []
+        for x in gates:
+            self.gate_boxes.append(poly_strap(cell, x - l / 2, self.y_bot - R.POLY_EXT_GATE,
+                                              x + l / 2, self.y_top + R.POLY_EXT_GATE))
+        # contact columns: licon.5c in y (0.06) so that x may keep licon.5a (0.04) at the row's ends
+        self.li = {}
+        self.nets = dict(contacts)
+        for region, x in self.columns.items():
+            lo, hi = self.y_bot + R.DIFF_ENC_LICON_DIR, self.y_top - R.DIFF_ENC_LICON_DIR
+            if region in window:
+                lo, hi = max(lo, window[region][0]), min(hi, window[region][1])
+            ys = licon_stack(lo, hi)
+            for y in ys:
+                box(cell, "licon1", x - R.LICON / 2, y - R.LICON / 2, x + R.LICON / 2, y + R.LICON / 2)
+            self.li[region] = li_strap(cell, x - R.LI_W / 2, ys[0] - R.LICON / 2 - R.LI_ENC_LICON_DIR,
+                                       x + R.LI_W / 2, ys[-1] + R.LICON / 2 + R.LI_ENC_LICON_DIR)
+
+    def gate_end(self, i, side):
+        """(x, y) of gate i's poly end, side 'top' or 'bottom'."""
+        b = self.gate_boxes[i]
+        return ((b[0] + b[2]) / 2, b[3] if side == "top" else b[1])
+
+
+def poly_contact(cell, x, y, li_down=0.0, li_up=0.0):
+    """A poly contact centred at (x, y): licon, a poly pad with licon.8 and licon.8a (0.08 above and below),
+    and a li1 pad with li.5 (0.08 above and below), stretched by li_down/li_up to make a pin.
+    The template's npc band must cover it (licon.15). Returns the li1 pad."""
+    h = R.LICON / 2
+    box(cell, "licon1", x - h, y - h, x + h, y + h)
+    poly_strap(cell, x - h - R.POLY_ENC_LICON, y - h - R.POLY_ENC_LICON_DIR,
+               x + h + R.POLY_ENC_LICON, y + h + R.POLY_ENC_LICON_DIR)
+    pad = li_strap(cell, x - R.LI_W / 2, y - h - R.LI_ENC_LICON_DIR - li_down,
+                   x + R.LI_W / 2, y + h + R.LI_ENC_LICON_DIR + li_up)
+    area = (pad[2] - pad[0]) * (pad[3] - pad[1])
+    if area < R.LI_AREA_MIN - EPS:
+        raise RuleError(f"li.6: li1 pad of {area:.4f} um2 is under {R.LI_AREA_MIN} um2")
+    return pad
+
+
+def mcon(cell, x, y):
+    """One mcon (ct.1) centred at (x, y); li1 and met1 around it are the caller's."""
+    h = R.MCON / 2
+    return box(cell, "mcon", x - h, y - h, x + h, y + h)
+
+
+def rail_stub(cell, column_li, rail_y):
+    """Extend a contact column's li1 strap straight to the li1 rail whose centre is at rail_y."""
+    x0, y0, x1, y1 = column_li
+    half = R.LI_W / 2
+    if rail_y > y1:
+        return li_strap(cell, x0, y0, x1, rail_y + half)
+    return li_strap(cell, x0, rail_y - half, x1, y1)

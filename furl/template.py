@@ -1,0 +1,106 @@
+"""The row template: a cell of whole unithd sites on a 2.72 um row, with the well and implant edges at the
+heights the kit's hd cells use, so that a Furl cell abuts any hd cell on either side, in every flip."""
+
+import os
+
+import klayout.db as db
+
+from . import pcells
+from . import rules as R
+from .layers import layer_index
+
+# heights in the row (um), bottom edge at 0
+RAIL_MET1_HALF = 0.24       # VPWR and VGND: 0.48 um met1 rails centred on the row edges
+RAIL_LI_HALF = 0.085        # li1 under them, 0.17 um
+NWELL_Y = 1.305             # nwell from here to 2.91; 0.19 um beyond each side, so rows merge
+NWELL_TOP = 2.91
+NWELL_OVERHANG = 0.19
+NSDM_Y = (-0.19, 1.015)
+PSDM_Y = (1.355, 2.91)
+HVTP_Y = (1.25, R.ROW_H)
+NDIFF_Y = (0.235, 0.885)    # n diffusion stays in this band (diff/tap.9 to the nwell, nsd.5a)
+PDIFF_Y = (1.485, 2.485)    # p diffusion stays in this band (diff/tap.8, psd.5a)
+PC_Y = 1.16                 # poly contacts' centre: licon.14 above NDIFF_Y, licon.9 below PDIFF_Y
+NPC_Y = (PC_Y - R.LICON / 2 - R.NPC_ENC_PLICON, PC_Y + R.LICON / 2 + R.NPC_ENC_PLICON)
+SIGNAL_LI_Y = (RAIL_LI_HALF + R.LI_SPACE, R.ROW_H - RAIL_LI_HALF - R.LI_SPACE)  # li.3 to the li1 rails
+SIDE_KEEPOUT = R.DIFF_SPACE / 2  # diffusion keeps half of diff/tap.3 from each side
+
+# licon windows for signal columns, so that their li1 (li.5: 0.08 beyond the licon) keeps li.3 to the rails
+N_SIGNAL_WINDOW = (SIGNAL_LI_Y[0] + R.LI_ENC_LICON_DIR, NDIFF_Y[1])
+P_SIGNAL_WINDOW = (PDIFF_Y[0], SIGNAL_LI_Y[1] - R.LI_ENC_LICON_DIR)
+# licon windows for columns beside a poly contact's li1 pad at PC_Y (li.5 above and below it), for li.3
+PC_LI_Y = (PC_Y - R.LICON / 2 - R.LI_ENC_LICON_DIR, PC_Y + R.LICON / 2 + R.LI_ENC_LICON_DIR)
+N_CLEAR_PC_HI = PC_LI_Y[0] - R.LI_SPACE - R.LI_ENC_LICON_DIR
+P_CLEAR_PC_LO = PC_LI_Y[1] + R.LI_SPACE + R.LI_ENC_LICON_DIR
+
+
+class RowCell:
+    """A cell SITES unithd sites wide, with rails, wells, implants, hvtp, npc band, areaid.standardc,
+    prBoundary and the supply labels drawn; the generator adds devices, straps and pin labels."""
+
+    def __init__(self, name, sites):
+        if int(sites) != sites or sites < 1:
+            raise pcells.RuleError(f"a row cell is a whole number of unithd sites, not {sites}")
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.name = name
+        self.sites = int(sites)
+        self.width = R.snap(self.sites * R.SITE_W)
+        self._frame()
+
+    def box(self, layer, x0, y0, x1, y1):
+        return pcells.box(self.cell, layer, x0, y0, x1, y1)
+
+    def _frame(self):
+        w, h = self.width, R.ROW_H
+        self.box("prBoundary", 0, 0, w, h)
+        self.box("areaid.standardc", 0, 0, w, h)
+        self.box("nwell", -NWELL_OVERHANG, NWELL_Y, w + NWELL_OVERHANG, NWELL_TOP)
+        self.box("nsdm", 0, NSDM_Y[0], w, NSDM_Y[1])
+        self.box("psdm", 0, PSDM_Y[0], w, PSDM_Y[1])
+        self.box("hvtp", 0, HVTP_Y[0], w, HVTP_Y[1])
+        # npc full width, as most hd cells draw it, so that it merges with a neighbour's (npc.2)
+        self.box("npc", 0, NPC_Y[0], w, NPC_Y[1])
+        for y, net in ((0.0, "VGND"), (h, "VPWR")):
+            self.box("li1", 0, y - RAIL_LI_HALF, w, y + RAIL_LI_HALF)
+            self.box("met1", 0, y - RAIL_MET1_HALF, w, y + RAIL_MET1_HALF)
+            self.box("met1.pin", 0, y - RAIL_MET1_HALF, w, y + RAIL_MET1_HALF)
+            for k in range(self.sites):
+                pcells.mcon(self.cell, R.snap((k + 0.5) * R.SITE_W), y)
+            self.label("met1.label", net, R.SITE_W / 2, y)
+        # body terminals: VPB on the nwell, VNB on the substrate, at the first site
+        x = R.SITE_W / 2
+        self.box("nwell.pin", x - 0.085, h - 0.085, x + 0.085, h + 0.085)
+        self.label("nwell.label", "VPB", x, h)
+        self.box("pwell.pin", x - 0.085, -0.085, x + 0.085, 0.085)
+        self.label("pwell.label", "VNB", x, 0)
+
+    def label(self, layer, text, x, y):
+        t = db.Text(text, db.Trans(pcells.nm(R.snap(x)), pcells.nm(R.snap(y))))
+        self.cell.shapes(layer_index(self.layout, layer)).insert(t)
+
+    def pin(self, net, li_box):
+        """Label a signal pin on li1: li1.pin over LI_BOX and the name at its centre."""
+        x0, y0, x1, y1 = li_box
+        self.box("li1.pin", x0, y0, x1, y1)
+        self.label("li1.label", net, (x0 + x1) / 2, (y0 + y1) / 2)
+
+    def check_inside(self):
+        """Diffusion, poly and li1 of the cell's own devices stay inside the outline, diffusion by half of
+        diff/tap.3 so that any neighbour's diffusion keeps its spacing."""
+        region = db.Region(self.cell.begin_shapes_rec(layer_index(self.layout, "diff")))
+        bb = region.bbox()
+        if not region.is_empty():
+            lo, hi = bb.left / 1000, bb.right / 1000
+            if lo < SIDE_KEEPOUT - pcells.EPS or hi > self.width - SIDE_KEEPOUT + pcells.EPS:
+                raise pcells.RuleError(f"diff/tap.3: diffusion at {lo:.3f}..{hi:.3f} um comes within "
+                                       f"{SIDE_KEEPOUT} um of a side of the {self.width} um cell")
+        poly = db.Region(self.cell.begin_shapes_rec(layer_index(self.layout, "poly"))).bbox()
+        if not poly.empty() and (poly.left < 105 or poly.right > pcells.nm(self.width) - 105):
+            raise pcells.RuleError("poly.2: poly comes within half of 0.21 um of a side")
+
+    def write(self, path):
+        self.check_inside()
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+        self.layout.write(path)
