@@ -1,0 +1,117 @@
+# Furl
+
+Furl is an add-on library of Razor timing-speculation flip-flops and synchronisers for the SkyWater sky130
+kit's high-density cells (sky130_fd_sc_hd). It is for shuttle teams that run an aggressive supply or clock:
+cells that double-sample a late path and flag the error, or resolve an asynchronous input with a known margin,
+on the kit's own 2.72 um unithd rows, so that they abut hd cells, route in OpenROAD and time in OpenSTA. The
+scheme is the one of "Razor: A Low-Power Pipeline Based on Circuit-Level Timing Speculation" (sections 2 and
+2.1); the plan is the Furl architecture, and its known faults are in the Design review of the Furl plan.
+
+Furl is young: two cells are drawn and pass the drawn checks; the Razor flip-flops, the synchronisers, Liberty
+and the blocks are still to come. `signoff/pending` lists all that is not met or not built yet.
+
+## Cells
+
+| cell | release | function | sites | area um2 | status |
+|---|---|---|---|---|---|
+| furl_clkdel_1 | 0.1 | CLK_DEL = !CLK, the Razor flops' local delayed clock | 3 | 3.75 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass |
+| furl_errcmb4_1 | 0.1 | ERROR_L = E0_L & E1_L & E2_L & E3_L (active-low OR of errors) | 7 | 8.76 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass |
+| furl_rzdfxtp_1 | 0.1 | Razor flip-flop, drive 1 | | | not built |
+| furl_rzdfxtp_2 | 0.1 | Razor flip-flop, drive 2 | | | not built |
+| furl_sync2_1 | 0.1 | two-stage synchroniser | | | not built |
+| furl_rzdfrtp_1 | 0.2 | Razor flip-flop with asynchronous reset | | | not built |
+| furl_rzdfxtp_4 | 0.2 | Razor flip-flop, drive 4 | | | not built |
+| furl_sync3_1 | 0.2 | three-stage synchroniser | | | not built |
+| furl_sync2r_1 | 0.2 | two-stage synchroniser with reset | | | not built |
+| furl_hdfxtp_1 | 0.2 | resolution flip-flop | | | not built |
+
+Areas are signoff's placement outlines (whole sites of 0.46 x 2.72 um); both meet the locked area goals
+(furl_clkdel_1 at most 5.0 um2, the kit's clkinv_2; furl_errcmb4_1 at most 8.76 um2, the kit's and4_1).
+
+Every cell has VPWR VGND VPB VNB, named and ordered as the kit's. Cells are tapless: the flow places the kit's
+sky130_fd_sc_hd__tapvpwrvgnd_1.
+
+**furl_clkdel_1** is a clock inverter with balanced edges: two sky130_fd_pr__pfet_01v8_hvt pull-ups of 1.0 um
+against one sky130_fd_pr__nfet_01v8 pull-down of 0.60 um. It is sized for the CLK_DEL pins of **four Razor flops**
+and their local wire, taken as 20 fF until furl_rzdfxtp_1 is drawn and its CLK_DEL pin is characterised
+(a pending row says so).
+
+**furl_errcmb4_1** is a NAND4 and an inverter: 0.74 um hvt pull-ups, a stack of four 0.65 um pull-downs with
+E0_L nearest the output, and a 0.74/0.65 um output inverter. Its fast edge is ERROR_L falling, the one that a
+Razor error sends through the tree.
+
+**nfets are 0.42 um or wider.** The kit's rules allow 0.36 um under areaid.standardc, but the kit's ngspice
+models have no sky130_fd_pr__nfet_01v8 bin under 0.42 um ("could not find a valid modelname"), so Furl's
+PCells refuse a narrower FET.
+
+### Against the kit
+
+From `signoff run signoff/furl.toml` on the extracted netlists (bench `benches/kit_compare.sp`, 50 ps input
+edges, 50% thresholds), at tt_025C_1v80; the run prints all five corners, and build/signoff/furl/spec/table.md
+holds them.
+
+| | Furl | kit | Furl / kit |
+|---|---|---|---|
+| furl_clkdel_1 vs clkinv_2 at 20 fF: CLK rise to output fall | 94.6 ps | 77.4 ps | |
+| the same, CLK fall to output rise | 98.8 ps | 75.2 ps | |
+| the same, energy per cycle | 73.1 fJ | 78.2 fJ | 0.93 |
+| furl_errcmb4_1 vs and4_1 at 5 fF: E0_L (A) fall to output fall | 117.5 ps | 163.2 ps | 0.72 |
+| the same, input rise to output rise | 173.0 ps | 192.8 ps | |
+| the same, energy per cycle | 39.0 fJ | 37.8 fJ | 1.03 |
+
+furl_clkdel_1 is a site smaller than clkinv_2 and slower by about 20 ps at 20 fF. Its rise over fall delay is
+1.04 at tt and 0.95 at ss, but 1.30 at ff, 1.38 at sf and 0.79 at fs: the process skew of the hvt pull-up
+against the pull-down. Furl's own stretch target of 0.75 to 1.33 is missed at sf (a stretch row, gating
+nothing). Energy, checked by a hand calculation: the 20 fF load alone takes C V^2 = 20 fF x (1.8 V)^2 = 64.8 fJ
+a cycle; the 73.1 fJ measured adds the cell's own drain and wiring capacitance (1.6 fF of wiring by pex) and
+the crowbar current of 50 ps edges.
+
+## Set-up
+
+Furl needs a machine with the sky130A kit under `$PDK_ROOT`, and on PATH: `signoff`, Magic, Netgen, ngspice,
+KLayout, GNU make and Python 3.11 with the packages of `requirements.txt` (klayout, pytest):
+
+    python3 -m venv build/venv
+    build/venv/bin/python -m pip install -r requirements.txt
+
+`.ci/run` does exactly this on a fresh machine, then the two commands below.
+
+## The two commands
+
+    make PYTHON=build/venv/bin/python         # every view from source: layouts, extracted netlists, LEF
+    make test PYTHON=build/venv/bin/python    # pytest, then signoff run on each configuration, then signoff/pending
+
+`make update-views` copies the rebuilt LEF into `lef/`; signoff's rebuilt check holds the committed views equal
+to the rebuilt ones.
+
+**signoff** is a tool the project needs; it judges what Furl builds and builds nothing itself. Its last line is
+the verdict, and only **SIGNOFF PASS** is signed off. Today `signoff run signoff/furl.toml` ends in
+SIGNOFF OPEN: drc, abutment, lvs, pex, lef, original, logic, rebuilt and lock pass for the two cells, and every
+item that fails (Liberty, arcs, the routed block, the area goals of the cells not yet drawn) is on
+`signoff/pending`.
+
+## Layout
+
+One folder a cell in `cells/NAME/`: the hand-written schematic `NAME.cdl`, the layout generator `NAME.py` and the
+Verilog model `NAME.v`. Generators are short Python on klayout.db over Furl's PCells (`furl/pcells.py`: fingered
+FET rows with contacted diffusion, poly contacts, li1 and poly straps, rail stubs) and the row template
+(`furl/template.py`: the outline on whole unithd sites, 0.48 um met1 rails on li1 with an mcon a site, and the
+nwell, nsdm, psdm, hvtp and npc edges at the heights of the kit's hd cells, so that a Furl cell abuts any hd
+cell in every flip). Rule values live in `furl/rules.py`, each named after the kit's rule; a PCell refuses a
+size that breaks one. Layer names are the kit's (`furl/layers.py`). `furl/lef.py` writes each LEF abstract from
+the layout's labels and the schematic's pin directions, with antenna gate and diffusion areas.
+
+## Budget
+
+Measured by `.ci/run` on a clean clone on the 8-core development machine, 2026-12-19 (the architecture's
+section 10 budgets, on the 8-core CI machine, beside them). Stages not built yet show no figure.
+
+| stage | budget | measured |
+|---|---|---|
+| set-up (venv, pip) | 2 min | 7 s |
+| layouts, extraction, LEF (two cells) | 2 min | 3 s |
+| characterisation, three corners | 12 min | not built |
+| blocks (OpenROAD-flow-scripts) | 8 min | not built |
+| pytest | 4 min | 1 s |
+| signoff run signoff/furl.toml | 20 min | 12 s |
+| signoff run signoff/ks16.toml | 10 min | not built |
