@@ -64,7 +64,10 @@ furl_clkdel_1 is a site smaller than clkinv_2 and slower by about 20 ps at 20 fF
 against the pull-down. Furl's own stretch target of 0.75 to 1.33 is missed at sf (a stretch row, gating
 nothing). Energy, checked by a hand calculation: the 20 fF load alone takes C V^2 = 20 fF x (1.8 V)^2 = 64.8 fJ
 a cycle; the 73.1 fJ measured adds the cell's own drain and wiring capacitance (1.6 fF of wiring by pex) and
-the crowbar current of 50 ps edges.
+the crowbar current of 50 ps edges. Delay, checked against a second source: the kit's own tt Liberty, read at
+the bench's edge (30 ps from 20% to 80%) and load, gives clkinv_2 73.4 ps rising and 82.4 ps falling (bench 75.2
+and 77.4 ps) and and4_1 172.0 ps rising and 147.7 ps falling (bench 192.8 and 163.2 ps): within 13%, with the
+same edge the slower.
 
 ## Set-up
 
@@ -113,5 +116,5 @@ section 10 budgets, on the 8-core CI machine, beside them). Stages not built yet
 | characterisation, three corners | 12 min | not built |
 | blocks (OpenROAD-flow-scripts) | 8 min | not built |
 | pytest | 4 min | 1 s |
-| signoff run signoff/furl.toml | 20 min | 12 s |
+| signoff run signoff/furl.toml | 20 min | 6 s |
 | signoff run signoff/ks16.toml | 10 min | not built |
