@@ -117,7 +117,6 @@ class FetRow:
                                               x + l / 2, self.y_top + R.POLY_EXT_GATE))
         # contact columns: licon.5c in y (0.06) so that x may keep licon.5a (0.04) at the row's ends
         self.li = {}
-        self.nets = dict(contacts)
         for region, x in self.columns.items():
             lo, hi = self.y_bot + R.DIFF_ENC_LICON_DIR, self.y_top - R.DIFF_ENC_LICON_DIR
             if region in window:
@@ -127,11 +126,6 @@ class FetRow:
                 box(cell, "licon1", x - R.LICON / 2, y - R.LICON / 2, x + R.LICON / 2, y + R.LICON / 2)
             self.li[region] = li_strap(cell, x - R.LI_W / 2, ys[0] - R.LICON / 2 - R.LI_ENC_LICON_DIR,
                                        x + R.LI_W / 2, ys[-1] + R.LICON / 2 + R.LI_ENC_LICON_DIR)
-
-    def gate_end(self, i, side):
-        """(x, y) of gate i's poly end, side 'top' or 'bottom'."""
-        b = self.gate_boxes[i]
-        return ((b[0] + b[2]) / 2, b[3] if side == "top" else b[1])
 
 
 def poly_contact(cell, x, y, li_down=0.0, li_up=0.0):

@@ -97,8 +97,9 @@ class RowCell:
                 raise pcells.RuleError(f"diff/tap.3: diffusion at {lo:.3f}..{hi:.3f} um comes within "
                                        f"{SIDE_KEEPOUT} um of a side of the {self.width} um cell")
         poly = db.Region(self.cell.begin_shapes_rec(layer_index(self.layout, "poly"))).bbox()
-        if not poly.empty() and (poly.left < 105 or poly.right > pcells.nm(self.width) - 105):
-            raise pcells.RuleError("poly.2: poly comes within half of 0.21 um of a side")
+        keep = pcells.nm(R.snap(R.POLY_SPACE / 2))
+        if not poly.empty() and (poly.left < keep or poly.right > pcells.nm(self.width) - keep):
+            raise pcells.RuleError(f"poly.2: poly comes within {R.POLY_SPACE / 2} um of a side")
 
     def write(self, path):
         self.check_inside()

@@ -105,3 +105,14 @@ def test_pin_puts_a_label_inside_its_li1(three_sites):
 def test_signal_windows_keep_li_3_to_the_rails():
     assert T.SIGNAL_LI_Y[0] - T.RAIL_LI_HALF == pytest.approx(R.LI_SPACE)
     assert R.ROW_H - T.RAIL_LI_HALF - T.SIGNAL_LI_Y[1] == pytest.approx(R.LI_SPACE)
+
+
+def test_poly_keeps_half_of_poly_2_from_each_side(tmp_path):
+    ok = T.RowCell("probe", 3)
+    ok.box("poly", 0.105, 0.1, 1.38 - 0.105, 0.25)
+    ok.write(str(tmp_path / "ok.gds"))
+    for x0, x1 in ((0.10, 0.4), (1.0, 1.38 - 0.10)):
+        near = T.RowCell("probe", 3)
+        near.box("poly", x0, 0.1, x1, 0.25)
+        with pytest.raises(pcells.RuleError, match="poly.2"):
+            near.write(str(tmp_path / "near.gds"))
