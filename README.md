@@ -112,9 +112,9 @@ section 10 budgets, on the 8-core CI machine, beside them). Stages not built yet
 | stage | budget | measured |
 |---|---|---|
 | set-up (venv, pip) | 2 min | 7 s |
-| layouts, extraction, LEF (two cells) | 2 min | 3 s |
+| layouts, extraction, LEF (two cells) | 2 min | 2 s |
 | characterisation, three corners | 12 min | not built |
 | blocks (OpenROAD-flow-scripts) | 8 min | not built |
 | pytest | 4 min | 1 s |
-| signoff run signoff/furl.toml | 20 min | 6 s |
+| signoff run signoff/furl.toml | 20 min | 7 s |
 | signoff run signoff/ks16.toml | 10 min | not built |
