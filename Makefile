@@ -31,7 +31,7 @@ build/gds/%.gds: cells/$$*/$$*.py $(FURL_PY)
 	$(PYTHON) cells/$*/$*.py $@
 
 # signoff extract runs Magic's extraction and its match; the netlist is the one the characteriser simulates
-build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl lef/%.lef signoff/furl.toml
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl signoff/furl.toml
 	$(SIGNOFF) extract signoff/furl.toml $*
 	test -s $@
 

@@ -1,5 +1,5 @@
 Furl against the kit: furl_clkdel_1 beside sky130_fd_sc_hd__clkinv_2, furl_errcmb4_1 beside sky130_fd_sc_hd__and4_1
-* Each pair shares one input and drives its own equal load from its own supply, so that delay, output slew and
+* Each pair shares one input and drives its own equal load from its own supply, so that delay and
 * energy per cycle compare cell to cell. The clock inverters drive 20 fF (four Razor flops' CLK_DEL pins and
 * their wire, the load furl_clkdel_1 is sized for); the AND4s drive 5 fF. Input edges are 50 ps ramps.
 * signoff supplies the models, the cells' extracted netlists and the parameter vdd.
