@@ -1,0 +1,148 @@
+Design review table
+===================
+
+Every finding of the Design review of the Furl plan has a row here, with its failing case, its severity, the
+fix that the plan took and what covers it. Findings are named as that document cites them (review R1 to R19,
+second review case 1 to 5). The third review's findings continue the first review's numbers as R16 to R19.
+
+A finding is covered by a test or a run that fails when the fault comes back. Until its part is built, it is
+covered by nothing, and the rows of ``signoff/pending`` named in the last column say so. The table is brought
+up to date whenever a part lands.
+
+Severity is one of three levels:
+
+- high, a wrong result on silicon or a check that cannot fail
+- medium, a wrong figure or a missed requirement
+- low, anything else
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - case
+     - severity
+     - fix
+     - covered by
+   * - review R1. The shadow's setup is timed at CLK_DEL's next rise and its hold at the one before, so no
+       short path ever fails hold and hold repair adds no buffer
+     - high
+     - a generated clock at furl_clkdel_1's output and a setup multicycle of 2 to it, so hold falls at
+       t_high + hold
+     - pending ``review:R1``, ``block:slice``, ``fault:multicycle_drop``
+   * - review R2. OpenSTA refuses an ff whose next state reads the shadow latch (Warning 1130)
+     - medium
+     - one statetable over the main, select and shadow nodes, accepted only once a bare ``sta read_liberty``
+       prints nothing
+     - pending ``review:R2``, ``view:liberty``
+   * - review R3. D -> ERROR_L joins the late path, the XOR and the tree into one false path, and the error
+       budget of the tree is never checked
+     - high
+     - D -> ERROR_L disabled in the block SDC with its reason, and an own tested STA check of the error budget
+     - pending ``review:R3``, ``check:error_budget``
+   * - review R4. The hold arc of D to CLK_DEL can be deleted and signoff's liberty check still passes, since
+       D keeps a hold to CLK
+     - high
+     - a fault in lib/ that must fail rebuilt, a fault in the characteriser that must fail an own check of
+       hold_rising to CLK_DEL, and a 'tool:' row
+     - pending ``fault:lib_hold_deleted``, ``fault:char_hold_deleted``, ``check:hold_to_clk_del``,
+       ``check:liberty_hold_pin``
+   * - review R5. Leaving the restore cycle, the select latch clears at CLK's fall before CLK_DEL rises, the
+       shadow opens for the gap and raises a false error
+     - high
+     - the select latch is open only while CLK_DEL is high, and RESTORE holds to CLK_DEL's fall. The restore
+       bench drives CLK_DEL from furl_clkdel_1 at its largest load and moves D in the restore cycle
+     - pending ``review:R5``, ``bench:window``
+   * - review R6. With CLK and CLK_DEL as free pins the logic exploration reaches both-high and both-low states
+       and finds arcs that never occur in use
+     - medium
+     - ``legal`` for the CLK/CLK_DEL pair in the configuration, with its reason
+     - pending ``review:R6``
+   * - review R7. A synchroniser's tau read at Q is flat, since Q moves only after the second edge, and reads
+       better than dfxtp_1
+     - medium
+     - tau measured at stage 1's output, a node labelled in the top cell, with the resolution margin beside it
+     - pending ``review:R7``, ``cell:furl_sync2_1``, ``bench:tau``
+   * - review R8. Icarus has no timing checks, so a definite Q inside the setup window fails the cross-check at
+       every window edge
+     - medium
+     - setup and hold bands taken from Liberty; ngspice may change its outcome only inside them
+     - pending ``review:R8``, ``bench:icarus``
+   * - review R9. A bench that watches only ERROR_L passes a cut detector, because the XOR pulls ERROR_L low
+       while Q is mid-rail
+     - high
+     - the detector's output node is labelled and judged in a case where the XOR alone does not flag
+     - pending ``review:R9``, ``bench:detector``, ``fault:detector_cut``
+   * - review R10. One ngspice process a measurement puts a Razor flop at about 4,800 CPU-s a corner
+     - medium
+     - reused ngspice sessions per cell and corner, 5x5 and 3x3 grids, fixed-count searches, cost measured
+     - pending ``review:R10``, ``view:liberty``
+   * - review R11. The tau study with mismatch needs about 40 transients per edge, cell, corner and sample
+     - medium
+     - tau fitted on the bisection's own transients, K copies of the cell and of dfxtp_1 in one deck
+     - pending ``review:R11``, ``bench:tau``
+   * - review R12. A signoff run re-simulates about 160 trials per Razor cell and corner, about five times
+       its CI slot
+     - medium
+     - one window deck a corner and supply, scaled supplies at tt and ss only, faults that name single items
+     - pending ``review:R12``, ``bench:window``
+   * - review R13. Template, PCells, an 80-transistor cell, a LEF writer and CI do not fit one issue
+     - low
+     - the work split into issues of about three hours, each stating its CI minutes
+     - the stage times that ``.ci/run`` prints, entered in the README's budget table by each issue
+   * - review R14. Nothing fails if a Razor flop comes out five times the area of dfxtp_1
+     - medium
+     - locked area goals from the same function in kit cells, and an energy bench against dfxtp_1
+     - check goals of ``signoff run signoff/furl.toml`` for furl_clkdel_1 and furl_errcmb4_1, with pending
+       ``furl:goals:*`` for the cells not drawn and ``bench:energy``
+   * - review R15. The crossings check of signoff takes a one-cell synchroniser for a macro, and the raw
+       ERROR_L tree glitches ahead of the first stage
+     - high
+     - the flag registered by a kit flop before it crosses, a 'tool:' row and an own check of the flag's path
+     - pending ``review:R15``, ``check:sync_crossing``
+   * - second review case 1. The register that reads Q stores the wrong Q at the restore edge, and the source's
+       word at that edge is lost
+     - high
+     - the error stalls every endpoint at the same edge: RESTORE, the input enables and a ``stall`` output to
+       source and sink
+     - pending ``case2:recovery_stall``
+   * - second review case 2. With CLK_DEL = !CLK the window is T/2, so a slower clock lets the next word
+       overwrite a correct Q on restore
+     - high
+     - CLK's high time fixed in ns in the block SDC, bounded on both sides, and stated to users
+     - pending ``case2:window_fixed_ns``
+   * - second review case 3. RESTORE meets its error budget while the input enables, later behind fan-out,
+       miss it
+     - high
+     - the own STA check runs to every endpoint of the tree, tested with a late enable
+     - pending ``case2:enable_budget``
+   * - second review case 4. The synchroniser's margin counts the master's tau only, and the failure rate
+       comes out e^16.7 times too low in the review's example
+     - medium
+     - both latches' taus measured, each counted for its own phase
+     - pending ``case2:slave_tau``
+   * - second review case 5. A hanging main flop lets ERROR_L change inside the endpoints' setup, so the Razor
+       flops restore while the input registers load the next word
+     - high
+     - a panic pair bracketing the endpoints' windows, each through a furl_sync2_1, and the remaining rate stated
+     - pending ``case2:panic_flag``
+   * - review R16. A multicycle ``-to`` the CLK_DEL clock also moves RESTORE's hold to CLK_DEL's fall one
+       period later, to about -9.6 ns at T = 10 ns
+     - medium
+     - the multicycle names the rising edge only (``-rise_to``), and a planted ``-to`` form must fail the
+       slice's STA test
+     - pending ``review:R16``, ``fault:multicycle_to``
+   * - review R17. The error budget is checked at the nominal period only, and a user at a shorter period gets
+       the error after the next edge
+     - high
+     - each block states T_min = t_high + E, the own check runs at T_min, and the block bench must report the
+       lost word just below it
+     - pending ``review:R17``
+   * - review R18. Padded short paths grow as long as the critical path, so nearly every word errors at an
+       aggressive clock
+     - medium
+     - padded paths stay shorter than the critical path by the speculation depth, and the block reports both
+     - pending ``review:R18``
+   * - review R19. A one-period error pulse holds no receiving edge in a slower second domain
+     - high
+     - a toggle flop carries the error as a level through furl_sync2_1, and the second domain counts both edges
+     - pending ``review:R19``

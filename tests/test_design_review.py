@@ -1,0 +1,70 @@
+import os
+import re
+
+import docutils.core
+import docutils.nodes
+import docutils.utils
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TABLE = os.path.join(ROOT, "doc", "design_review.rst")
+PENDING = os.path.join(ROOT, "signoff", "pending")
+
+CASES = [f"review R{n}" for n in range(1, 20)] + [f"second review case {n}" for n in range(1, 6)]
+COLUMNS = ["case", "severity", "fix", "covered by"]
+
+
+def read_table(path):
+    """[[cell text, ...], ...] of the one table in PATH; docutils errors fail."""
+    with open(path) as f:
+        source = f.read()
+    doctree = docutils.core.publish_doctree(
+        source, source_path=path,
+        settings_overrides={"report_level": docutils.utils.Reporter.WARNING_LEVEL,
+                            "halt_level": docutils.utils.Reporter.WARNING_LEVEL})
+    tables = list(doctree.findall(docutils.nodes.table))
+    if len(tables) != 1:
+        raise ValueError(f"{path}: {len(tables)} tables, not one")
+    return [[" ".join(entry.astext().split()) for entry in row.findall(docutils.nodes.entry)]
+            for row in tables[0].findall(docutils.nodes.row)]
+
+
+def pending_keys(path):
+    with open(path) as f:
+        return {line.split()[0] for line in f if line.strip() and not line.startswith("#")}
+
+
+def test_a_garbled_table_fails(tmp_path):
+    garbled = tmp_path / "garbled.rst"
+    garbled.write_text(".. list-table::\n   :header-rows: 1\n\n   * - case\n     - severity\n   * - only one\n")
+    with pytest.raises(docutils.utils.SystemMessage):
+        read_table(str(garbled))
+
+
+def test_every_finding_has_one_row_of_four_columns():
+    header, *rows = read_table(TABLE)
+    assert header == COLUMNS
+    assert all(len(row) == len(COLUMNS) for row in rows)
+    names = [re.match(r"(review R\d+|second review case \d)\. ", row[0]).group(1) for row in rows]
+    assert sorted(names) == sorted(CASES)
+
+
+def test_severity_is_one_of_three_levels():
+    _, *rows = read_table(TABLE)
+    assert {row[1] for row in rows} <= {"high", "medium", "low"}
+
+
+def test_covered_by_names_only_rows_that_are_pending():
+    _, *rows = read_table(TABLE)
+    keys = pending_keys(PENDING)
+    for row in rows:
+        for key in re.findall(r"\b((?:review|case2|bench|check|fault|block|cell|view):[\w.]+)", row[3]):
+            assert key in keys, f"{row[0][:20]}: {key} is not a row of signoff/pending"
+
+
+def test_every_open_finding_in_pending_stands_in_the_table():
+    _, *rows = read_table(TABLE)
+    cited = " ".join(row[3] for row in rows)
+    for key in pending_keys(PENDING):
+        if key.startswith(("review:", "case2:")):
+            assert re.search(rf"\b{re.escape(key)}\b", cited), f"{key} is pending but no row of the table cites it"
