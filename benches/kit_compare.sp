@@ -1,15 +1,12 @@
 Furl against the kit: furl_clkdel_1 beside sky130_fd_sc_hd__clkinv_2, furl_errcmb4_1 beside sky130_fd_sc_hd__and4_1
-* Each pair shares one input and drives its own equal load from its own supply, so that delay and
-* energy per cycle compare cell to cell. The clock inverters drive 20 fF (four Razor flops' CLK_DEL pins and
-* their wire, the load furl_clkdel_1 is sized for); the AND4s drive 5 fF. Input edges are 50 ps ramps.
-* signoff supplies the models, the cells' extracted netlists and the parameter vdd.
+* signoff supplies the models, the extracted netlists and the parameter vdd
 
 .param tedge=50p period=4n
 Vclk clk 0 pulse(0 {vdd} 0.5n {tedge} {tedge} {period/2-tedge} {period})
 Ve0  e0  0 pulse(0 {vdd} 0.5n {tedge} {tedge} {period/2-tedge} {period})
 Vtie tie 0 {vdd}
 
-* clock inverters, each on its own supply
+* clock inverters, each on its own supply, at furl_clkdel_1's design load
 Vdel vdel 0 {vdd}
 Vinv vinv 0 {vdd}
 Xdel clk 0 0 vdel vdel clk_del furl_clkdel_1

@@ -1,5 +1,3 @@
-"""The kit's GDS layer map (sky130A.lyp), by the kit's layer and purpose names."""
-
 LAYERS = {
     "nwell":            (64, 20),
     "nwell.label":      (64, 5),

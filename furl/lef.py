@@ -1,13 +1,3 @@
-"""Furl's LEF writer: one abstract a cell, written from its layout and the pin directions of its CDL.
-
-Signal pins are the li1 polygons under the li1 labels of the top cell; VPWR and VGND are the met1 rails
-(SHAPE ABUTMENT), VPB the nwell and VNB the pwell under the row, as the kit writes them; every other li1 and
-met1 shape is OBS. Antenna areas: the gate area (poly over diffusion) that each input reaches through its
-poly contacts, and the drain area (diffusion less gates) under each output's diffusion contacts.
-
-Run: python3 -m furl.lef LAYOUT.gds CELL.cdl OUT.lef
-"""
-
 import os
 import re
 import sys
@@ -129,6 +119,7 @@ class Abstract:
             if shapes.is_empty():
                 raise LefError(f"{gds_path}: label {text!r} at ({_um(pos.x)}, {_um(pos.y)}) is on no li1 shape")
             self.pins[text] = self.pins.get(text, db.Region()) + shapes
+            # antenna: gates that the pin reaches through its poly contacts, or drains under its contacts
             contacts = licon.interacting(shapes)
             if self.dirs[text] == "I":
                 self.antenna[text] = ("ANTENNAGATEAREA", gate.interacting(poly.interacting(contacts)).area())

@@ -1,7 +1,3 @@
-"""Furl's parametric cells on klayout.db: a fingered FET row with its contacted diffusion, poly and li1
-straps, poly contacts and rail stubs. Sizes are in um; each PCell refuses a size that breaks a rule of
-furl.rules, naming the rule, rather than drawing it."""
-
 import klayout.db as db
 
 from . import rules as R

@@ -1,10 +1,3 @@
-"""Rule values that Furl's generators draw to, in um, each named after the kit's rule.
-
-The values are the sky130 periphery rules as the kit's Magic tech file and KLayout deck check them
-(sky130A.tech, sky130A_mr.drc). Where a standard-cell area relaxes a rule (licon.11 to 0.05, diff/tap.2
-to 0.36), Furl keeps the stricter periphery value, so a cell stays clean outside areaid.standardc too.
-"""
-
 GRID = 0.005                # x.1b: manufacturing grid
 
 # diffusion
@@ -30,7 +23,8 @@ DIFF_ENC_LICON = 0.04       # licon.5a: diffusion around a diffusion contact
 DIFF_ENC_LICON_DIR = 0.06   # licon.5c: ... on two opposite sides
 POLY_ENC_LICON = 0.05       # licon.8: poly around a poly contact
 POLY_ENC_LICON_DIR = 0.08   # licon.8a: ... on two opposite sides
-LICON_SPACE_GATE = 0.055    # licon.11: diffusion contact to gate
+LICON_SPACE_GATE = 0.055    # licon.11: diffusion contact to gate; 0.05 in standardc, but Furl keeps the
+                            # periphery value so that a cell is clean outside areaid.standardc too
 PLICON_SPACE_DIFF = 0.19    # licon.14: poly contact to diffusion
 PLICON_SPACE_PDIFF = 0.235  # licon.9 + psd.5a: poly contact to p diffusion
 NPC_ENC_PLICON = 0.10       # licon.15: npc around a poly contact

@@ -1,6 +1,3 @@
-"""The row template: a cell of whole unithd sites on a 2.72 um row, with the well and implant edges at the
-heights the kit's hd cells use, so that a Furl cell abuts any hd cell on either side, in every flip."""
-
 import os
 
 import klayout.db as db

@@ -1,6 +1,3 @@
-"""The LEF writer: pins equal the layout's labels, antenna areas equal a hand calculation, and a missing or
-garbled layout, schematic or label fails with a clear message."""
-
 import importlib.util
 import os
 import re

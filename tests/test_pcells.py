@@ -1,5 +1,3 @@
-"""Each PCell draws the rule values it is given, and refuses a size just past a rule's limit."""
-
 import klayout.db as db
 import pytest
 

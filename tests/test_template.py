@@ -1,6 +1,3 @@
-"""The row template: outline on whole unithd sites, rails, wells, implants and the supply labels, with the
-well and implant edges where the kit's hd cells have them."""
-
 import os
 
 import klayout.db as db

@@ -1,17 +1,10 @@
-"""furl_clkdel_1 layout: CLK_DEL = !CLK on three unithd sites.
-
-Two hvt pull-up fingers of 1.0 um share the CLK_DEL column with one 0.60 um pull-down, which balances
-the edges at about 20 fF. CLK comes in on the left through a poly contact that feeds both gates.
-Run: python3 cells/furl_clkdel_1/furl_clkdel_1.py build/gds/furl_clkdel_1.gds
-"""
-
 import sys
 
 from furl import pcells, template as T
 from furl import rules as R
 
 NAME = "furl_clkdel_1"
-WN, WP = 0.60, 1.0
+WN, WP = 0.60, 1.0          # two pull-up fingers of WP balance the edges at about 20 fF
 
 
 def build():
@@ -21,6 +14,7 @@ def build():
     reach = R.POLY_W / 2 + R.LICON_SPACE_GATE + R.LICON / 2         # column to gate, licon.11
     g0, g1 = R.snap(col0 + reach), R.snap(col0 + 3 * reach)
 
+    # DEVICES
     # pull-down: VGND | g0 | CLK_DEL; g1 stops above the n diffusion (poly.4)
     nrow = pcells.FetRow(c, "n", [g0], T.NDIFF_Y[0], WN, {0: "VGND", 1: "CLK_DEL"},
                          window={1: T.N_SIGNAL_WINDOW})
@@ -31,7 +25,8 @@ def build():
     pcells.rail_stub(c, prow.li[0], R.ROW_H)
     pcells.rail_stub(c, prow.li[2], R.ROW_H)
 
-    # gates: g0 runs through; g1 comes down to a poly bar at the contact row that joins both to CLK
+    # GATES
+    # g0 runs through; g1 comes down to a poly bar at the contact row, which joins both to CLK
     half = R.POLY_W / 2
     pcells.poly_strap(c, g0 - half, nrow.gate_boxes[0][3], g0 + half, prow.gate_boxes[0][1])
     bar_lo, bar_hi = T.PC_Y - half, T.PC_Y + half
@@ -45,7 +40,7 @@ def build():
     # widen the CLK pad into a pin, keeping li.3 to the CLK_DEL strap and the VGND column
     pin_clk = pcells.li_strap(c, R.snap(col0 - 0.135), clk[1], R.snap(prow.li[1][0] - R.LI_SPACE), clk[3])
 
-    # CLK_DEL: one strap from the n drain to the p drain
+    # OUTPUT
     x0, x1 = nrow.li[1][0], nrow.li[1][2]
     out = pcells.li_strap(c, x0, nrow.li[1][1], x1, prow.li[1][3])
 

@@ -1,6 +1,4 @@
-// furl_clkdel_1: the local delayed clock of Furl's Razor flip-flops. CLK_DEL is CLK inverted, so it rises
-// half a period after CLK; one cell serves the CLK_DEL pins of up to four Razor flops beside it.
-// Functional model, written as the kit writes its cells' models, supplies under USE_POWER_PINS.
+// Clock inverter that makes the Razor flops' delayed clock, CLK_DEL = !CLK.
 `ifndef FURL_CLKDEL_1_V
 `define FURL_CLKDEL_1_V
 `timescale 1ns / 1ps

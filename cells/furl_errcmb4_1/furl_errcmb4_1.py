@@ -1,11 +1,3 @@
-"""furl_errcmb4_1 layout: ERROR_L = E0_L & E1_L & E2_L & E3_L on seven unithd sites.
-
-Five gates on one poly pitch: E0_L..E3_L drive the NAND4 (hvt pull-ups in parallel, pull-downs in series),
-the fifth is the output inverter. The NAND node nd runs on a li1 track above the row of poly contacts, so
-that every input pad stays free for a pin. Run:
-    python3 cells/furl_errcmb4_1/furl_errcmb4_1.py build/gds/furl_errcmb4_1.gds
-"""
-
 import sys
 
 from furl import pcells, template as T
@@ -26,10 +18,12 @@ def build():
     g = [R.snap(col0 + COLUMN_CLEAR + i * PAD_PITCH) for i in range(5)]
     inputs = ["E0_L", "E1_L", "E2_L", "E3_L"]
 
-    track_lo = R.snap(T.PC_LI_Y[1] + R.LI_SPACE)                    # nd track above the pad row
+    # nd runs on a li1 track above the poly contacts, so that every input pad stays free for a pin
+    track_lo = R.snap(T.PC_LI_Y[1] + R.LI_SPACE)
     track_hi = R.snap(track_lo + R.LI_W)
     p_clear = (R.snap(track_hi + R.LI_SPACE + R.LI_ENC_LICON_DIR), R.ROW_H)
 
+    # DEVICES
     # NAND4 stack and inverter pull-down: nd | E0_L E1_L E2_L E3_L | VGND | nd-gate | ERROR_L
     nrow = pcells.FetRow(c, "n", g, T.NDIFF_Y[0], WN, {0: "nd", 4: "VGND", 5: "ERROR_L"},
                          window={0: T.N_SIGNAL_WINDOW, 4: (0, T.N_CLEAR_PC_HI), 5: T.N_SIGNAL_WINDOW},
@@ -44,14 +38,15 @@ def build():
     for region in (0, 2, 4):
         pcells.rail_stub(c, prow.li[region], R.ROW_H)
 
-    # gates straight through, a poly contact on each at the pad row
+    # GATES
     half = R.POLY_W / 2
     pads = []
     for i, x in enumerate(g):
         pcells.poly_strap(c, x - half, nrow.gate_boxes[i][3], x + half, prow.gate_boxes[i][1])
         pads.append(pcells.poly_contact(c, x, T.PC_Y))
 
-    # nd: the n drain strap rises to the track; the p drains come down to it; the inverter's pad joins it
+    # NAND NODE
+    # the n drain strap rises to the track; the p drains come down to it; the inverter's pad joins it
     nd_strap = nrow.li[0]
     pcells.li_strap(c, nd_strap[0], nd_strap[1], nd_strap[2], track_hi)
     pcells.li_strap(c, nd_strap[0], track_lo, g[4] + R.LI_W / 2, track_hi)
@@ -60,7 +55,8 @@ def build():
         pcells.li_strap(c, x0, track_lo, x1, y1)
     pcells.li_strap(c, pads[4][0], pads[4][1], pads[4][2], track_hi)
 
-    # input pins: the pads, stretched down over the stack's uncontacted diffusion where no strap is near
+    # PINS
+    # input pads, stretched down over the stack's uncontacted diffusion where no strap is near
     for i, name in enumerate(inputs):
         x0, y0, x1, y1 = pads[i]
         if i + 1 not in nrow.li:
@@ -68,7 +64,6 @@ def build():
             pcells.li_strap(c, x0, y0, x1, y1)
         rc.pin(name, (x0, y0, x1, y1))
 
-    # ERROR_L: one strap from the n drain to the p drain
     x0, y0, x1, _ = nrow.li[5]
     rc.pin("ERROR_L", pcells.li_strap(c, x0, y0, x1, prow.li[5][3]))
     return rc

@@ -1,6 +1,4 @@
-// furl_errcmb4_1: combines four active-low Razor error flags; any low input pulls ERROR_L low.
-// ERROR_L = E0_L & E1_L & E2_L & E3_L. Cells chain into trees.
-// Functional model, written as the kit writes its cells' models, supplies under USE_POWER_PINS.
+// Active-low OR of four Razor error flags, ERROR_L = E0_L & E1_L & E2_L & E3_L.
 `ifndef FURL_ERRCMB4_1_V
 `define FURL_ERRCMB4_1_V
 `timescale 1ns / 1ps
