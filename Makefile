@@ -1,12 +1,6 @@
-# Furl: `make` builds every view from source into build/; `make test` runs the project's tests, then
-# signoff on each configuration, then prints signoff/pending.
-#
-#   make                 layouts (build/gds), extracted netlists (build/extracted), LEF (build/lef)
-#   make update-views    copies the rebuilt LEF into lef/, the committed views that signoff's rebuilt compares
-#   make test            pytest, then signoff run signoff/furl.toml, then signoff/pending
-#   make clean           removes build/
-
-PYTHON   ?= python3
+BASE_PYTHON ?= python3
+VENV     := build/venv
+PYTHON   ?= $(VENV)/bin/python
 SIGNOFF  ?= signoff
 export PYTHONPATH := $(CURDIR)
 
@@ -18,16 +12,31 @@ GDS       := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LEF       := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all gds extracted lef update-views test pytest signoff clean
+# The venv is made only for the default PYTHON. The stamp, not bin/python, carries its age, because
+# bin/python is a link to an interpreter older than any requirements.txt.
+ifeq ($(PYTHON),$(VENV)/bin/python)
+PYTHON_READY := $(VENV)/installed
+endif
+
+.PHONY: all venv gds extracted lef update-views test clean
 .SECONDEXPANSION:
 
 all: gds extracted lef
+
+venv: $(PYTHON_READY)
+
+$(VENV)/installed: requirements.txt
+	@start=$$(date +%s); \
+	  rm -rf $(VENV) && $(BASE_PYTHON) -m venv $(VENV) && \
+	  $(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt; \
+	  rc=$$?; echo "stage set-up (venv, pip): $$(( $$(date +%s) - start )) s"; exit $$rc
+	touch $@
 
 gds: $(GDS)
 extracted: $(EXTRACTED)
 lef: $(LEF)
 
-build/gds/%.gds: cells/$$*/$$*.py $(FURL_PY)
+build/gds/%.gds: cells/$$*/$$*.py $(FURL_PY) | $(PYTHON_READY)
 	$(PYTHON) cells/$*/$*.py $@
 
 # signoff extract runs Magic's extraction and its match; the netlist is the one the characteriser simulates
@@ -35,13 +44,13 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl signoff/furl.toml
 	$(SIGNOFF) extract signoff/furl.toml $*
 	test -s $@
 
-build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl $(FURL_PY)
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl $(FURL_PY) | $(PYTHON_READY)
 	$(PYTHON) -m furl.lef $< cells/$*/$*.cdl $@
 
 update-views: lef
 	cp $(LEF) lef/
 
-test: all
+test: all venv
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; rc=$$?; \
 	  echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$rc
 	@for config in $(CONFIGS); do \

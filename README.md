@@ -1,14 +1,16 @@
 # Furl
 
 Furl is an add-on library of Razor timing-speculation flip-flops and synchronisers for the SkyWater sky130
-kit's high-density cells (sky130_fd_sc_hd). It is for shuttle teams that run an aggressive supply or clock:
-cells that double-sample a late path and flag the error, or resolve an asynchronous input with a known margin,
-on the kit's own 2.72 um unithd rows, so that they abut hd cells, route in OpenROAD and time in OpenSTA. The
-scheme is the one of "Razor: A Low-Power Pipeline Based on Circuit-Level Timing Speculation" (sections 2 and
-2.1); the plan is the Furl architecture, and its known faults are in the Design review of the Furl plan.
+kit's high-density cells (sky130_fd_sc_hd). We build it for shuttle teams that run an aggressive supply or
+clock. A Razor flop double-samples a late path and flags the error, and a synchroniser resolves an asynchronous
+input with a known margin. Every cell sits on the kit's 2.72 um unithd rows, so it abuts hd cells, routes in
+OpenROAD and times in OpenSTA.
 
-Furl is young: two cells are drawn and pass the drawn checks; the Razor flip-flops, the synchronisers, Liberty
-and the blocks are still to come. `signoff/pending` lists all that is not met or not built yet.
+The scheme is the one of "Razor: A Low-Power Pipeline Based on Circuit-Level Timing Speculation" (sections 2
+and 2.1). The plan is the Furl architecture, and its known faults are in the Design review of the Furl plan.
+
+Two cells are drawn today and pass the drawn checks. The Razor flip-flops, the synchronisers, Liberty and the
+blocks are still to come, and `signoff/pending` lists them.
 
 ## Cells
 
@@ -25,89 +27,104 @@ and the blocks are still to come. `signoff/pending` lists all that is not met or
 | furl_sync2r_1 | 0.2 | two-stage synchroniser with reset | | | not built |
 | furl_hdfxtp_1 | 0.2 | resolution flip-flop | | | not built |
 
-Areas are signoff's placement outlines (whole sites of 0.46 x 2.72 um); both meet the locked area goals
-(furl_clkdel_1 at most 5.0 um2, the kit's clkinv_2; furl_errcmb4_1 at most 8.76 um2, the kit's and4_1).
+Areas are signoff's placement outlines, in whole sites of 0.46 x 2.72 um. Both drawn cells meet their locked
+area goals. furl_clkdel_1 may take at most 5.0 um2 (the kit's clkinv_2) and furl_errcmb4_1 at most 8.76 um2 (the
+kit's and4_1).
 
-Every cell has VPWR VGND VPB VNB, named and ordered as the kit's. Cells are tapless: the flow places the kit's
-sky130_fd_sc_hd__tapvpwrvgnd_1.
+Every cell has VPWR VGND VPB VNB, named and ordered as the kit's. Cells are tapless, and the flow places the
+kit's sky130_fd_sc_hd__tapvpwrvgnd_1.
 
-**furl_clkdel_1** is a clock inverter with balanced edges: two sky130_fd_pr__pfet_01v8_hvt pull-ups of 1.0 um
-against one sky130_fd_pr__nfet_01v8 pull-down of 0.60 um. It is sized for the CLK_DEL pins of **four Razor flops**
-and their local wire, taken as 20 fF until furl_rzdfxtp_1 is drawn and its CLK_DEL pin is characterised
-(a pending row says so).
+**furl_clkdel_1** is a clock inverter with balanced edges. Two sky130_fd_pr__pfet_01v8_hvt pull-ups of 1.0 um
+work against one sky130_fd_pr__nfet_01v8 pull-down of 0.60 um. We sized it for the CLK_DEL pins of four Razor
+flops and their local wire, taken as 20 fF until furl_rzdfxtp_1 is drawn and its CLK_DEL pin is characterised
+(pending row `cell:clkdel_load`).
 
-**furl_errcmb4_1** is a NAND4 and an inverter: 0.74 um hvt pull-ups, a stack of four 0.65 um pull-downs with
-E0_L nearest the output, and a 0.74/0.65 um output inverter. Its fast edge is ERROR_L falling, the one that a
-Razor error sends through the tree.
+**furl_errcmb4_1** is a NAND4 and an inverter. The pull-ups are 0.74 um hvt devices, the pull-down stack has
+four 0.65 um devices with E0_L nearest the NAND node, and the output inverter is 0.74/0.65 um. Its fast edge is
+ERROR_L falling, the one that a Razor error sends through the tree.
 
-**nfets are 0.42 um or wider.** The kit's rules allow 0.36 um under areaid.standardc, but the kit's ngspice
-models have no sky130_fd_pr__nfet_01v8 bin under 0.42 um ("could not find a valid modelname"), so Furl's
-PCells refuse a narrower FET.
+We draw no nfet narrower than 0.42 um. The kit's rules allow 0.36 um under areaid.standardc, but the kit's
+ngspice models have no sky130_fd_pr__nfet_01v8 bin under 0.42 um ("could not find a valid modelname"), so
+Furl's PCells refuse a narrower FET.
 
-### Against the kit
+## Against the kit
 
-From `signoff run signoff/furl.toml` on the extracted netlists (bench `benches/kit_compare.sp`, 50 ps input
-edges, 50% thresholds), at tt_025C_1v80; the run prints all five corners, and build/signoff/furl/spec/table.md
-holds them.
+`benches/kit_compare.sp` puts each cell beside the kit's nearest cell, with 50 ps input edges and delays taken
+at 50% of the supply. signoff runs it on the extracted netlists at all five corners. The figures below are
+tt_025C_1v80, from `signoff run signoff/furl.toml` in `make test` on 2026-12-19. That run's ngspice logs are in
+build/signoff/furl/spec/kit_compare/, one folder a corner.
 
-| | Furl | kit | Furl / kit |
+| figure | Furl | kit | Furl / kit |
 |---|---|---|---|
-| furl_clkdel_1 vs clkinv_2 at 20 fF: CLK rise to output fall | 94.6 ps | 77.4 ps | |
-| the same, CLK fall to output rise | 98.8 ps | 75.2 ps | |
+| furl_clkdel_1 vs clkinv_2 at 20 fF, CLK rise to output fall | 94.6 ps | 77.4 ps | 1.22 |
+| the same, CLK fall to output rise | 98.8 ps | 75.2 ps | 1.31 |
 | the same, energy per cycle | 73.1 fJ | 78.2 fJ | 0.93 |
-| furl_errcmb4_1 vs and4_1 at 5 fF: E0_L (A) fall to output fall | 117.5 ps | 163.2 ps | 0.72 |
-| the same, input rise to output rise | 173.0 ps | 192.8 ps | |
+| furl_errcmb4_1 vs and4_1 at 5 fF, E0_L (A) fall to output fall | 117.5 ps | 163.2 ps | 0.72 |
+| the same, input rise to output rise | 173.0 ps | 192.8 ps | 0.90 |
 | the same, energy per cycle | 39.0 fJ | 37.8 fJ | 1.03 |
 
-furl_clkdel_1 is a site smaller than clkinv_2 and slower by about 20 ps at 20 fF. Its rise over fall delay is
-1.04 at tt and 0.95 at ss, but 1.30 at ff, 1.38 at sf and 0.79 at fs: the process skew of the hvt pull-up
-against the pull-down. Furl's own stretch target of 0.75 to 1.33 is missed at sf (a stretch row, gating
-nothing). Energy, checked by a hand calculation: the 20 fF load alone takes C V^2 = 20 fF x (1.8 V)^2 = 64.8 fJ
-a cycle; the 73.1 fJ measured adds the cell's own drain and wiring capacitance (1.6 fF of wiring by pex) and
-the crowbar current of 50 ps edges. Delay, checked against a second source: the kit's own tt Liberty, read at
-the bench's edge (30 ps from 20% to 80%) and load, gives clkinv_2 73.4 ps rising and 82.4 ps falling (bench 75.2
-and 77.4 ps) and and4_1 172.0 ps rising and 147.7 ps falling (bench 192.8 and 163.2 ps): within 13%, with the
-same edge the slower.
+furl_clkdel_1 is a site smaller than clkinv_2 and about 20 ps slower at 20 fF. Its rise over fall delay is 1.04
+at tt and 0.95 at ss, but 1.30 at ff, 1.38 at sf and 0.79 at fs, which is the process skew of the hvt pull-up
+against the pull-down. Our own target of 0.75 to 1.33 is missed at sf. That row is a stretch row and gates
+nothing, since the specification sets no delay or energy limit for these two cells.
 
-## Set-up
+Two figures were compared with a second source. For energy, the 20 fF load alone takes C V^2 = 20 fF x (1.8
+V)^2 = 64.8 fJ a cycle, and the 73.1 fJ measured adds the cell's own drain and wiring capacitance (1.6 fF of
+wiring by pex) and the crowbar current of 50 ps edges. For delay, the kit's own tt Liberty, read at the bench's
+edge (30 ps from 20% to 80%) and load, gives clkinv_2 73.4 ps rising and 82.4 ps falling (bench 75.2 and 77.4
+ps) and and4_1 172.0 ps rising and 147.7 ps falling (bench 192.8 and 163.2 ps). The two agree within 13%, with
+the same edge the slower.
 
-Furl needs a machine with the sky130A kit under `$PDK_ROOT`, and on PATH: `signoff`, Magic, Netgen, ngspice,
-KLayout, GNU make and Python 3.11 with the packages of `requirements.txt` (klayout, pytest):
+## Set-up and the two commands
 
-    python3 -m venv build/venv
-    build/venv/bin/python -m pip install -r requirements.txt
+Furl needs the sky130A kit under `$PDK_ROOT` and, on PATH, `signoff`, Magic, Netgen, ngspice, KLayout, GNU make
+and Python 3.11. Then two commands do everything:
 
-`.ci/run` does exactly this on a fresh machine, then the two commands below.
+    make          # every view from source into build/: venv, layouts, extracted netlists, LEF
+    make test     # pytest, then signoff run on each configuration, then signoff/pending
 
-## The two commands
+`make` creates build/venv with the packages of `requirements.txt` when it is missing or older than that file.
+`PYTHON=...` on the command line uses another interpreter instead, which must have those packages.
+`make update-views` copies the rebuilt LEF into `lef/`, and signoff's check rebuilt holds the committed views
+equal to the rebuilt ones. `.ci/run` checks that the tools and the kit are there, then runs the same two
+commands.
 
-    make PYTHON=build/venv/bin/python         # every view from source: layouts, extracted netlists, LEF
-    make test PYTHON=build/venv/bin/python    # pytest, then signoff run on each configuration, then signoff/pending
+## Sign-off
 
-`make update-views` copies the rebuilt LEF into `lef/`; signoff's rebuilt check holds the committed views equal
-to the rebuilt ones.
+`signoff` is a tool the project needs. It judges what Furl builds and builds nothing itself. Its last line is
+the verdict, and only **SIGNOFF PASS** is signed off.
 
-**signoff** is a tool the project needs; it judges what Furl builds and builds nothing itself. Its last line is
-the verdict, and only **SIGNOFF PASS** is signed off. Today `signoff run signoff/furl.toml` ends in
-SIGNOFF OPEN: drc, abutment, lvs, pex, lef, original, logic, rebuilt and lock pass for the two cells, and every
-item that fails (Liberty, arcs, the routed block, the area goals of the cells not yet drawn) is on
-`signoff/pending`.
+Today `signoff run signoff/furl.toml` ends in SIGNOFF OPEN. drc, abutment, lvs, pex, lef, original, logic,
+rebuilt and lock pass for the two cells. Every item that fails (Liberty, arcs, the routed block, the area goals
+of the cells not drawn yet) is on `signoff/pending`.
+
+`signoff/pending` is the one list of what is not met or not built yet. Keys of the form furl:CHECK:ITEM are
+signoff's own items. Every other key is a part of the specification that we have not built yet (a cell, view,
+bench, fault, block or review finding). A row whose cause is signoff itself has a reason that starts with
+'tool:' and names the own check that stands in. A row under which nothing fails is removed.
+
+The Design review table in doc/ holds every finding of the Design review of the Furl plan, with its severity,
+its fix and the test, run or pending row that covers it.
 
 ## Layout
 
-One folder a cell in `cells/NAME/`: the hand-written schematic `NAME.cdl`, the layout generator `NAME.py` and the
-Verilog model `NAME.v`. Generators are short Python on klayout.db over Furl's PCells (`furl/pcells.py`: fingered
-FET rows with contacted diffusion, poly contacts, li1 and poly straps, rail stubs) and the row template
-(`furl/template.py`: the outline on whole unithd sites, 0.48 um met1 rails on li1 with an mcon a site, and the
-nwell, nsdm, psdm, hvtp and npc edges at the heights of the kit's hd cells, so that a Furl cell abuts any hd
-cell in every flip). Rule values live in `furl/rules.py`, each named after the kit's rule; a PCell refuses a
-size that breaks one. Layer names are the kit's (`furl/layers.py`). `furl/lef.py` writes each LEF abstract from
-the layout's labels and the schematic's pin directions, with antenna gate and diffusion areas.
+Each cell has a folder `cells/NAME/` with the hand-written schematic `NAME.cdl`, the layout generator `NAME.py`
+and the Verilog model `NAME.v`.
+
+Generators are short Python on klayout.db over Furl's PCells in `furl/pcells.py` (fingered FET rows with
+contacted diffusion, poly contacts, li1 and poly straps, rail stubs) and the row template in
+`furl/template.py`. The template draws the outline on whole unithd sites, 0.48 um met1 rails on li1 with an mcon
+a site, and the nwell, nsdm, psdm, hvtp and npc edges at the heights of the kit's hd cells, so that a Furl cell
+abuts any hd cell in every flip.
+
+Rule values live in `furl/rules.py`, each named after the kit's rule, and a PCell refuses a size that breaks
+one. Layer names are the kit's (`furl/layers.py`). `furl/lef.py` writes each LEF abstract from the layout's
+labels and the schematic's pin directions, with antenna gate and diffusion areas.
 
 ## Budget
 
-Measured by `.ci/run` on a clean clone on the 8-core development machine, 2026-12-19 (the architecture's
-section 10 budgets, on the 8-core CI machine, beside them). Stages not built yet show no figure.
+Measured by `.ci/run` on a clean clone on the 8-core development machine on 2026-12-19. The budgets are the
+architecture's section 10, for the 8-core CI machine. Stages not built yet show no figure.
 
 | stage | budget | measured |
 |---|---|---|
