@@ -1,13 +1,13 @@
 Design review table
 ===================
 
-Every finding of the Design review of the Furl plan has a row here, with its failing case, its severity, the
-fix that the plan took and what covers it. Findings are named as that document cites them (review R1 to R19,
-second review case 1 to 5). The third review's findings continue the first review's numbers as R16 to R19.
+The three reviews in the Design review of the Furl plan made 24 findings: R1 to R15 in the first, five cases
+in the second and R16 to R19 in the third. We rate 13 of them high, 10 medium and one low. The plan was
+corrected for each of them, and the fix column gives the correction in short.
 
-A finding is covered by a test or a run that fails when the fault comes back. Until its part is built, it is
-covered by nothing, and the rows of ``signoff/pending`` named in the last column say so. The table is brought
-up to date whenever a part lands.
+Only R13, and R14 in part, are covered today, because the parts that carry the other fixes are not built
+yet. A finding is covered by a test or a run that fails when the fault comes back. Until then the rows of
+``signoff/pending`` named in the last column stand for it, and the table changes as each part lands.
 
 Severity is one of three levels:
 
@@ -26,13 +26,13 @@ Severity is one of three levels:
    * - review R1. The shadow's setup is timed at CLK_DEL's next rise and its hold at the one before, so no
        short path ever fails hold and hold repair adds no buffer
      - high
-     - a generated clock at furl_clkdel_1's output and a setup multicycle of 2 to it, so hold falls at
-       t_high + hold
+     - a generated clock at furl_clkdel_1's output and ``set_multicycle_path -setup 2 -end -rise_to`` that
+       clock, so hold falls at t_high + hold
      - pending ``review:R1``, ``block:slice``, ``fault:multicycle_drop``
    * - review R2. OpenSTA refuses an ff whose next state reads the shadow latch (Warning 1130)
      - medium
      - one statetable over the main, select and shadow nodes, accepted only once a bare ``sta read_liberty``
-       prints nothing
+       prints nothing, and the cell's own Verilog in the blocks' [sim] models
      - pending ``review:R2``, ``view:liberty``
    * - review R3. D -> ERROR_L joins the late path, the XOR and the tree into one false path, and the error
        budget of the tree is never checked
@@ -46,8 +46,8 @@ Severity is one of three levels:
        hold_rising to CLK_DEL, and a 'tool:' row
      - pending ``fault:lib_hold_deleted``, ``fault:char_hold_deleted``, ``check:hold_to_clk_del``,
        ``check:liberty_hold_pin``
-   * - review R5. Leaving the restore cycle, the select latch clears at CLK's fall before CLK_DEL rises, the
-       shadow opens for the gap and raises a false error
+   * - review R5. Leaving the restore cycle, the select latch clears at CLK's fall before CLK_DEL rises. The
+       shadow opens for that gap and raises a false error
      - high
      - the select latch is open only while CLK_DEL is high, and RESTORE holds to CLK_DEL's fall. The restore
        bench drives CLK_DEL from furl_clkdel_1 at its largest load and moves D in the restore cycle
@@ -59,22 +59,25 @@ Severity is one of three levels:
      - pending ``review:R6``
    * - review R7. A synchroniser's tau read at Q is flat, since Q moves only after the second edge, and reads
        better than dfxtp_1
-     - medium
+     - high
      - tau measured at stage 1's output, a node labelled in the top cell, with the resolution margin beside it
      - pending ``review:R7``, ``cell:furl_sync2_1``, ``bench:tau``
    * - review R8. Icarus has no timing checks, so a definite Q inside the setup window fails the cross-check at
        every window edge
      - medium
-     - setup and hold bands taken from Liberty; ngspice may change its outcome only inside them
+     - setup and hold bands taken from Liberty, no wider than setup plus hold, inside which alone ngspice may
+       change its outcome, with a test just past each band edge
      - pending ``review:R8``, ``bench:icarus``
    * - review R9. A bench that watches only ERROR_L passes a cut detector, because the XOR pulls ERROR_L low
        while Q is mid-rail
      - high
      - the detector's output node is labelled and judged in a case where the XOR alone does not flag
      - pending ``review:R9``, ``bench:detector``, ``fault:detector_cut``
-   * - review R10. One ngspice process a measurement puts a Razor flop at about 4,800 CPU-s a corner
+   * - review R10. With a new ngspice process for each measurement, a Razor flop takes about 4,800 CPU-s a
+       corner
      - medium
-     - reused ngspice sessions per cell and corner, 5x5 and 3x3 grids, fixed-count searches, cost measured
+     - one reused ngspice session per worker and corner, 5x5 delay and 3x3 constraint grids and searches of a
+       fixed count, with the cost measured
      - pending ``review:R10``, ``view:liberty``
    * - review R11. The tau study with mismatch needs about 40 transients per edge, cell, corner and sample
      - medium
@@ -83,7 +86,8 @@ Severity is one of three levels:
    * - review R12. A signoff run re-simulates about 160 trials per Razor cell and corner, about five times
        its CI slot
      - medium
-     - one window deck a corner and supply, scaled supplies at tt and ss only, faults that name single items
+     - one window deck for each corner and supply, scaled supplies at tt and ss only, and faults that name
+       single items
      - pending ``review:R12``, ``bench:window``
    * - review R13. Template, PCells, an 80-transistor cell, a LEF writer and CI do not fit one issue
      - low
@@ -99,28 +103,28 @@ Severity is one of three levels:
      - high
      - the flag registered by a kit flop before it crosses, a 'tool:' row and an own check of the flag's path
      - pending ``review:R15``, ``check:sync_crossing``
-   * - second review case 1. The register that reads Q stores the wrong Q at the restore edge, and the source's
+   * - second review, case 1. The register that reads Q stores the wrong Q at the restore edge, and the source's
        word at that edge is lost
      - high
      - the error stalls every endpoint at the same edge: RESTORE, the input enables and a ``stall`` output to
        source and sink
      - pending ``case2:recovery_stall``
-   * - second review case 2. With CLK_DEL = !CLK the window is T/2, so a slower clock lets the next word
+   * - second review, case 2. With CLK_DEL = !CLK the window is T/2, so a slower clock lets the next word
        overwrite a correct Q on restore
      - high
      - CLK's high time fixed in ns in the block SDC, bounded on both sides, and stated to users
      - pending ``case2:window_fixed_ns``
-   * - second review case 3. RESTORE meets its error budget while the input enables, later behind fan-out,
-       miss it
+   * - second review, case 3. RESTORE meets its error budget, but the input enables miss it because they
+       sit behind more fan-out
      - high
      - the own STA check runs to every endpoint of the tree, tested with a late enable
      - pending ``case2:enable_budget``
-   * - second review case 4. The synchroniser's margin counts the master's tau only, and the failure rate
+   * - second review, case 4. The synchroniser's margin counts the master's tau only, and the failure rate
        comes out e^16.7 times too low in the review's example
      - medium
      - both latches' taus measured, each counted for its own phase
      - pending ``case2:slave_tau``
-   * - second review case 5. A hanging main flop lets ERROR_L change inside the endpoints' setup, so the Razor
+   * - second review, case 5. A hanging main flop lets ERROR_L change inside the endpoints' setup, so the Razor
        flops restore while the input registers load the next word
      - high
      - a panic pair bracketing the endpoints' windows, each through a furl_sync2_1, and the remaining rate stated

@@ -10,7 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TABLE = os.path.join(ROOT, "doc", "design_review.rst")
 PENDING = os.path.join(ROOT, "signoff", "pending")
 
-CASES = [f"review R{n}" for n in range(1, 20)] + [f"second review case {n}" for n in range(1, 6)]
+CASES = [f"review R{n}" for n in range(1, 20)] + [f"second review, case {n}" for n in range(1, 6)]
 COLUMNS = ["case", "severity", "fix", "covered by"]
 
 
@@ -45,7 +45,7 @@ def test_every_finding_has_one_row_of_four_columns():
     header, *rows = read_table(TABLE)
     assert header == COLUMNS
     assert all(len(row) == len(COLUMNS) for row in rows)
-    names = [re.match(r"(review R\d+|second review case \d)\. ", row[0]).group(1) for row in rows]
+    names = [re.match(r"(review R\d+|second review, case \d)\. ", row[0]).group(1) for row in rows]
     assert sorted(names) == sorted(CASES)
 
 

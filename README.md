@@ -64,8 +64,8 @@ build/signoff/furl/spec/kit_compare/, one folder a corner.
 | the same, energy per cycle | 39.0 fJ | 37.8 fJ | 1.03 |
 
 furl_clkdel_1 is a site smaller than clkinv_2 and about 20 ps slower at 20 fF. Its rise over fall delay is 1.04
-at tt and 0.95 at ss, but 1.30 at ff, 1.38 at sf and 0.79 at fs, which is the process skew of the hvt pull-up
-against the pull-down. Our own target of 0.75 to 1.33 is missed at sf. That row is a stretch row and gates
+at tt and 0.95 at ss, but 1.30 at ff, 1.38 at sf and 0.79 at fs. The hvt pull-up and the pull-down do not
+track each other across the corners. Our own target of 0.75 to 1.33 is missed at sf. That row is a stretch row and gates
 nothing, since the specification sets no delay or energy limit for these two cells.
 
 Two figures were compared with a second source. For energy, the 20 fF load alone takes C V^2 = 20 fF x (1.8
@@ -87,7 +87,7 @@ and Python 3.11. Then two commands do everything:
 `PYTHON=...` on the command line uses another interpreter instead, which must have those packages.
 `make update-views` copies the rebuilt LEF into `lef/`, and signoff's check rebuilt holds the committed views
 equal to the rebuilt ones. `.ci/run` checks that the tools and the kit are there, then runs the same two
-commands.
+commands, so the Python packages are installed by `make`.
 
 ## Sign-off
 
@@ -99,9 +99,10 @@ rebuilt and lock pass for the two cells. Every item that fails (Liberty, arcs, t
 of the cells not drawn yet) is on `signoff/pending`.
 
 `signoff/pending` is the one list of what is not met or not built yet. Keys of the form furl:CHECK:ITEM are
-signoff's own items. Every other key is a part of the specification that we have not built yet (a cell, view,
-bench, fault, block or review finding). A row whose cause is signoff itself has a reason that starts with
-'tool:' and names the own check that stands in. A row under which nothing fails is removed.
+signoff's own items. Every other key names a part of the specification that is not built or not covered yet,
+by its kind (cell, view, check, bench, fault, block, review finding or second review case). A row whose cause
+is signoff itself has a reason that starts with 'tool:' and names the check of ours that stands in. A row under
+which nothing fails is removed.
 
 The Design review table in doc/ holds every finding of the Design review of the Furl plan, with its severity,
 its fix and the test, run or pending row that covers it.
@@ -123,15 +124,16 @@ labels and the schematic's pin directions, with antenna gate and diffusion areas
 
 ## Budget
 
-Measured by `.ci/run` on a clean clone on the 8-core development machine on 2026-12-19. The budgets are the
-architecture's section 10, for the 8-core CI machine. Stages not built yet show no figure.
+The times below were measured by `.ci/run` on a clean clone with an empty HOME, on the 8-core development
+machine on 2026-12-19. The layout row is make's stage time less the set-up it prints. The budgets are the Furl architecture's section
+10, for the 8-core CI machine. Stages not built yet show no figure.
 
 | stage | budget | measured |
 |---|---|---|
-| set-up (venv, pip) | 2 min | 7 s |
-| layouts, extraction, LEF (two cells) | 2 min | 2 s |
+| set-up (venv, pip) | 2 min | 12 s |
+| layouts, extraction, LEF (two cells) | 2 min | 5 s |
 | characterisation, three corners | 12 min | not built |
 | blocks (OpenROAD-flow-scripts) | 8 min | not built |
 | pytest | 4 min | 1 s |
-| signoff run signoff/furl.toml | 20 min | 7 s |
+| signoff run signoff/furl.toml | 20 min | 14 s |
 | signoff run signoff/ks16.toml | 10 min | not built |
