@@ -130,10 +130,10 @@ machine on 2026-12-19. The layout row is make's stage time less the set-up it pr
 
 | stage | budget | measured |
 |---|---|---|
-| set-up (venv, pip) | 2 min | 12 s |
-| layouts, extraction, LEF (two cells) | 2 min | 5 s |
+| set-up (venv, pip) | 2 min | 15 s |
+| layouts, extraction, LEF (two cells) | 2 min | 6 s |
 | characterisation, three corners | 12 min | not built |
 | blocks (OpenROAD-flow-scripts) | 8 min | not built |
 | pytest | 4 min | 1 s |
-| signoff run signoff/furl.toml | 20 min | 14 s |
+| signoff run signoff/furl.toml | 20 min | 12 s |
 | signoff run signoff/ks16.toml | 10 min | not built |
