@@ -105,7 +105,7 @@ is signoff itself has a reason that starts with 'tool:' and names the check of o
 which nothing fails is removed.
 
 The Design review table in doc/ holds every finding of the Design review of the Furl plan, with its severity,
-its fix and the test, run or pending row that covers it.
+its fix and the test or run that covers it, or the pending row that says it is not covered yet.
 
 ## Layout
 
