@@ -45,8 +45,9 @@ def test_every_finding_has_one_row_of_four_columns():
     header, *rows = read_table(TABLE)
     assert header == COLUMNS
     assert all(len(row) == len(COLUMNS) for row in rows)
-    names = [re.match(r"(review R\d+|second review, case \d)\. ", row[0]).group(1) for row in rows]
-    assert sorted(names) == sorted(CASES)
+    names = [re.match(r"(review R\d+|second review, case \d)\. ", row[0]) for row in rows]
+    assert all(names), [row[0][:30] for row, name in zip(rows, names) if not name]
+    assert sorted(name.group(1) for name in names) == sorted(CASES)
 
 
 def test_severity_is_one_of_three_levels():
