@@ -51,12 +51,13 @@ Severity is one of three levels:
      - high
      - the select latch is open only while CLK_DEL is high, and RESTORE holds to CLK_DEL's fall. The restore
        bench drives CLK_DEL from furl_clkdel_1 at its largest load and moves D in the restore cycle
-     - pending ``review:R5``, ``bench:window``
+     - the check before layout (restore case, at tt, furl_clkdel_1 at 20 fF), then pending ``review:R5``,
+       ``bench:window``
    * - review R6. With CLK and CLK_DEL as free pins the logic exploration reaches both-high and both-low states
        and finds arcs that never occur in use
      - medium
-     - ``legal`` for the CLK/CLK_DEL pair in the configuration, with its reason
-     - pending ``review:R6``
+     - ``legal = "CLK ^ CLK_DEL"`` for furl_rzdfxtp_1 in the configuration, with its reason
+     - signoff's logic check, which passes for furl_rzdfxtp_1 at all five corners under that ``legal``
    * - review R7. A synchroniser's tau read at Q is flat, since Q moves only after the second edge, and reads
        better than dfxtp_1
      - high

@@ -109,15 +109,18 @@ class Abstract:
         gate = poly & diff
         self.pins = {}
         self.antenna = {}
+        li1_pin = _region(cell, "li1.pin")
         for text, pos in _labels(cell, "li1.label"):
-            if text not in self.dirs:
-                raise LefError(f"{gds_path}: li1 label {text!r} is no port of the schematic")
             if text in SUPPLY_USE:
                 raise LefError(f"{gds_path}: supply {text} is labelled on li1; supplies are met1 rails or wells")
             probe = db.Region(db.Box(pos.x - 1, pos.y - 1, pos.x + 1, pos.y + 1))
             shapes = li1.interacting(probe)
             if shapes.is_empty():
                 raise LefError(f"{gds_path}: label {text!r} at ({_um(pos.x)}, {_um(pos.y)}) is on no li1 shape")
+            if text not in self.dirs and not li1_pin.interacting(probe).is_empty():
+                raise LefError(f"{gds_path}: li1 pin label {text!r} is no port of the schematic")
+            if text not in self.dirs:
+                continue    # an inner node named for probes; its li1 stays under OBS
             self.pins[text] = self.pins.get(text, db.Region()) + shapes
             # antenna: gates that the pin reaches through its poly contacts, or drains under its contacts
             contacts = licon.interacting(shapes)

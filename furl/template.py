@@ -22,6 +22,7 @@ NPC_Y = (PC_Y - R.LICON / 2 - R.NPC_ENC_PLICON, PC_Y + R.LICON / 2 + R.NPC_ENC_P
 SIGNAL_LI_Y = (RAIL_LI_HALF + R.LI_SPACE, R.ROW_H - RAIL_LI_HALF - R.LI_SPACE)  # li.3 to the li1 rails
 SIDE_KEEPOUT = R.DIFF_SPACE / 2  # diffusion keeps half of diff/tap.3 from each side
 
+
 # licon windows for signal columns, so that their li1 (li.5: 0.08 beyond the licon) keeps li.3 to the rails
 N_SIGNAL_WINDOW = (SIGNAL_LI_Y[0] + R.LI_ENC_LICON_DIR, NDIFF_Y[1])
 P_SIGNAL_WINDOW = (PDIFF_Y[0], SIGNAL_LI_Y[1] - R.LI_ENC_LICON_DIR)
@@ -81,6 +82,11 @@ class RowCell:
         """Label a signal pin on li1: li1.pin over LI_BOX and the name at its centre."""
         x0, y0, x1, y1 = li_box
         self.box("li1.pin", x0, y0, x1, y1)
+        self.label("li1.label", net, (x0 + x1) / 2, (y0 + y1) / 2)
+
+    def node_label(self, net, li_box):
+        """Name an inner net on li1 with no pin, so that the extracted netlist keeps the name for probes."""
+        x0, y0, x1, y1 = li_box
         self.label("li1.label", net, (x0 + x1) / 2, (y0 + y1) / 2)
 
     def check_inside(self):

@@ -110,10 +110,20 @@ def test_a_label_on_no_li1_fails(tmp_path):
         lef.Abstract(gds, "furl_clkdel_1", cdl("furl_clkdel_1"))
 
 
-def test_a_label_that_is_no_port_fails(tmp_path):
-    gds = built(tmp_path, "furl_clkdel_1", lambda rc: rc.label("li1.label", "NOKIT", 0.69, 1.0))
+def test_a_pin_label_that_is_no_port_fails(tmp_path):
+    def add(rc):
+        rc.box("li1.pin", 0.6, 0.9, 0.77, 1.1)
+        rc.label("li1.label", "NOKIT", 0.69, 1.0)
+    gds = built(tmp_path, "furl_clkdel_1", add)
     with pytest.raises(lef.LefError, match="no port"):
         lef.Abstract(gds, "furl_clkdel_1", cdl("furl_clkdel_1"))
+
+
+def test_an_inner_node_label_stays_out_of_the_pins(tmp_path):
+    gds = built(tmp_path, "furl_clkdel_1", lambda rc: rc.label("li1.label", "inner", 0.26, 0.5))
+    abstract = lef.Abstract(gds, "furl_clkdel_1", cdl("furl_clkdel_1"))
+    assert set(abstract.pins) == {"CLK", "CLK_DEL"}
+    assert "PIN inner" not in abstract.text()
 
 
 def drop_labels(rc, layer, text):

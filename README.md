@@ -9,8 +9,9 @@ OpenROAD and times in OpenSTA.
 The scheme is the one of "Razor: A Low-Power Pipeline Based on Circuit-Level Timing Speculation" (sections 2
 and 2.1). The plan is the Furl architecture, and its known faults are in the Design review of the Furl plan.
 
-Two cells are drawn today and pass the drawn checks. The Razor flip-flops, the synchronisers, Liberty and the
-blocks are still to come, and `signoff/pending` lists them.
+Three cells are drawn today. furl_clkdel_1 and furl_errcmb4_1 pass every drawn check. The Razor flip-flop
+furl_rzdfxtp_1 passes LVS, extraction, LEF and logic, but it is still too wide (see below). The other Razor
+flip-flops, the synchronisers, Liberty and the blocks are still to come, and `signoff/pending` lists them.
 
 ## Cells
 
@@ -18,7 +19,7 @@ blocks are still to come, and `signoff/pending` lists them.
 |---|---|---|---|---|---|
 | furl_clkdel_1 | 0.1 | CLK_DEL = !CLK, the Razor flops' local delayed clock | 3 | 3.75 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass |
 | furl_errcmb4_1 | 0.1 | ERROR_L = E0_L & E1_L & E2_L & E3_L (active-low OR of errors) | 7 | 8.76 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass |
-| furl_rzdfxtp_1 | 0.1 | Razor flip-flop, drive 1 | | | not built |
+| furl_rzdfxtp_1 | 0.1 | Razor flip-flop, drive 1 | 92 | 115.11 | drawn, LVS, extraction, LEF, abutment, logic pass; DRC fails LU.2 and LU.3, area over its goal |
 | furl_rzdfxtp_2 | 0.1 | Razor flip-flop, drive 2 | | | not built |
 | furl_sync2_1 | 0.1 | two-stage synchroniser | | | not built |
 | furl_rzdfrtp_1 | 0.2 | Razor flip-flop with asynchronous reset | | | not built |
@@ -27,9 +28,9 @@ blocks are still to come, and `signoff/pending` lists them.
 | furl_sync2r_1 | 0.2 | two-stage synchroniser with reset | | | not built |
 | furl_hdfxtp_1 | 0.2 | resolution flip-flop | | | not built |
 
-Areas are signoff's placement outlines, in whole sites of 0.46 x 2.72 um. Both drawn cells meet their locked
-area goals. furl_clkdel_1 may take at most 5.0 um2 (the kit's clkinv_2) and furl_errcmb4_1 at most 8.76 um2 (the
-kit's and4_1).
+Areas are signoff's placement outlines, in whole sites of 0.46 x 2.72 um. furl_clkdel_1 and furl_errcmb4_1
+meet their locked area goals of 5.0 um2 (the kit's clkinv_2) and 8.76 um2 (the kit's and4_1). furl_rzdfxtp_1
+misses its goal of 80.0 um2 by 44%.
 
 Every cell has VPWR VGND VPB VNB, named and ordered as the kit's. Cells are tapless, and the flow places the
 kit's sky130_fd_sc_hd__tapvpwrvgnd_1.
@@ -42,6 +43,18 @@ flops and their local wire, taken as 20 fF until furl_rzdfxtp_1 is drawn and its
 **furl_errcmb4_1** is a NAND4 and an inverter. The pull-ups are 0.74 um hvt devices, the pull-down stack has
 four 0.65 um devices with E0_L nearest the NAND node, and the output inverter is 0.74/0.65 um. Its fast edge is
 ERROR_L falling, the one that a Razor error sends through the tree.
+
+**furl_rzdfxtp_1** holds 82 devices. The main flip-flop is a clocked-inverter master with the restore
+multiplexer in its feedback, and a transmission-gate slave. The shadow latch and the restore-select latch hold
+with a long-channel keeper whose pull-down is cut while the latch is open, because the input's hvt pull-ups
+cannot overdrive a full keeper. A NOR of CLK_DEL and the select opens the shadow. An AOI22 compares main_q with
+the shadow, and a NOR of that mismatch and the detector's output drives ERROR_L. The detector is a strong-nfet
+and a strong-pfet inverter on main_q. The inner nets main_q, shadow, detect, detect_lo and detect_hi are
+labelled on li1 without a pin, so the extracted netlist keeps their names for probes.
+
+The layout is 42.3 um wide, too wide for use. Its middle lies more than the 15 um of the latch-up rules LU.2 and
+LU.3 from the taps beside it, and OpenROAD-flow-scripts puts the kit's taps 28 um apart in each sky130hd row,
+so the cell cannot be placed between them. It must shrink to about 27.5 um, which also meets the area goal.
 
 We draw no nfet narrower than 0.42 um. The kit's rules allow 0.36 um under areaid.standardc, but the kit's
 ngspice models have no sky130_fd_pr__nfet_01v8 bin under 0.42 um ("could not find a valid modelname"), so
@@ -94,9 +107,10 @@ commands, so the Python packages are installed by `make`.
 `signoff` is a tool the project needs. It judges what Furl builds and builds nothing itself. Its last line is
 the verdict, and only **SIGNOFF PASS** is signed off.
 
-Today `signoff run signoff/furl.toml` ends in SIGNOFF OPEN. drc, abutment, lvs, pex, lef, original, logic,
-rebuilt and lock pass for the two cells. Every item that fails (Liberty, arcs, the routed block, the area goals
-of the cells not drawn yet) is on `signoff/pending`.
+Today `signoff run signoff/furl.toml` ends in SIGNOFF OPEN. abutment, lvs, pex, lef, original, logic, rebuilt
+and lock pass for the three cells, and drc for the two small ones. Every item that fails (furl_rzdfxtp_1's
+latch-up rules and area, Liberty, arcs, the routed block, the area goals of the cells not drawn yet) is on
+`signoff/pending`.
 
 `signoff/pending` is the one list of what is not met or not built yet. Keys of the form furl:CHECK:ITEM are
 signoff's own items. Every other key names a part of the specification that is not built or not covered yet,
@@ -117,6 +131,13 @@ contacted diffusion, poly contacts, li1 and poly straps, rail stubs) and the row
 `furl/template.py`. The template draws the outline on whole unithd sites, 0.48 um met1 rails on li1 with an mcon
 a site, and the nwell, nsdm, psdm, hvtp and npc edges at the heights of the kit's hd cells, so that a Furl cell
 abuts any hd cell in every flip.
+
+furl_rzdfxtp_1 is too large for hand-placed PCells, so its generator lists columns for `furl/stick.py`, left
+to right. A column is a gate (shared by the two rows or on one row only) or a contact column, and
+VGND and VPWR contacts join the rails. Every gate gets a poly contact and a li1 riser over the full height, and
+every net between columns gets one met1 track of five, 0.39 um apart. The generator's stage order was chosen
+so that no point is crossed by more nets than there are tracks. The price is width, because a riser keeps
+0.34 um from each contact strap.
 
 Rule values live in `furl/rules.py`, each named after the kit's rule, and a PCell refuses a size that breaks
 one. Layer names are the kit's (`furl/layers.py`). `furl/lef.py` writes each LEF abstract from the layout's
