@@ -89,10 +89,9 @@ class StickCell:
     on, or None for no diffusion. Contacts to VGND and VPWR join the rails; the others are li1 straps. Every gate
     has a poly contact at the template's PC_Y and a li1 riser through the gap."""
 
-    def __init__(self, rc, columns, tracks=None):
+    def __init__(self, rc, columns):
         self.rc, self.c = rc, rc.cell
         self.columns = [Column(n, p) for n, p in columns]
-        self.tracks = dict(tracks or {})
         self._place()
 
     def _place(self):
@@ -256,9 +255,6 @@ class StickCell:
 
     def _route(self):
         nets = {net: terms for net, terms in self._nets().items() if len({t.column for t in terms}) > 1}
-        for net, terms in self._nets().items():
-            if len(terms) == 2 and terms[0].column == terms[1].column:
-                raise RouteError(f"net {net} has an n and a p strap in one column that are not merged")
         domains = {net: sorted(self._domain(terms)) for net, terms in nets.items()}
         spans = {net: (terms[0].x - MET1_END, terms[-1].x + MET1_END) for net, terms in nets.items()}
         # vertical order: in a column, an n strap's track lies below the p strap's
@@ -286,13 +282,13 @@ class StickCell:
             return True
 
         budget = [SEARCH_STEPS]
+        deepest = [0]
 
         def search(i):
             if i == len(order):
                 return True
             budget[0] -= 1
-            if i > getattr(self, "deepest", -1):
-                self.deepest = i
+            deepest[0] = max(deepest[0], i)
             if budget[0] < 0:
                 return False
             net = order[i]
@@ -305,7 +301,7 @@ class StickCell:
             return False
 
         if not search(0):
-            raise RouteError(f"net {order[self.deepest]} finds no met1 track; " + self.congestion(spans))
+            raise RouteError(f"net {order[deepest[0]]} finds no met1 track; " + self.congestion(spans))
         self.chosen = chosen
         half = MET1_LAND_H / 2
         for net, k in chosen.items():

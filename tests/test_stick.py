@@ -118,3 +118,15 @@ def test_the_razor_flop_floorplan_routes():
     rc = furl_rzdfxtp_1.build()
     texts = {s.text_string for s in rc.cell.shapes(rc.layout.layer(*LAYERS["li1.label"])).each() if s.is_text()}
     assert {"main_q", "shadow", "detect", "detect_lo", "detect_hi"} <= texts
+
+
+def test_an_n_strap_routes_below_the_p_strap_of_its_column():
+    sys.path.insert(0, os.path.join(ROOT, "cells", "furl_rzdfxtp_1"))
+    import furl_rzdfxtp_1
+    sc = stick.StickCell(T.RowCell("probe", 120), furl_rzdfxtp_1.columns())
+    sc.draw()
+    mixed = [(c.n, c.p) for c in sc.columns if not c.is_gate and c.n in sc.chosen and c.p in sc.chosen
+             and c.n != c.p]
+    assert mixed
+    for n_net, p_net in mixed:
+        assert sc.chosen[n_net] < sc.chosen[p_net]
