@@ -22,6 +22,12 @@ NPC_Y = (PC_Y - R.LICON / 2 - R.NPC_ENC_PLICON, PC_Y + R.LICON / 2 + R.NPC_ENC_P
 SIGNAL_LI_Y = (RAIL_LI_HALF + R.LI_SPACE, R.ROW_H - RAIL_LI_HALF - R.LI_SPACE)  # li.3 to the li1 rails
 SIDE_KEEPOUT = R.DIFF_SPACE / 2  # diffusion keeps half of diff/tap.3 from each side
 
+# two rows of poly contacts, for cells whose n FETs are at most 0.42 um and p FETs at most 0.64 um wide: the low
+# row keeps licon.14 above the n diffusion, the high row licon.9 below a psdm band that starts higher
+PAD_ROWS = (0.93, 1.525)
+PSDM_TWO_ROWS = 1.72
+NPC_TWO_ROWS = (PAD_ROWS[0] - R.LICON / 2 - R.NPC_ENC_PLICON, PAD_ROWS[1] + R.LICON / 2 + R.NPC_ENC_PLICON)
+
 
 # licon windows for signal columns, so that their li1 (li.5: 0.08 beyond the licon) keeps li.3 to the rails
 N_SIGNAL_WINDOW = (SIGNAL_LI_Y[0] + R.LI_ENC_LICON_DIR, NDIFF_Y[1])
@@ -36,7 +42,7 @@ class RowCell:
     """A cell SITES unithd sites wide, with rails, wells, implants, hvtp, npc band, areaid.standardc,
     prBoundary and the supply labels drawn; the generator adds devices, straps and pin labels."""
 
-    def __init__(self, name, sites):
+    def __init__(self, name, sites, pad_rows=1):
         if int(sites) != sites or sites < 1:
             raise pcells.RuleError(f"a row cell is a whole number of unithd sites, not {sites}")
         self.layout = db.Layout()
@@ -45,6 +51,7 @@ class RowCell:
         self.name = name
         self.sites = int(sites)
         self.width = R.snap(self.sites * R.SITE_W)
+        self.pad_rows = pad_rows
         self._frame()
 
     def box(self, layer, x0, y0, x1, y1):
@@ -56,10 +63,11 @@ class RowCell:
         self.box("areaid.standardc", 0, 0, w, h)
         self.box("nwell", -NWELL_OVERHANG, NWELL_Y, w + NWELL_OVERHANG, NWELL_TOP)
         self.box("nsdm", 0, NSDM_Y[0], w, NSDM_Y[1])
-        self.box("psdm", 0, PSDM_Y[0], w, PSDM_Y[1])
+        self.box("psdm", 0, PSDM_Y[0] if self.pad_rows == 1 else PSDM_TWO_ROWS, w, PSDM_Y[1])
         self.box("hvtp", 0, HVTP_Y[0], w, HVTP_Y[1])
         # npc full width, as most hd cells draw it, so that it merges with a neighbour's (npc.2)
-        self.box("npc", 0, NPC_Y[0], w, NPC_Y[1])
+        self.box("npc", 0, *((NPC_Y[0], w, NPC_Y[1]) if self.pad_rows == 1 else
+                              (NPC_TWO_ROWS[0], w, NPC_TWO_ROWS[1])))
         for y, net in ((0.0, "VGND"), (h, "VPWR")):
             self.box("li1", 0, y - RAIL_LI_HALF, w, y + RAIL_LI_HALF)
             self.box("met1", 0, y - RAIL_MET1_HALF, w, y + RAIL_MET1_HALF)

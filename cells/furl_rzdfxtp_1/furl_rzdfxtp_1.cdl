@@ -29,12 +29,9 @@ XMN8 master select_nx restore_mux VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP8 master select restore_mux VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMN9 shadow select restore_mux VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP9 shadow select_nx restore_mux VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* master latch: forward inverter to the slave
-XMN10 master_b master_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP10 master_b master_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * slave latch, open while CLK is high: transmission gate, forward inverter
-XMN11 master_b clk_p main_q VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP11 master_b clk_n main_q VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMN11 master clk_p main_q VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP11 master clk_n main_q VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMN12 slave_n main_q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP12 slave_n main_q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * slave latch: clocked feedback inverter, driving while CLK is low
@@ -43,17 +40,18 @@ XMN14 slave_fb_n clk_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP13 main_q slave_n slave_fb_p VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP14 slave_fb_p clk_p VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * output driver
-XMN15 Q slave_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN15 Q slave_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XMP15 Q slave_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 * restore-select latch, open while CLK_DEL is high: clocked input inverter
 XMN16 select_n RESTORE select_in_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN17 select_in_n CLK_DEL VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP16 select_n RESTORE select_in_p VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP17 select_in_p clk_del_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* restore-select latch: long-channel keeper, its pull-down cut while the latch is open, and forward inverter
-XMN18 select_n select select_fb_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
+* restore-select latch: keeper with a long-channel pull-up and its pull-down cut while the latch is open,
+* and forward inverter
+XMN18 select_n select select_fb_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN39 select_fb_n clk_del_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP18 select_n select VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
+XMP18 select_n select VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5
 XMN19 select select_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP19 select select_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * shadow enable: open while CLK_DEL is low and the select is clear
@@ -68,14 +66,15 @@ XMN23 shadow_n D shadow_in_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN24 shadow_in_n shadow_en VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP23 shadow_n D shadow_in_p VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP24 shadow_in_p shadow_en_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* shadow latch: long-channel keeper, its pull-down cut while the shadow is open, and forward inverter
-XMN25 shadow_n shadow shadow_fb_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
+* shadow latch: keeper with a long-channel pull-up and its pull-down cut while the shadow is open, and
+* forward inverter
+XMN25 shadow_n shadow shadow_fb_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN40 shadow_fb_n shadow_en_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP25 shadow_n shadow VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
+XMP25 shadow_n shadow VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5
 XMN26 shadow shadow_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP26 shadow shadow_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * metastability detector: Inv_n (strong nfet, low threshold), Inv_p (strong pfet, high threshold)
-XMN27 detect_lo main_q VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN27 detect_lo main_q VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XMP27 detect_lo main_q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.60
 XMN28 detect_hi main_q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.60
 XMP28 detect_hi main_q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15

@@ -1,11 +1,11 @@
 import sys
 
-from furl import stick, template as T
-from furl.stick import G, PASS
+from furl import compact, template as T
+from furl.compact import G, PASS
 
 NAME = "furl_rzdfxtp_1"
 RAIL = ("VGND", "VPWR")
-KEEPER_L = 1.0
+KEEPER_L = 0.5
 
 
 def both(signal, wn=0.42, wp=0.42, l=0.15):
@@ -20,12 +20,17 @@ def p_only(signal, w=0.42, l=0.15):
     return (PASS, G(signal, w, l))
 
 
+def split(n_signal, p_signal):
+    """An n gate and a p gate of two signals, which the compactor may draw in one column."""
+    return [n_only(n_signal), p_only(p_signal)]
+
+
 def latch(data, open_n, open_p, node_n, node):
-    """Clocked input inverter, long-channel keeper clocked on its n side, and forward inverter.
+    """Clocked input inverter, keeper, and forward inverter.
 
     The keeper's pull-down is cut while the latch is open, because the input's hvt pull-ups could not
-    overdrive it; the weak pull-up keeper alone loses easily to the input's nfets."""
-    return [RAIL, n_only(open_n), p_only(open_p), both(data), (node_n, node_n), both(node, l=KEEPER_L),
+    overdrive it; its long-channel pull-up alone loses easily to the input's nfets."""
+    return [RAIL, *split(open_n, open_p), both(data), (node_n, node_n), n_only(node), p_only(node, l=KEEPER_L),
             n_only(open_p), RAIL, both(node_n), (node, node)]
 
 
@@ -36,18 +41,19 @@ def stages():
         "enable": [("VGND", "shadow_en"), both("select", wp=0.64), ("shadow_en", PASS), both("CLK_DEL", wp=0.64),
                    RAIL, both("shadow_en", wp=0.64), ("shadow_en_n", "shadow_en_n")],
         "shadow": latch("D", "shadow_en", "shadow_en_n", "shadow_n", "shadow"),
-        "mux": [RAIL, both("select"), ("select_nx", "select_nx"),
-                ("shadow", "shadow"), p_only("select_nx"), n_only("select"), ("restore_mux", "restore_mux"),
-                p_only("select"), n_only("select_nx"), ("master", "master"), both("master_n"), RAIL],
-        "master": [("master_n", "master_n"), both("D"), n_only("clk_n"), p_only("clk_p"), RAIL, n_only("clk_p"),
-                   p_only("clk_n"), both("restore_mux"), ("master_n", "master_n")],
+        "mux": [RAIL, both("select"), ("select_nx", "select_nx"), ("shadow", "shadow"), *split("select", "select_nx"),
+                ("restore_mux", "restore_mux"), *split("select_nx", "select"), ("master", "master"),
+                both("master_n"), RAIL],
+        "master": [("master_n", "master_n"), both("D"), *split("clk_n", "clk_p"), RAIL, *split("clk_p", "clk_n"),
+                   both("restore_mux"), ("master_n", "master_n")],
         "clock": [("clk_n", "clk_n"), both("CLK", wp=0.64), RAIL, both("clk_n", wp=0.64), ("clk_p", "clk_p")],
-        "slave": [RAIL, both("master_n"), ("master_b", "master_b"), n_only("clk_p"), p_only("clk_n"),
-                  ("main_q", "main_q"), both("slave_n"), n_only("clk_n"), p_only("clk_p"), RAIL, both("main_q"),
-                  ("slave_n", "slave_n")],
-        "output": [RAIL, both("slave_n", wn=0.65, wp=1.0), ("Q", "Q")],
-        "detector": [RAIL, n_only("main_q", w=0.65), p_only("main_q", l=0.6), ("detect_lo", "detect_lo"),
-                     ("detect_hi", "detect_hi"), n_only("main_q", l=0.6), p_only("main_q", w=1.0), RAIL,
+        "slave": [("master", "master"), *split("clk_p", "clk_n"), ("main_q", "main_q"), both("slave_n"),
+                  *split("clk_n", "clk_p"), RAIL, both("main_q"), ("slave_n", "slave_n")],
+        "output": [RAIL, both("slave_n", wp=0.5), ("Q", "Q"), both("slave_n", wp=0.5), RAIL],
+        "detector": [RAIL, n_only("main_q"), p_only("main_q", l=0.6), ("detect_lo", "detect_lo"),
+                     (G("main_q", 0.42), None), ("VGND", None),
+                     (None, "VPWR"), (None, G("main_q", 0.5)), ("detect_hi", "detect_hi"),
+                     n_only("main_q", l=0.6), p_only("main_q", w=0.5), RAIL,
                      RAIL, both("detect_hi"), ("detect_hi_n", "detect_hi_n"),
                      ("VGND", "detect"), both("detect_hi_n", wp=0.64), ("detect", PASS),
                      both("detect_lo", wp=0.64), RAIL],
@@ -60,33 +66,37 @@ def stages():
     }
 
 
-# stage order and mirroring, chosen so that no more nets cross any point than there are met1 tracks
-ORDER = [("detector", True), ("error", False), ("compare", False), ("output", False), ("slave", True),
-         ("clock", True), ("master", True), ("mux", True), ("select", True), ("enable", False),
-         ("shadow", True)]
+# stage order and mirroring, from a seeded search that routes and compacts every trial (order.py beside this)
+ORDER = [("error", True), ("detector", True), ("output", True), ("compare", False), ("clock", False),
+         ("slave", True), ("master", False), ("mux", True), ("shadow", False), ("enable", True),
+         ("select", True)]
 
 
-def columns():
+def columns(order=ORDER):
     parts = stages()
-    return [col for name, mirrored in ORDER for col in (parts[name][::-1] if mirrored else parts[name])]
+    return [col for name, mirrored in order for col in (parts[name][::-1] if mirrored else parts[name])]
 
 
-def build():
-    probe = stick.StickCell(T.RowCell(NAME, 1), columns())
-    rc = T.RowCell(NAME, probe.sites())
-    sc = stick.StickCell(rc, columns())
-    sc.draw()
+def build(order=ORDER):
+    probe = compact.CompactCell(T.RowCell(NAME, 1, pad_rows=2), columns(order))
+    probe.route()
+    probe.place()
+    rc = T.RowCell(NAME, probe.sites(), pad_rows=2)
+    cell = compact.CompactCell(rc, columns(order))
+    cell.route()
+    cell.place()
+    cell.draw()
 
     # PINS
     for net in ("CLK", "CLK_DEL", "D", "RESTORE"):
-        rc.pin(net, sc.riser(net))
+        rc.pin(net, cell.li1(net, gate=True))
     for net in ("Q", "ERROR_L"):
-        rc.pin(net, sc.strap(net))
+        rc.pin(net, cell.li1(net, gate=False))
 
     # probed inner nodes: main output, shadow, the detector's two inverters and its output
     for net in ("main_q", "shadow", "detect_lo", "detect_hi"):
-        rc.node_label(net, sc.strap(net))
-    rc.node_label("detect", sc.riser("detect"))
+        rc.node_label(net, cell.li1(net, gate=False))
+    rc.node_label("detect", cell.li1("detect", gate=True))
     return rc
 
 

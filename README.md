@@ -19,7 +19,7 @@ flip-flops, the synchronisers, Liberty and the blocks are still to come, and `si
 |---|---|---|---|---|---|
 | furl_clkdel_1 | 0.1 | CLK_DEL = !CLK, the Razor flops' local delayed clock | 3 | 3.75 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass |
 | furl_errcmb4_1 | 0.1 | ERROR_L = E0_L & E1_L & E2_L & E3_L (active-low OR of errors) | 7 | 8.76 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass |
-| furl_rzdfxtp_1 | 0.1 | Razor flip-flop, drive 1 | 92 | 115.11 | drawn, LVS, extraction, LEF, abutment, logic pass; DRC fails LU.2 and LU.3, area over its goal |
+| furl_rzdfxtp_1 | 0.1 | Razor flip-flop, drive 1 | 72 | 90.09 | drawn, LVS, extraction, LEF, abutment, logic pass; DRC fails LU.2 and LU.3, area over its goal |
 | furl_rzdfxtp_2 | 0.1 | Razor flip-flop, drive 2 | | | not built |
 | furl_sync2_1 | 0.1 | two-stage synchroniser | | | not built |
 | furl_rzdfrtp_1 | 0.2 | Razor flip-flop with asynchronous reset | | | not built |
@@ -30,31 +30,37 @@ flip-flops, the synchronisers, Liberty and the blocks are still to come, and `si
 
 Areas are signoff's placement outlines, in whole sites of 0.46 x 2.72 um. furl_clkdel_1 and furl_errcmb4_1
 meet their locked area goals of 5.0 um2 (the kit's clkinv_2) and 8.76 um2 (the kit's and4_1). furl_rzdfxtp_1
-misses its goal of 80.0 um2 by 44%.
+misses its goal of 80.0 um2 by 13%.
 
 Every cell has VPWR VGND VPB VNB, named and ordered as the kit's. Cells are tapless, and the flow places the
 kit's sky130_fd_sc_hd__tapvpwrvgnd_1.
 
 **furl_clkdel_1** is a clock inverter with balanced edges. Two sky130_fd_pr__pfet_01v8_hvt pull-ups of 1.0 um
 work against one sky130_fd_pr__nfet_01v8 pull-down of 0.60 um. We sized it for the CLK_DEL pins of four Razor
-flops and their local wire, taken as 20 fF until furl_rzdfxtp_1 is drawn and its CLK_DEL pin is characterised
-(pending row `cell:clkdel_load`).
+flops and their local wire, taken as 20 fF until furl_rzdfxtp_1's CLK_DEL pin is characterised (pending row
+`cell:clkdel_load`).
 
 **furl_errcmb4_1** is a NAND4 and an inverter. The pull-ups are 0.74 um hvt devices, the pull-down stack has
 four 0.65 um devices with E0_L nearest the NAND node, and the output inverter is 0.74/0.65 um. Its fast edge is
 ERROR_L falling, the one that a Razor error sends through the tree.
 
-**furl_rzdfxtp_1** holds 82 devices. The main flip-flop is a clocked-inverter master with the restore
-multiplexer in its feedback, and a transmission-gate slave. The shadow latch and the restore-select latch hold
-with a long-channel keeper whose pull-down is cut while the latch is open, because the input's hvt pull-ups
-cannot overdrive a full keeper. A NOR of CLK_DEL and the select opens the shadow. An AOI22 compares main_q with
+**furl_rzdfxtp_1** holds 80 devices. The main flip-flop is a clocked-inverter master with the restore
+multiplexer in its feedback, and a transmission-gate slave fed by the master's own forward inverter. (A second
+inverter there kept main_q from following a hanging master, and the detector case of the check before layout
+failed.) The shadow latch and the restore-select latch hold with a keeper whose pull-down is cut while the
+latch is open, because the input's hvt pull-ups cannot overdrive a full keeper. Its 0.5 um long pull-up loses
+easily to the input's nfets. A NOR of CLK_DEL and the select opens the shadow. An AOI22 compares main_q with
 the shadow, and a NOR of that mismatch and the detector's output drives ERROR_L. The detector is a strong-nfet
 and a strong-pfet inverter on main_q. The inner nets main_q, shadow, detect, detect_lo and detect_hi are
 labelled on li1 without a pin, so the extracted netlist keeps their names for probes.
 
-The layout is 42.3 um wide, too wide for use. Its middle lies more than the 15 um of the latch-up rules LU.2 and
-LU.3 from the taps beside it, and OpenROAD-flow-scripts puts the kit's taps 28 um apart in each sky130hd row,
-so the cell cannot be placed between them. It must shrink to about 27.5 um, which also meets the area goal.
+The layout is 33.1 um wide, still too wide for use. Its middle lies more than the 15 um of the latch-up rules
+LU.2 and LU.3 from the taps beside it, and OpenROAD-flow-scripts puts the kit's taps 28 um apart in each
+sky130hd row, so the cell cannot be placed between them. It must shrink to about 27.5 um, which also meets the
+area goal.
+
+The check before layout (doc/rzdfxtp_check.rst) runs the early, late, restore and detector cases in ngspice
+on the schematic and on the extracted layout, with CLK_DEL from a furl_clkdel_1.
 
 We draw no nfet narrower than 0.42 um. The kit's rules allow 0.36 um under areaid.standardc, but the kit's
 ngspice models have no sky130_fd_pr__nfet_01v8 bin under 0.42 um ("could not find a valid modelname"), so
@@ -132,12 +138,17 @@ contacted diffusion, poly contacts, li1 and poly straps, rail stubs) and the row
 a site, and the nwell, nsdm, psdm, hvtp and npc edges at the heights of the kit's hd cells, so that a Furl cell
 abuts any hd cell in every flip.
 
-furl_rzdfxtp_1 is too large for hand-placed PCells, so its generator lists columns for `furl/stick.py`, left
-to right. A column is a gate (shared by the two rows or on one row only) or a contact column, and
-VGND and VPWR contacts join the rails. Every gate gets a poly contact and a li1 riser over the full height, and
-every net between columns gets one met1 track of five, 0.39 um apart. The generator's stage order was chosen
-so that no point is crossed by more nets than there are tracks. The price is width, because a riser keeps
-0.34 um from each contact strap.
+furl_rzdfxtp_1 is too large for hand-placed PCells, so its generator lists columns for `furl/compact.py`,
+left to right. A column is a gate (shared by the two rows or on one row only) or a contact column, and VGND
+and VPWR contacts join the rails. Poly contacts sit in two rows between the diffusions (the template's
+`pad_rows=2` raises its psdm edge and widens its npc band for them), so an n-only and a p-only gate may share
+an x. Every net between columns gets one of six met1 tracks 0.34 um apart, and each contact strap or pad
+reaches its track in li1. Columns are then placed left to right, each as close as the kit's spacing rules
+between its shapes and its neighbours' allow, with each pad moved up to 0.125 um off its gate where that
+helps. The stage order and mirroring come from a seeded random search for the narrowest cell
+that routes (`cells/furl_rzdfxtp_1/order.py SEED RESTARTS STEPS`, a fixed count of trials). Run as `order.py 31
+1 20` on 2026-12-19, it started from the drawn order and found none narrower than its 32.69 um of columns. The price is still width, because a pad keeps 0.34 um from any full contact strap
+beside it and n FETs stay at 0.42 um and p FETs at 0.64 um or less to leave room for the two pad rows.
 
 Rule values live in `furl/rules.py`, each named after the kit's rule, and a PCell refuses a size that breaks
 one. Layer names are the kit's (`furl/layers.py`). `furl/lef.py` writes each LEF abstract from the layout's
@@ -146,15 +157,17 @@ labels and the schematic's pin directions, with antenna gate and diffusion areas
 ## Budget
 
 The times below were measured by `.ci/run` on a clean clone with an empty HOME, on the 8-core development
-machine on 2026-12-19. The layout row is make's stage time less the set-up it prints. The budgets are the Furl architecture's section
-10, for the 8-core CI machine. Stages not built yet show no figure.
+machine on 2026-12-19, while one ngspice run of another job shared the machine. The layout row is make's stage
+time less the set-up it prints. The signoff row holds the drawn checks, logic and the kit comparison bench for
+the three cells. The budgets are the Furl architecture's section 10, for the 8-core CI machine. Stages not
+built yet show no figure.
 
 | stage | budget | measured |
 |---|---|---|
-| set-up (venv, pip) | 2 min | 15 s |
-| layouts, extraction, LEF (two cells) | 2 min | 6 s |
+| set-up (venv, pip) | 2 min | 14 s |
+| layouts, extraction, LEF (three cells) | 2 min | 8 s |
 | characterisation, three corners | 12 min | not built |
 | blocks (OpenROAD-flow-scripts) | 8 min | not built |
 | pytest | 4 min | 1 s |
-| signoff run signoff/furl.toml | 20 min | 12 s |
+| signoff run signoff/furl.toml (three cells) | 20 min | 41 s |
 | signoff run signoff/ks16.toml | 10 min | not built |
