@@ -17,13 +17,14 @@ N_LI = (T.SIGNAL_LI_Y[0], R.snap(N_LICON[1] + R.LI_ENC_LICON_DIR))
 P_LI = (R.snap(P_LICON[0] - R.LI_ENC_LICON_DIR), T.SIGNAL_LI_Y[1])
 PAD_HALF_Y = R.snap(R.LICON / 2 + R.POLY_ENC_LICON_DIR)
 PAD_HALF_X = R.snap(R.LICON / 2 + R.POLY_ENC_LICON)
-OFFSETS = (0.0, -0.125, 0.125)
+OFFSETS = (0.0, -0.125, 0.125, -0.2, 0.2)
 # six met1 tracks 0.34 um apart: 0.14 um wires, with an mcon landing of 0.29 x 0.23 um at each terminal (m1.4,
 # m1.5); T1 to T4 are reached from the pad rows without coming near a rail contact's li1
 TRACKS = (0.505, 0.845, 1.185, 1.525, 1.865, 2.205)
 MET1_END = R.snap(R.MCON / 2 + R.MET1_ENC_MCON_DIR)
 MET1_LAND_H = R.snap(R.MCON + 2 * R.MET1_ENC_MCON)
 WINDOW = 8                  # columns back that a new column's shapes are checked against
+LOOKAHEAD = 1               # columns placed ahead to judge a column's pad offsets
 
 # spacing between shapes of two columns, whatever their nets: (layer, layer) -> um. "diffx" is the part of a
 # contact column's diffusion that belongs only to the wider of its two sides
@@ -118,7 +119,8 @@ class CompactCell:
     # PADS AND TERMINALS
     @staticmethod
     def _rows(col):
-        """{row: pad height} of a gate column: an n gate's pad low, a p gate's high, a shared gate's low."""
+        """{row: pad height} of a gate column: an n gate's pad low, a p gate's high, and a shared gate's low,
+        which placement may still raise."""
         n, p = col.n, col.p
         if isinstance(n, G) and isinstance(p, G):
             if n.signal != p.signal or n.l != p.l:
@@ -324,14 +326,14 @@ class CompactCell:
                 keys = [(i, r) for r in self.pad_row[i]]
                 choices = [dict(zip(keys, combo)) for combo in _product(OFFSETS, len(keys))]
                 if "both" in self.pad_row[i]:
-                    choices = [dict(c, **{}) | {(i, "row"): y} for c in choices for y in (LO, HI)]
+                    choices = [c | {(i, "row"): y} for c in choices for y in (LO, HI)]
             for choice in choices:
                 trial = {**self.offsets, **choice}
                 xi = self._position(i, x, trial)
-                score = xi
-                if i + 1 < len(cols):
-                    x[i] = xi
-                    score = self._position(i + 1, x, trial)
+                # judged by where the next columns land with their pads on their gates
+                x[i] = score = xi
+                for j in range(i + 1, min(i + 1 + LOOKAHEAD, len(cols))):
+                    x[j] = score = self._position(j, x, trial)
                 if best is None or score < best[0] - pcells.EPS:
                     best = (score, xi, choice)
             self.offsets.update(best[2])

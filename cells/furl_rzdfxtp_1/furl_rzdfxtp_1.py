@@ -41,14 +41,13 @@ def stages():
         "enable": [("VGND", "shadow_en"), both("select", wp=0.64), ("shadow_en", PASS), both("CLK_DEL", wp=0.64),
                    RAIL, both("shadow_en", wp=0.64), ("shadow_en_n", "shadow_en_n")],
         "shadow": latch("D", "shadow_en", "shadow_en_n", "shadow_n", "shadow"),
-        "mux": [RAIL, both("select"), ("select_nx", "select_nx"), ("shadow", "shadow"), *split("select", "select_nx"),
-                ("restore_mux", "restore_mux"), *split("select_nx", "select"), ("master", "master"),
-                both("master_n"), RAIL],
-        "master": [("master_n", "master_n"), both("D"), *split("clk_n", "clk_p"), RAIL, *split("clk_p", "clk_n"),
+        "mux": [("shadow", "shadow"), *split("select", "select_n"), ("restore_mux", "restore_mux"),
+                *split("select_n", "select"), ("master", "master"), both("master_n"), RAIL],
+        "master": [("master_n", "master_n"), both("D"), *split("clk_n", "CLK"), RAIL, *split("CLK", "clk_n"),
                    both("restore_mux"), ("master_n", "master_n")],
-        "clock": [("clk_n", "clk_n"), both("CLK", wp=0.64), RAIL, both("clk_n", wp=0.64), ("clk_p", "clk_p")],
-        "slave": [("master", "master"), *split("clk_p", "clk_n"), ("main_q", "main_q"), both("slave_n"),
-                  *split("clk_n", "clk_p"), RAIL, both("main_q"), ("slave_n", "slave_n")],
+        "clock": [("clk_n", "clk_n"), both("CLK", wp=0.64), RAIL],
+        "slave": [("master", "master"), *split("CLK", "clk_n"), ("main_q", "main_q"), both("slave_n"),
+                  *split("clk_n", "CLK"), RAIL, both("main_q"), ("slave_n", "slave_n")],
         "output": [RAIL, both("slave_n", wp=0.5), ("Q", "Q"), both("slave_n", wp=0.5), RAIL],
         "detector": [RAIL, n_only("main_q"), p_only("main_q", l=0.6), ("detect_lo", "detect_lo"),
                      (G("main_q", 0.42), None), ("VGND", None),
@@ -67,9 +66,9 @@ def stages():
 
 
 # stage order and mirroring, from a seeded search that routes and compacts every trial (order.py beside this)
-ORDER = [("error", True), ("detector", True), ("output", True), ("compare", False), ("clock", False),
-         ("slave", True), ("master", False), ("mux", True), ("shadow", False), ("enable", True),
-         ("select", True)]
+ORDER = [("error", True), ("detector", True), ("output", False), ("compare", False), ("slave", True),
+         ("clock", True), ("master", True), ("mux", True), ("shadow", True), ("select", False),
+         ("enable", True)]
 
 
 def columns(order=ORDER):

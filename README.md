@@ -19,7 +19,7 @@ flip-flops, the synchronisers, Liberty and the blocks are still to come, and `si
 |---|---|---|---|---|---|
 | furl_clkdel_1 | 0.1 | CLK_DEL = !CLK, the Razor flops' local delayed clock | 3 | 3.75 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass |
 | furl_errcmb4_1 | 0.1 | ERROR_L = E0_L & E1_L & E2_L & E3_L (active-low OR of errors) | 7 | 8.76 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass |
-| furl_rzdfxtp_1 | 0.1 | Razor flip-flop, drive 1 | 72 | 90.09 | drawn, LVS, extraction, LEF, abutment, logic pass; DRC fails LU.2 and LU.3, area over its goal |
+| furl_rzdfxtp_1 | 0.1 | Razor flip-flop, drive 1 | 68 | 85.08 | drawn, LVS, extraction, LEF, abutment, logic pass; DRC fails LU.2 and LU.3, area over its goal |
 | furl_rzdfxtp_2 | 0.1 | Razor flip-flop, drive 2 | | | not built |
 | furl_sync2_1 | 0.1 | two-stage synchroniser | | | not built |
 | furl_rzdfrtp_1 | 0.2 | Razor flip-flop with asynchronous reset | | | not built |
@@ -30,7 +30,7 @@ flip-flops, the synchronisers, Liberty and the blocks are still to come, and `si
 
 Areas are signoff's placement outlines, in whole sites of 0.46 x 2.72 um. furl_clkdel_1 and furl_errcmb4_1
 meet their locked area goals of 5.0 um2 (the kit's clkinv_2) and 8.76 um2 (the kit's and4_1). furl_rzdfxtp_1
-misses its goal of 80.0 um2 by 13%.
+misses its goal of 80.0 um2 by 6%.
 
 Every cell has VPWR VGND VPB VNB, named and ordered as the kit's. Cells are tapless, and the flow places the
 kit's sky130_fd_sc_hd__tapvpwrvgnd_1.
@@ -44,8 +44,9 @@ flops and their local wire, taken as 20 fF until furl_rzdfxtp_1's CLK_DEL pin is
 four 0.65 um devices with E0_L nearest the NAND node, and the output inverter is 0.74/0.65 um. Its fast edge is
 ERROR_L falling, the one that a Razor error sends through the tree.
 
-**furl_rzdfxtp_1** holds 80 devices. The main flip-flop is a clocked-inverter master with the restore
-multiplexer in its feedback, and a transmission-gate slave fed by the master's own forward inverter. (A second
+**furl_rzdfxtp_1** holds 76 devices. The main flip-flop is a clocked-inverter master with the restore
+multiplexer in its feedback, and a transmission-gate slave fed by the master's own forward inverter. One
+inverter makes clk_n, and CLK itself is the other clock phase. (A second
 inverter there kept main_q from following a hanging master, and the detector case of the check before layout
 failed.) The shadow latch and the restore-select latch hold with a keeper whose pull-down is cut while the
 latch is open, because the input's hvt pull-ups cannot overdrive a full keeper. Its 0.5 um long pull-up loses
@@ -54,7 +55,7 @@ the shadow, and a NOR of that mismatch and the detector's output drives ERROR_L.
 and a strong-pfet inverter on main_q. The inner nets main_q, shadow, detect, detect_lo and detect_hi are
 labelled on li1 without a pin, so the extracted netlist keeps their names for probes.
 
-The layout is 33.1 um wide, still too wide for use. Its middle lies more than the 15 um of the latch-up rules
+The layout is 31.3 um wide, still too wide for use. Its middle lies more than the 15 um of the latch-up rules
 LU.2 and LU.3 from the taps beside it, and OpenROAD-flow-scripts puts the kit's taps 28 um apart in each
 sky130hd row, so the cell cannot be placed between them. It must shrink to about 27.5 um, which also meets the
 area goal.
@@ -144,11 +145,13 @@ and VPWR contacts join the rails. Poly contacts sit in two rows between the diff
 `pad_rows=2` raises its psdm edge and widens its npc band for them), so an n-only and a p-only gate may share
 an x. Every net between columns gets one of six met1 tracks 0.34 um apart, and each contact strap or pad
 reaches its track in li1. Columns are then placed left to right, each as close as the kit's spacing rules
-between its shapes and its neighbours' allow, with each pad moved up to 0.125 um off its gate where that
-helps. The stage order and mirroring come from a seeded random search for the narrowest cell
-that routes (`cells/furl_rzdfxtp_1/order.py SEED RESTARTS STEPS`, a fixed count of trials). Run as `order.py 31
-1 20` on 2026-12-19, it started from the drawn order and found none narrower than its 32.69 um of columns. The price is still width, because a pad keeps 0.34 um from any full contact strap
-beside it and n FETs stay at 0.42 um and p FETs at 0.64 um or less to leave room for the two pad rows.
+between its shapes and its neighbours' allow, with each pad moved up to 0.2 um off its gate where that helps.
+
+The stage order and mirroring come from a seeded random search for the narrowest cell that routes
+(`cells/furl_rzdfxtp_1/order.py SEED RESTARTS STEPS`, a fixed count of trials). The drawn order is the
+narrowest that it found from seeds 1 to 6 (10 restarts of 200 steps each) on 2026-12-19, before the 0.2 um pad
+offsets were added. The price is still width, because a pad keeps 0.34 um from any full contact strap beside
+it, and n FETs stay at 0.42 um and p FETs at 0.64 um or less to leave room for the two pad rows.
 
 Rule values live in `furl/rules.py`, each named after the kit's rule, and a PCell refuses a size that breaks
 one. Layer names are the kit's (`furl/layers.py`). `furl/lef.py` writes each LEF abstract from the layout's
