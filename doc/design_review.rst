@@ -51,8 +51,8 @@ Severity is one of three levels:
      - high
      - the select latch is open only while CLK_DEL is high, and RESTORE holds to CLK_DEL's fall. The restore
        bench drives CLK_DEL from furl_clkdel_1 at its largest load and moves D in the restore cycle
-     - the check before layout (restore case, at tt, furl_clkdel_1 at 20 fF), then pending ``review:R5``,
-       ``bench:window``
+     - the restore case of the Razor flop check (tt, schematic and extracted layout, furl_clkdel_1 at 20 fF),
+       which passes; then pending ``review:R5``, ``bench:window``
    * - review R6. With CLK and CLK_DEL as free pins the logic exploration reaches both-high and both-low states
        and finds arcs that never occur in use
      - medium
@@ -73,7 +73,9 @@ Severity is one of three levels:
        while Q is mid-rail
      - high
      - the detector's output node is labelled and judged in a case where the XOR alone does not flag
-     - pending ``review:R9``, ``bench:detector``, ``fault:detector_cut``
+     - the detector case of the Razor flop check judges the labelled node at tt, and misses on the extracted
+       layout, where detect rises 33 ps after a bisected hang ends; pending ``review:R9``,
+       ``bench:detector``, ``fault:detector_cut``
    * - review R10. With a new ngspice process for each measurement, a Razor flop takes about 4,800 CPU-s a
        corner
      - medium

@@ -1,0 +1,337 @@
+Razor flip-flop check on schematic and layout
+=============================================
+
+furl_rzdfxtp_1 has a schematic of 76 devices. CLK itself drives the p clock gates of the master's input and the
+slave's feedback and the n gates of the master's feedback and the slave's transmission gate, with no second
+clock inverter. The restore multiplexer takes select_n from the restore-select latch. The layout is 68 sites
+wide, and its extracted netlist holds 80 transistors because the four widest devices (both devices of the output
+driver, Inv_n's nfet and Inv_p's pfet) are drawn as two fingers each.
+
+One ngspice deck (``benches/rzdfxtp_check.sp``) checks four behaviours on both netlists: an early D, a late D,
+the restore cycle and the metastability detector, as the Furl architecture states them in sections 2.1 to 2.3,
+7.1 and 7.2. Each behaviour is printed as 0 or 1 beside the times and voltages that decide it. The early, late
+and restore cases pass on both netlists. The detector case passes on the schematic and fails on the extracted
+layout, where detect rises 33 ps after main_q has left the window. With main_q held at any of four levels
+between the thresholds, detect asserts on both netlists.
+
+An earlier schematic fed main_q through a second inverter of master_n, outside the master's loop. While the
+master hung, that inverter left main_q near its old value, so the detector saw main_q only after the master had
+resolved, and the detector case failed. The slave's transmission gate takes ``master``, the output of the master
+latch's forward inverter, so that main_q follows the master through the open gate while it hangs.
+
+The bench
+---------
+
+The deck holds three copies of the flop on one clock of 4 ns period and 2 ns high time:
+
+- ``xdut`` runs the window and restore sequence below.
+- ``xmeta`` is brought to metastability at the first CLK rise.
+- ``xforce`` has CLK tied high, which opens its slave, and a source drives its main_q. A DC sweep of that source
+  gives the detector's thresholds, and transients with the source stepped to fixed levels give the held-level
+  figures.
+
+``xdut`` and ``xmeta`` each take CLK_DEL from a separate furl_clkdel_1 on the same CLK, loaded with 20 fF beside
+the flop. Q and ERROR_L carry 5 fF each. Inside the flop the deck probes only main_q, shadow, detect, detect_lo
+and detect_hi. The layout labels these five nets, so the deck runs unchanged on the extracted netlist. A node
+counts as high above vdd/2 and as low below it. ERROR_L is judged from CLK_DEL's rise to the next CLK rise,
+where the error is valid (Furl architecture, section 2.4).
+
+.. list-table:: Sequence on xdut (CLK rises at 1, 5, 9, 13 and 17 ns)
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - CLK rise
+     - stimulus
+     - judged
+   * - 1 ns
+     - D low
+     - nothing, the edge sets the main, shadow and select latches
+   * - 5 ns (early)
+     - D rises at 4.0 ns, 1 ns before the edge
+     - Q high at 9 ns, and ERROR_L above vdd/2 from CLK_DEL's rise to 9 ns
+   * - 9 ns (late)
+     - D falls at 9.5 ns, 0.5 ns after the edge
+     - ERROR_L below vdd/2 from CLK_DEL's rise to 13 ns, the shadow low at 13 ns, and Q above vdd/2 from 9 to
+       13 ns
+   * - 13 ns (restore)
+     - RESTORE high from 11.5 to 13.5 ns, D rises at 13.5 ns and falls at 15.5 ns
+     - Q low and the shadow low at 17 ns, and ERROR_L above vdd/2 from 20 ps after its return until 17 ns
+
+D moves twice in the restore cycle. The first move falls in the high phase, where an open shadow would take it.
+The second falls in the low phase after CLK_DEL's rise. D is still high when CLK falls at 15 ns, so a shadow
+that opened between CLK's fall and CLK_DEL's rise would take a 1 and raise a false error (Design review of the
+Furl plan, R5).
+
+The detector case is found by bisection. ``xmeta`` sees one D rise near the first CLK rise, and 30 steps halve
+the bracket of its offset from -300 ps to +200 ps. An offset after which main_q reads above vdd/2 at 1.5 ns
+after the edge becomes the early end, and any other becomes the late end. The step count is fixed, so every run
+takes the same path. The last early end is run again. The master should then hang and resolve to the new value,
+which the shadow also holds, so nothing is left to flag once main_q settles. The detector passes when all of
+these hold:
+
+- main_q lies between the two thresholds 1 ns after the edge.
+- detect rises before main_q leaves the thresholds, and ERROR_L falls while detect is high.
+- main_q and the shadow are both high at CLK_DEL's rise, and ERROR_L stays high from there to the next edge.
+
+For the held-level figures, the source on ``xforce`` ramps main_q from 0 V to a level in 50 ps, ending at
+1.05 ns, and holds it there for the rest of a 6 ns transient. The deck prints the time from the end of the ramp
+to detect's rise through vdd/2 for 0.70, 0.75, 0.77 and 0.80 V. These figures carry no pass mark.
+
+Results
+-------
+
+The figures are those that ngspice printed in the two runs listed under "The runs". Detector times count from
+the start of the run, with CLK crossing vdd/2 at 1.025 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 54 18 18
+
+   * - case
+     - printed figure
+     - schematic
+     - extracted layout
+   * - early
+     - CLK to Q (``early_clk_to_q_ps``)
+     - 418.3 ps
+     - 714.1 ps
+   * -
+     - Q at the next edge (``early_q``)
+     - 1.800 V
+     - 1.802 V
+   * -
+     - least ERROR_L in the valid window (``early_error_min``)
+     - 1.800 V
+     - 1.800 V
+   * -
+     - least ERROR_L from the edge to the next edge (``early_error_min_cycle``)
+     - 0.059 V at 5.454 ns
+     - -0.017 V at 5.779 ns
+   * -
+     - **result** (``early``)
+     - **1**
+     - **1**
+   * - late
+     - D to ERROR_L fall (``late_d_to_error_ps``)
+     - 338.0 ps
+     - 681.6 ps
+   * -
+     - greatest ERROR_L in the valid window (``late_error_max``)
+     - 0.000 V
+     - 0.000 V
+   * -
+     - shadow at the next edge (``late_shadow``)
+     - 0.004 V
+     - 0.035 V
+   * -
+     - least Q through the cycle (``late_q_min``)
+     - 1.799 V
+     - 1.798 V
+   * -
+     - **result** (``late``)
+     - **1**
+     - **1**
+   * - restore
+     - CLK to Q (``restore_clk_to_q_ps``)
+     - 279.6 ps
+     - 474.3 ps
+   * -
+     - CLK to ERROR_L rise (``restore_clk_to_error_ps``)
+     - 500.0 ps
+     - 880.5 ps
+   * -
+     - least ERROR_L from 20 ps after its rise to the next edge (``restore_error_min``)
+     - 1.027 V
+     - 1.007 V
+   * -
+     - Q and shadow at the next edge (``restore_q``, ``restore_shadow``)
+     - 0.000 V, 0.000 V
+     - 0.001 V, 0.034 V
+   * -
+     - **result** (``restore``)
+     - **1**
+     - **1**
+   * - detector
+     - D offset from CLK after 30 steps (``detector_offset_ps``)
+     - -50.89 ps
+     - -147.75 ps
+   * -
+     - main_q 1 ns after the edge (``detector_level``)
+     - 0.769 V
+     - 0.782 V
+   * -
+     - main_q enters and leaves the thresholds (``detector_enter``, ``detector_leave``)
+     - 1.248, 2.432 ns
+     - 1.495, 2.386 ns
+   * -
+     - time between the thresholds (``detector_hang_ps``)
+     - 1184.2 ps
+     - 890.6 ps
+   * -
+     - detect rises and falls (``detector_on``, ``detector_off``)
+     - 1.807, 2.702 ns
+     - 2.419, 2.907 ns
+   * -
+     - main_q entering to detect rising (``detector_delay_ps``)
+     - 558.5 ps
+     - 923.8 ps
+   * -
+     - detect high (``detector_high_ps``)
+     - 895.3 ps
+     - 488.1 ps
+   * -
+     - ERROR_L first falls (``detector_error_fall``)
+     - 1.878 ns
+     - 2.517 ns
+   * -
+     - least ERROR_L while detect is high (``detector_error_min``)
+     - -0.045 V
+     - -0.046 V
+   * -
+     - main_q and shadow at CLK_DEL's rise (``detector_main_q_end``, ``detector_shadow_end``)
+     - 1.736 V, 1.799 V
+     - 1.526 V, 1.786 V
+   * -
+     - least ERROR_L from CLK_DEL's rise to the next edge (``detector_error_window_min``)
+     - 1.741 V
+     - 1.091 V
+   * -
+     - **result** (``detector``)
+     - **1**
+     - **0**
+
+.. list-table:: Detector thresholds (DC sweep of main_q on xforce)
+   :header-rows: 1
+   :widths: 50 20 20
+
+   * - crossing of vdd/2
+     - schematic
+     - extracted layout
+   * - detect_lo (Inv_n, low threshold)
+     - 0.648 V
+     - 0.654 V
+   * - detect_hi (Inv_p, high threshold)
+     - 0.838 V
+     - 0.848 V
+   * - detect rising
+     - 0.651 V
+     - 0.657 V
+   * - detect falling
+     - 0.842 V
+     - 0.852 V
+
+.. list-table:: Held main_q on xforce, end of the ramp to detect's rise (``held_delay_ps``)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - main_q
+     - schematic
+     - extracted layout
+   * - 0.70 V
+     - 1031.8 ps
+     - 2675.3 ps
+   * - 0.75 V
+     - 491.4 ps
+     - 1168.5 ps
+   * - 0.77 V
+     - 392.2 ps
+     - 915.0 ps
+   * - 0.80 V
+     - 293.6 ps
+     - 668.4 ps
+
+detect rises at every held level on both netlists, and it is slowest near the low threshold, where Inv_n's
+0.84 um nfet outdrives its 0.6 um long pull-up only a little. The printed delays of the layout are 1.7 to 2.0
+times those of the schematic in the window and restore cases, and 2.3 to 2.6 times in the held-level test. The
+extracted netlist adds wiring capacitance (5.3 fF on main_q, 5.3 fF on the shadow and 1.8 fF on detect_lo, each
+the sum of its extracted capacitors) and the diffusion areas that the schematic netlist leaves out.
+
+The detector miss on the layout
+-------------------------------
+
+Of the three detector conditions, the second fails on the layout. main_q is at 0.782 V 1 ns after the edge and
+stays between the thresholds for 891 ps, from 1.495 to 2.386 ns. detect rises at 2.419 ns, 33 ps after main_q
+has left, and ERROR_L falls through detect at 2.517 ns, after the hang rather than during it. The other two
+conditions hold.
+
+The cause is that detect is slower than the hang. main_q does not sit at one level but climbs through the
+window. In a scratch transient of ``xmeta`` at the printed offset it read 0.60 V at 1.4 ns, 0.70 V at 1.6 ns,
+0.74 V at 1.8 ns, 0.78 V at 2.0 ns and 0.81 V at 2.2 ns, and detect_lo crossed vdd/2 only at 2.136 ns, 640 ps
+after main_q entered. With main_q held at 0.77 V and 0.80 V, the levels that bracket the one the bench reads at
+1 ns, the layout's detector needs 915 ps and 668 ps, and the whole hang lasts 891 ps. On the schematic the same
+case passes with detect rising 626 ps before main_q leaves.
+
+The bisected case therefore does not show on the layout that a mid-rail main_q asserts detect. The held-level
+test is what shows it. A main_q held anywhere from 0.70 to 0.80 V asserts detect on both netlists, after 0.67 to
+2.7 ns on the layout.
+
+What the runs showed besides the pass marks
+-------------------------------------------
+
+These notes come from the printed figures and from scratch transients described under "The runs".
+
+- ERROR_L pulses low after a change of Q, before CLK_DEL rises, and the pulse reaches nearly 0 V
+  (``early_error_min_cycle`` above). It comes from the detector. At the early edge main_q crossed vdd/2 at
+  5.246 ns (schematic) and 5.381 ns (layout). Inv_n's output fell 104 ps and 168 ps before Inv_p's, and detect
+  rose to 1.76 V and 1.60 V. The comparator's output reached only 0.23 V and 0.14 V, although the shadow, which
+  opens at CLK_DEL's fall, crossed vdd/2 only at 5.422 ns and 5.707 ns. ERROR_L was below vdd/2 from 5.400 to
+  5.583 ns on the schematic and from 5.676 to 5.957 ns on the layout.
+- When Q falls at the restore edge, detect pulses to 1.65 V (schematic) and 1.54 V (layout) and falls 58 ps and
+  133 ps after the comparator's output. It therefore holds ERROR_L low that much longer, inside the CLK to
+  ERROR_L rise in the table.
+- Both pulses lie outside the window in which the error is valid, and the early and restore cases pass. Note
+  that the error tree and whatever makes RESTORE must not read ERROR_L before CLK_DEL's rise, and that the
+  Liberty model and the Icarus comparison will meet this pulse.
+- On the schematic the comparator does not flag before detect, but it does flag during the hang. In the scratch
+  transient of ``xmeta`` its output rose through the hang (0.46 V at 1.6 ns, 0.75 V at 1.8 ns) and crossed
+  vdd/2 at 2.022 ns, 216 ps after detect rose, 144 ps after ERROR_L fell and 410 ps before main_q left the
+  window. With the detect input of ERROR_L's gate tied to VGND in a scratch copy of the netlist, which stands
+  for a detector that never asserts, ERROR_L still fell at 2.152 ns, while main_q was between the thresholds
+  until 2.543 ns in that run. On the schematic ERROR_L alone would therefore pass a cut detector. This is why
+  the bench judges detect itself (Design review of the Furl plan, R9).
+- On the layout the comparator's output stayed below 0.36 V from the CLK rise to CLK_DEL's rise, and the
+  shadow crossed vdd/2 at 1.693 ns. ERROR_L fell only through detect, 98 ps after detect rose. With the same tie
+  to VGND, ERROR_L stayed above 1.76 V from the CLK rise to CLK_DEL's rise. On the layout the bisected case is
+  one in which the comparator alone does not flag, as the Furl architecture, section 7.2, asks.
+- In the layout's detector run, ERROR_L was still returning from the detector's late pulse at CLK_DEL's rise
+  (1.091 V at 3.143 ns). It passes the vdd/2 rule by 0.19 V.
+
+The runs
+--------
+
+Both commands were run on 2026-12-19 with the configuration ``signoff/rzdfxtp_check.toml``, which includes the
+project's ``signoff/furl.toml`` and adds the ``rzdfxtp_check`` bench::
+
+   signoff sim signoff/rzdfxtp_check.toml rzdfxtp_check --schematic --corner tt_025C_1v80
+   signoff sim signoff/rzdfxtp_check.toml rzdfxtp_check --corner tt_025C_1v80
+
+The first simulated the schematics of furl_rzdfxtp_1 and furl_clkdel_1 in 5 minutes 45 seconds of wall time.
+The second simulated their extracted netlists from ``build/extracted`` in 6 minutes 56 seconds. The two ran one
+after the other, with nothing else running. An earlier run of each command, before the deck's comments were
+reworded, printed the same figures. ``build/extracted/furl_rzdfxtp_1.spice`` did not change between the runs or
+after them.
+
+The scratch transients used copies of the decks that signoff wrote for these commands, with the same netlists
+and sources and their control blocks replaced, and were run with ``ngspice -b``. One repeated the ``xdut``
+sequence. One repeated the last ``xmeta`` transient at the printed offset and gave the bench's printed
+detector_enter, detector_leave, detector_on and detector_error_fall to within 1 fs. The tie of ERROR_L's detect
+input to VGND was made in a copy of each netlist. It moved the end of the hang by 111 ps on the schematic and
+2 ps on the layout, because a case this near balance moves with any change to the circuit. These transients
+are not part of the bench.
+
+Not checked
+-----------
+
+- tt_025C_1v80 only, at 1.8 V, with no other corner, no scaled supply and no mismatch.
+- The extracted netlist carries capacitance only, without wiring resistance.
+- One period and one offset each for the early and late cases. The window's edges, the short-path case (D just
+  after CLK_DEL's rise plus hold) and the second period of the Furl architecture, section 7.1, are not measured.
+- furl_clkdel_1 is loaded with 20 fF and one flop, not with the largest allowed load, which is not known yet.
+- RESTORE's setup and hold are not swept. RESTORE falls 0.5 ns after the restore edge.
+- The detector is judged at one bisected offset on each netlist, so at one hang length. The held-level test
+  covers four levels with a 50 ps ramp, prints times without a pass mark, and does not look at detect's fall
+  or at ERROR_L on ``xforce``.
+- The bench does not judge the comparator's output. On the schematic the bisected case is not one in which the
+  comparator alone stays quiet, as the Furl architecture, section 7.2, asks.
+- The planted fault of a cut between Inv_n and the detector output was not run. The scratch tie of ERROR_L's
+  detect input stands in only for the note above.
