@@ -152,18 +152,18 @@ class CompactCell:
              "hi": (3, 4, 2, 1, 5, 0), "join": (2, 3, 1, 4, 0, 5)}
 
     def route(self, steps=SEARCH_STEPS):
-        nets = {}
+        """One met1 track for each net that spans columns, chosen by a search of at most STEPS steps."""
+        wires = {}
         for t in self._terminals():
-            nets.setdefault(t.net, []).append(t)
-        nets = {net: ts for net, ts in nets.items() if len({t.column for t in ts}) > 1}
-        # a shared gate split into two pads of one net: its pads join in li1
-        for net, ts in list(nets.items()):
+            wires.setdefault(t.net, []).append(t)
+        wires = {net: ts for net, ts in wires.items() if len({t.column for t in ts}) > 1}
+        # a gate with a pad on each row for one net: its pads join in li1
+        for net, ts in list(wires.items()):
             by_col = {}
             for t in ts:
                 by_col.setdefault(t.column, []).append(t)
-            nets[net] = [group[0] if len(group) == 1 else Terminal(net, "join", group[0].column)
-                         for group in by_col.values()]
-        wires = nets
+            wires[net] = [group[0] if len(group) == 1 else Terminal(net, "join", group[0].column)
+                          for group in by_col.values()]
         domains = {}
         for name, ts in wires.items():
             order = list(self.REACH[ts[0].kind])
@@ -202,9 +202,7 @@ class CompactCell:
             if i == len(order):
                 return True
             budget[0] -= 1
-            if i > deepest[0]:
-                deepest[0] = i
-                self.stuck = dict(chosen)
+            deepest[0] = max(deepest[0], i)
             if budget[0] < 0:
                 return False
             for k in domains[order[i]]:
@@ -215,7 +213,6 @@ class CompactCell:
                     del chosen[order[i]]
             return False
 
-        self.domains, self.wire_span = domains, span
         if not search(0):
             raise RouteError(f"wire {order[deepest[0]]} finds no met1 track")
         self.wires, self.track, self.span = wires, chosen, span

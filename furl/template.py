@@ -45,6 +45,8 @@ class RowCell:
     def __init__(self, name, sites, pad_rows=1):
         if int(sites) != sites or sites < 1:
             raise pcells.RuleError(f"a row cell is a whole number of unithd sites, not {sites}")
+        if pad_rows not in (1, 2):
+            raise pcells.RuleError(f"a row cell has one or two rows of poly contacts, not {pad_rows}")
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)

@@ -64,6 +64,11 @@ def test_two_pad_rows_move_psdm_and_npc():
     assert (npc.bottom / 1000, npc.top / 1000) == pytest.approx(T.NPC_TWO_ROWS)
 
 
+def test_a_template_with_three_pad_rows_fails():
+    with pytest.raises(pcells.RuleError, match="one or two rows"):
+        T.RowCell("probe", 4, pad_rows=3)
+
+
 def test_a_template_with_one_pad_row_fails():
     with pytest.raises(pcells.RuleError, match="two pad rows"):
         compact.CompactCell(T.RowCell("probe", 10), CHAIN)
