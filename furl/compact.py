@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+from itertools import product
 
 from . import pcells
 from . import rules as R
@@ -107,8 +108,7 @@ class CompactCell:
                 g = getattr(col, row)
                 if not isinstance(g, G):
                     continue
-                band = ((T.NDIFF_Y[0], R.snap(T.NDIFF_Y[0] + g.w)) if row == "n" else
-                        (R.snap(T.PDIFF_Y[1] - g.w), T.PDIFF_Y[1]))
+                band = _band(row, g.w)
                 for step in (-1, 1):
                     j = i + step
                     while 0 <= j < len(cols) and cols[j].is_gate:
@@ -253,8 +253,8 @@ class CompactCell:
                     out.append(("diffx", -R.LICON / 2 - R.DIFF_ENC_LICON, R.LICON / 2 + R.DIFF_ENC_LICON, y0, y1, ""))
             return out
         rows = self.pad_row[i]
-        n_band = (T.NDIFF_Y[0], R.snap(T.NDIFF_Y[0] + col.n.w)) if isinstance(col.n, G) else None
-        p_band = (R.snap(T.PDIFF_Y[1] - col.p.w), T.PDIFF_Y[1]) if isinstance(col.p, G) else None
+        n_band = _band("n", col.n.w) if isinstance(col.n, G) else None
+        p_band = _band("p", col.p.w) if isinstance(col.p, G) else None
         if "both" in rows:
             g = col.n
             out.append(("poly", -g.l / 2, g.l / 2, n_band[0] - R.POLY_EXT_GATE, p_band[1] + R.POLY_EXT_GATE, g.signal))
@@ -313,15 +313,12 @@ class CompactCell:
         self.offsets = {}
         x = [0.0] * len(cols)
         x[0] = R.snap(T.SIDE_KEEPOUT + R.LICON / 2 + R.DIFF_ENC_LICON)
-        met1_after = {}
-        for net, (a, b) in self.span.items():
-            met1_after.setdefault(b, []).append((net, a))
         for i in range(1, len(cols)):
             best = None
             choices = [{}]
             if cols[i].is_gate:
                 keys = [(i, r) for r in self.pad_row[i]]
-                choices = [dict(zip(keys, combo)) for combo in _product(OFFSETS, len(keys))]
+                choices = [dict(zip(keys, combo)) for combo in product(OFFSETS, repeat=len(keys))]
                 if "both" in self.pad_row[i]:
                     choices = [c | {(i, "row"): y} for c in choices for y in (LO, HI)]
             for choice in choices:
@@ -401,8 +398,7 @@ class CompactCell:
             if len(widths) != 1:
                 raise pcells.RuleError(f"{row} diffusion from x = {cols[s].x} has FET widths {sorted(widths)}")
             w = widths.pop()
-            y0, y1 = (T.NDIFF_Y[0], R.snap(T.NDIFF_Y[0] + w)) if row == "n" else (R.snap(T.PDIFF_Y[1] - w),
-                                                                                  T.PDIFF_Y[1])
+            y0, y1 = _band(row, w)
             pcells.box(self.c, "diff", cols[s].x - half, y0, cols[e].x + half, y1)
 
     def _met1(self):
@@ -440,7 +436,8 @@ class CompactCell:
         raise pcells.RuleError(f"net {net} has no li1 on a {'gate' if gate else 'contact'} column")
 
 
-def _product(values, n):
-    if n == 0:
-        return [()]
-    return [(v,) + rest for v in values for rest in _product(values, n - 1)]
+def _band(row, w):
+    """The diffusion of a FET W wide: n from the bottom of the n band, p down from the top of the p band."""
+    if row == "n":
+        return T.NDIFF_Y[0], R.snap(T.NDIFF_Y[0] + w)
+    return R.snap(T.PDIFF_Y[1] - w), T.PDIFF_Y[1]
