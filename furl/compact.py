@@ -25,7 +25,7 @@ TRACKS = (0.505, 0.845, 1.185, 1.525, 1.865, 2.205)
 MET1_END = R.snap(R.MCON / 2 + R.MET1_ENC_MCON_DIR)
 MET1_LAND_H = R.snap(R.MCON + 2 * R.MET1_ENC_MCON)
 WINDOW = 8                  # columns back that a new column's shapes are checked against
-LOOKAHEAD = 1               # columns placed ahead to judge a column's pad offsets
+BEAM = 30                   # partial placements kept from one column to the next
 
 # spacing between shapes of two columns, whatever their nets: (layer, layer) -> um. "diffx" is the part of a
 # contact column's diffusion that belongs only to the wider of its two sides
@@ -308,30 +308,37 @@ class CompactCell:
                 need = max(need, ax1 + rule - bx0)
         return need
 
-    def place(self):
+    def place(self, beam=BEAM):
+        """Column positions and pad offsets, by a beam search from the left: each partial placement is ranked
+        by where the next column would land with its pad on its gate, and the BEAM best are kept."""
         cols = self.columns
-        self.offsets = {}
-        x = [0.0] * len(cols)
-        x[0] = R.snap(T.SIDE_KEEPOUT + R.LICON / 2 + R.DIFF_ENC_LICON)
+        states = [([R.snap(T.SIDE_KEEPOUT + R.LICON / 2 + R.DIFF_ENC_LICON)], {})]
         for i in range(1, len(cols)):
-            best = None
             choices = [{}]
             if cols[i].is_gate:
                 keys = [(i, r) for r in self.pad_row[i]]
                 choices = [dict(zip(keys, combo)) for combo in product(OFFSETS, repeat=len(keys))]
                 if "both" in self.pad_row[i]:
                     choices = [c | {(i, "row"): y} for c in choices for y in (LO, HI)]
-            for choice in choices:
-                trial = {**self.offsets, **choice}
-                xi = self._position(i, x, trial)
-                # judged by where the next columns land with their pads on their gates
-                x[i] = score = xi
-                for j in range(i + 1, min(i + 1 + LOOKAHEAD, len(cols))):
-                    x[j] = score = self._position(j, x, trial)
-                if best is None or score < best[0] - pcells.EPS:
-                    best = (score, xi, choice)
-            self.offsets.update(best[2])
-            x[i] = best[1]
+            grown = []
+            for x, offsets in states:
+                for choice in choices:
+                    trial = {**offsets, **choice}
+                    xs = x + [0.0]
+                    xs[i] = self._position(i, xs, trial)
+                    score = self._position(i + 1, xs + [0.0], trial) if i + 1 < len(cols) else xs[i]
+                    grown.append((score, xs[i], xs, trial))
+            grown.sort(key=lambda g: (g[0], g[1]))
+            # placements that agree on the last columns' positions and pads are one state
+            seen, states = set(), []
+            for _, _, xs, offsets in grown:
+                key = (tuple(xs[-4:]), tuple(sorted((k, v) for k, v in offsets.items() if k[0] > i - 4)))
+                if key not in seen:
+                    seen.add(key)
+                    states.append((xs, offsets))
+                if len(states) == beam:
+                    break
+        x, self.offsets = states[0]
         for i, col in enumerate(cols):
             col.x = x[i]
         self.right = R.snap(x[-1] + R.LICON / 2 + R.DIFF_ENC_LICON + T.SIDE_KEEPOUT)
@@ -342,9 +349,16 @@ class CompactCell:
         xi = 0.0
         for j in range(max(0, i - WINDOW), i):
             xi = max(xi, x[j] + self._need(self._shapes(j, offsets), shapes_i))
-        a, b = cols[i - 1], cols[i]
-        if not a.is_gate and not b.is_gate:
-            xi = max(xi, x[i - 1] + 2 * (R.LICON / 2 + R.DIFF_ENC_LICON) + R.DIFF_SPACE)
+        # a contact column that starts a row's diffusion keeps diff/tap.3 to the contact that ended the last one
+        if not cols[i].is_gate:
+            for row in ("n", "p"):
+                if getattr(cols[i], row) is None:
+                    continue
+                j = i - 1
+                while j >= 0 and getattr(cols[j], row) is None:
+                    j -= 1
+                if j >= 0 and not cols[j].is_gate:
+                    xi = max(xi, x[j] + 2 * (R.LICON / 2 + R.DIFF_ENC_LICON) + R.DIFF_SPACE)
         # met1: a wire starts on its track after the last wire that ended there
         for name, track in self.track.items():
             if self.span[name][0] != i:
@@ -361,6 +375,14 @@ class CompactCell:
         return int(-(-round(self.right * 1000) // round(R.SITE_W * 1000)))
 
     # DRAWING
+    def draw_into(self, rc):
+        """Draw the placed columns into RC, a row cell as wide as placement found."""
+        if rc.pad_rows != 2 or rc.width < self.right - pcells.EPS:
+            raise pcells.RuleError(f"a row cell {rc.width} um wide with {rc.pad_rows} pad rows cannot take "
+                                   f"columns {self.right} um wide")
+        self.rc, self.c = rc, rc.cell
+        self.draw()
+
     def draw(self):
         for i in range(len(self.columns)):
             for layer, x0, x1, y0, y1, net in self._shapes(i, self.offsets):

@@ -57,6 +57,27 @@ def test_every_routed_terminal_has_an_mcon_under_met1():
     assert (region(rc.cell, "mcon") - region(rc.cell, "met1")).is_empty()
 
 
+def test_a_diffusion_ends_and_the_other_row_starts_beside_it_without_a_break():
+    # the p diffusion ends at Y, the n diffusion at the next VGND, and each starts again over the other's gap
+    columns = [RAIL, both("A"), ("Y", "Y"), (G("B", 0.42), None), ("VGND", None), (None, "VPWR"),
+               (None, G("C", 0.42)), ("Z", "Z"), both("D"), RAIL]
+    rc, cell = laid(columns)
+    x = [c.x for c in cell.columns]
+    assert x[5] - x[4] < 0.52
+    assert x[5] - x[2] >= 0.52 - 1e-9
+    assert x[7] - x[4] >= 0.52 - 1e-9
+    assert region(rc.cell, "diff").space_check(270).is_empty()
+
+
+def test_columns_drawn_into_a_narrower_row_cell_fail():
+    cell = compact.CompactCell(T.RowCell("probe", 1, pad_rows=2), CHAIN)
+    cell.route()
+    cell.place()
+    with pytest.raises(pcells.RuleError, match="cannot take"):
+        cell.draw_into(T.RowCell("probe", cell.sites() - 1, pad_rows=2))
+    cell.draw_into(T.RowCell("probe", cell.sites(), pad_rows=2))
+
+
 def test_two_pad_rows_move_psdm_and_npc():
     rc = T.RowCell("probe", 4, pad_rows=2)
     assert region(rc.cell, "psdm").bbox().bottom / 1000 == pytest.approx(T.PSDM_TWO_ROWS)
@@ -99,6 +120,8 @@ def test_the_razor_flop_builds_with_its_probed_nodes():
     rc = furl_rzdfxtp_1.build()
     texts = {s.text_string for s in rc.cell.shapes(rc.layout.layer(*LAYERS["li1.label"])).each() if s.is_text()}
     assert {"main_q", "shadow", "detect", "detect_lo", "detect_hi"} <= texts
+    # 64 sites keep every diffusion within the 15 um of LU.2 and LU.3 from the taps beside the cell
+    assert rc.sites <= 64
 
 
 def test_the_order_search_keeps_the_drawn_order_unless_it_finds_a_narrower_one(capsys):
@@ -116,5 +139,5 @@ def test_an_order_that_does_not_route_has_no_width():
     sys.path.insert(0, os.path.join(ROOT, "cells", "furl_rzdfxtp_1"))
     import order
     jammed = [(name, False) for name in ("shadow", "error", "mux", "detector", "select", "output", "master",
-                                         "enable", "clock", "compare", "slave")]
+                                         "clock", "compare", "slave")]
     assert order.width(jammed) == float("inf")

@@ -44,56 +44,52 @@ XMP14 select_n RESTORE select_in_p VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP15 select_in_p clk_del_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * restore-select latch: keeper with a long-channel pull-up and its pull-down cut while the latch is open,
 * and forward inverter
-XMN16 select_n select select_fb_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN16 select_n select select_fb_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
 XMN17 select_fb_n clk_del_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP16 select_n select VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5
+XMP16 select_n select VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.3
 XMN18 select select_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP17 select select_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* shadow enable: open while CLK_DEL is low and the select is clear
-XMN19 shadow_en select VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN20 shadow_en CLK_DEL VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP18 shadow_en_p CLK_DEL VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP19 shadow_en select shadow_en_p VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMN21 shadow_en_n shadow_en VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP20 shadow_en_n shadow_en VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-* shadow latch: clocked input inverter
-XMN22 shadow_n D shadow_in_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN23 shadow_in_n shadow_en VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP21 shadow_n D shadow_in_p VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMP22 shadow_in_p shadow_en_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* shadow latch, open while CLK_DEL is low and the select is clear: input inverter gated by both
+XMN19 shadow_n D shadow_in_b VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN20 shadow_in_b select_n shadow_in_a VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN21 shadow_in_a clk_del_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP18 shadow_n D shadow_in_d VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP19 shadow_in_d select shadow_in_c VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP20 shadow_in_c CLK_DEL VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 * shadow latch: keeper with a long-channel pull-up and its pull-down cut while the shadow is open, and
 * forward inverter
-XMN24 shadow_n shadow shadow_fb_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN25 shadow_fb_n shadow_en_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP23 shadow_n shadow VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5
-XMN26 shadow shadow_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP24 shadow shadow_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMN22 shadow_n shadow shadow_fb VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
+XMN23 shadow_fb CLK_DEL VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN24 shadow_fb select VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP21 shadow_n shadow VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.3
+XMN25 shadow shadow_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP22 shadow shadow_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * metastability detector: Inv_n (strong nfet, low threshold), Inv_p (strong pfet, high threshold)
-XMN27 detect_lo main_q VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XMP25 detect_lo main_q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.60
-XMN28 detect_hi main_q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.60
-XMP26 detect_hi main_q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMN26 detect_lo main_q VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMP23 detect_lo main_q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.60
+XMN27 detect_hi main_q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.60
+XMP24 detect_hi main_q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 * detector output: detect = !detect_lo & detect_hi, high while main_q lies between the thresholds
-XMN29 detect_hi_n detect_hi VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP27 detect_hi_n detect_hi VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMN30 detect detect_lo VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN31 detect detect_hi_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP28 detect_or detect_lo VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP29 detect detect_hi_n detect_or VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMN28 detect_hi_n detect_hi VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP25 detect_hi_n detect_hi VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMN29 detect detect_lo VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN30 detect detect_hi_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP26 detect_or detect_lo VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP27 detect detect_hi_n detect_or VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 * comparator: a local inverter of the shadow, then mismatch = main_q ^ shadow
-XMN32 shadow_nx shadow VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP30 shadow_nx shadow VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMN33 mismatch shadow mismatch_a VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN34 mismatch_a main_q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN35 mismatch shadow_nx mismatch_b VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN36 mismatch_b slave_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP31 mismatch_p main_q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP32 mismatch_p shadow VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP33 mismatch slave_n mismatch_p VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP34 mismatch shadow_nx mismatch_p VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMN31 shadow_nx shadow VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP28 shadow_nx shadow VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMN32 mismatch shadow mismatch_a VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN33 mismatch_a main_q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN34 mismatch shadow_nx mismatch_b VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN35 mismatch_b slave_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP29 mismatch_p main_q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP30 mismatch_p shadow VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP31 mismatch slave_n mismatch_p VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP32 mismatch shadow_nx mismatch_p VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 * error output: ERROR_L = !(mismatch | detect)
-XMN37 ERROR_L mismatch VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN38 ERROR_L detect VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP35 error_or mismatch VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP36 ERROR_L detect error_or VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMN36 ERROR_L mismatch VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN37 ERROR_L detect VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP33 error_or mismatch VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP34 ERROR_L detect error_or VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 .ENDS furl_rzdfxtp_1

@@ -5,7 +5,7 @@ from furl.compact import G, PASS
 
 NAME = "furl_rzdfxtp_1"
 RAIL = ("VGND", "VPWR")
-KEEPER_L = 0.5
+KEEPER_L = 0.3
 
 
 def both(signal, wn=0.42, wp=0.42, l=0.15):
@@ -30,7 +30,7 @@ def latch(data, open_n, open_p, node_n, node):
 
     The keeper's pull-down is cut while the latch is open, because the input's hvt pull-ups could not
     overdrive it; its long-channel pull-up alone loses easily to the input's nfets."""
-    return [RAIL, *split(open_n, open_p), both(data), (node_n, node_n), n_only(node), p_only(node, l=KEEPER_L),
+    return [RAIL, *split(open_n, open_p), both(data), (node_n, node_n), both(node, l=KEEPER_L),
             n_only(open_p), RAIL, both(node_n), (node, node)]
 
 
@@ -38,9 +38,12 @@ def stages():
     return {
         "select": [("clk_del_n", "clk_del_n"), both("CLK_DEL")]
         + latch("RESTORE", "CLK_DEL", "clk_del_n", "select_n", "select"),
-        "enable": [("VGND", "shadow_en"), both("select", wp=0.64), ("shadow_en", PASS), both("CLK_DEL", wp=0.64),
-                   RAIL, both("shadow_en", wp=0.64), ("shadow_en_n", "shadow_en_n")],
-        "shadow": latch("D", "shadow_en", "shadow_en_n", "shadow_n", "shadow"),
+        # the shadow's input is gated by CLK_DEL and the select in series, and its keeper's pull-down is cut
+        # unless one of them holds it closed
+        "shadow": [("shadow", "shadow"), both("shadow_n"), RAIL, n_only("clk_del_n"), p_only("CLK_DEL", w=0.64),
+                   n_only("select_n"), p_only("select", w=0.64), both("D", wp=0.64), ("shadow_n", "shadow_n"),
+                   both("shadow", l=KEEPER_L), ("shadow_fb", "VPWR"), (G("select", 0.42), None),
+                   ("VGND", None), (G("CLK_DEL", 0.42), None), ("shadow_fb", None)],
         "mux": [("shadow", "shadow"), *split("select", "select_n"), ("restore_mux", "restore_mux"),
                 *split("select_n", "select"), ("master", "master"), both("master_n"), RAIL],
         "master": [("master_n", "master_n"), both("D"), *split("clk_n", "CLK"), RAIL, *split("CLK", "clk_n"),
@@ -67,8 +70,7 @@ def stages():
 
 # stage order and mirroring, from a seeded search that routes and compacts every trial (order.py beside this)
 ORDER = [("error", True), ("detector", True), ("output", False), ("compare", False), ("slave", True),
-         ("clock", True), ("master", True), ("mux", True), ("shadow", True), ("select", False),
-         ("enable", True)]
+         ("clock", True), ("master", True), ("mux", True), ("shadow", True), ("select", False)]
 
 
 def columns(order=ORDER):
@@ -77,14 +79,11 @@ def columns(order=ORDER):
 
 
 def build(order=ORDER):
-    probe = compact.CompactCell(T.RowCell(NAME, 1, pad_rows=2), columns(order))
-    probe.route()
-    probe.place()
-    rc = T.RowCell(NAME, probe.sites(), pad_rows=2)
-    cell = compact.CompactCell(rc, columns(order))
+    cell = compact.CompactCell(T.RowCell(NAME, 1, pad_rows=2), columns(order))
     cell.route()
     cell.place()
-    cell.draw()
+    rc = T.RowCell(NAME, cell.sites(), pad_rows=2)
+    cell.draw_into(rc)
 
     # PINS
     for net in ("CLK", "CLK_DEL", "D", "RESTORE"):

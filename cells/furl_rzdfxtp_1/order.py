@@ -3,7 +3,8 @@
     python cells/furl_rzdfxtp_1/order.py SEED RESTARTS STEPS
 
 Each restart shuffles the stages from SEED's generator, then takes STEPS moves (swap two stages, or mirror
-one), keeping a move that leaves the compacted cell no wider. It prints each better result as JSON."""
+one), keeping a move that leaves the compacted cell no wider. Trials are compacted with a beam of one, which is
+quicker and a little wider than the drawn cell. It prints each better result as JSON."""
 import json
 import os
 import random
@@ -15,13 +16,14 @@ import furl_rzdfxtp_1 as cell
 from furl import compact, template as T
 
 ROUTE_STEPS = 3000          # track assignments tried for one order
+TRIAL_BEAM = 1              # partial placements kept while compacting a trial
 
 
 def width(order):
     try:
         c = compact.CompactCell(T.RowCell("trial", 1, pad_rows=2), cell.columns(order))
         c.route(steps=ROUTE_STEPS)
-        c.place()
+        c.place(beam=TRIAL_BEAM)
         return c.right
     except compact.RouteError:
         return float("inf")

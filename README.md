@@ -9,9 +9,9 @@ OpenROAD and times in OpenSTA.
 The scheme is the one of "Razor: A Low-Power Pipeline Based on Circuit-Level Timing Speculation" (sections 2
 and 2.1). The plan is the Furl architecture, and its known faults are in the Design review of the Furl plan.
 
-Three cells are drawn today. furl_clkdel_1 and furl_errcmb4_1 pass every drawn check. The Razor flip-flop
-furl_rzdfxtp_1 passes LVS, extraction, LEF and logic, but it is still too wide (see below). The other Razor
-flip-flops, the synchronisers, Liberty and the blocks are still to come, and `signoff/pending` lists them.
+Three cells are drawn today, and all three pass every drawn check. The Razor flip-flop furl_rzdfxtp_1 is one
+site over its area goal. The other Razor flip-flops, the synchronisers, Liberty and the blocks are still to
+come, and `signoff/pending` lists them.
 
 ## Cells
 
@@ -19,7 +19,7 @@ flip-flops, the synchronisers, Liberty and the blocks are still to come, and `si
 |---|---|---|---|---|---|
 | furl_clkdel_1 | 0.1 | CLK_DEL = !CLK, the Razor flops' local delayed clock | 3 | 3.75 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass |
 | furl_errcmb4_1 | 0.1 | ERROR_L = E0_L & E1_L & E2_L & E3_L (active-low OR of errors) | 7 | 8.76 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass |
-| furl_rzdfxtp_1 | 0.1 | Razor flip-flop, drive 1 | 68 | 85.08 | drawn, LVS, extraction, LEF, abutment, logic pass; DRC fails LU.2 and LU.3, area over its goal |
+| furl_rzdfxtp_1 | 0.1 | Razor flip-flop, drive 1 | 64 | 80.08 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass; area one site over its goal |
 | furl_rzdfxtp_2 | 0.1 | Razor flip-flop, drive 2 | | | not built |
 | furl_sync2_1 | 0.1 | two-stage synchroniser | | | not built |
 | furl_rzdfrtp_1 | 0.2 | Razor flip-flop with asynchronous reset | | | not built |
@@ -30,7 +30,7 @@ flip-flops, the synchronisers, Liberty and the blocks are still to come, and `si
 
 Areas are signoff's placement outlines, in whole sites of 0.46 x 2.72 um. furl_clkdel_1 and furl_errcmb4_1
 meet their locked area goals of 5.0 um2 (the kit's clkinv_2) and 8.76 um2 (the kit's and4_1). furl_rzdfxtp_1
-misses its goal of 80.0 um2 by 6%.
+misses its goal of 80.0 um2 (63 sites) by one site.
 
 Every cell has VPWR VGND VPB VNB, named and ordered as the kit's. Cells are tapless, and the flow places the
 kit's sky130_fd_sc_hd__tapvpwrvgnd_1.
@@ -44,21 +44,24 @@ flops and their local wire, taken as 20 fF until furl_rzdfxtp_1's CLK_DEL pin is
 four 0.65 um devices with E0_L nearest the NAND node, and the output inverter is 0.74/0.65 um. Its fast edge is
 ERROR_L falling, the one that a Razor error sends through the tree.
 
-**furl_rzdfxtp_1** holds 76 devices. The main flip-flop is a clocked-inverter master with the restore
+**furl_rzdfxtp_1** holds 73 devices. The main flip-flop is a clocked-inverter master with the restore
 multiplexer in its feedback, and a transmission-gate slave fed by the master's own forward inverter. One
-inverter makes clk_n, and CLK itself is the other clock phase. (A second
-inverter there kept main_q from following a hanging master, and the detector case of the check before layout
-failed.) The shadow latch and the restore-select latch hold with a keeper whose pull-down is cut while the
-latch is open, because the input's hvt pull-ups cannot overdrive a full keeper. Its 0.5 um long pull-up loses
-easily to the input's nfets. A NOR of CLK_DEL and the select opens the shadow. An AOI22 compares main_q with
-the shadow, and a NOR of that mismatch and the detector's output drives ERROR_L. The detector is a strong-nfet
-and a strong-pfet inverter on main_q. The inner nets main_q, shadow, detect, detect_lo and detect_hi are
-labelled on li1 without a pin, so the extracted netlist keeps their names for probes.
+inverter makes clk_n, and CLK itself is the other clock phase. (A second inverter there kept main_q from
+following a hanging master, and the detector case of the check before layout failed.) The restore-select latch
+is a clocked inverter on RESTORE, open while CLK_DEL is high. The shadow latch's input inverter has CLK_DEL and
+the select in series on its p side and clk_del_n and select_n on its n side, so it is open only while CLK_DEL is
+low and the select is clear. Both latches hold with a keeper whose pull-down is cut while the latch is open,
+because the input's hvt pull-ups cannot overdrive a full keeper, and whose 0.3 um long pull-up loses easily to
+the input's nfets. An AOI22 compares main_q with the shadow, and a NOR of that mismatch and the detector's
+output drives ERROR_L. The detector is a strong-nfet and a strong-pfet inverter on main_q. The inner nets
+main_q, shadow, detect, detect_lo and detect_hi are labelled on li1 without a pin, so the extracted netlist
+keeps their names for probes.
 
-The layout is 31.3 um wide, still too wide for use. Its middle lies more than the 15 um of the latch-up rules
-LU.2 and LU.3 from the taps beside it, and OpenROAD-flow-scripts puts the kit's taps 28 um apart in each
-sky130hd row, so the cell cannot be placed between them. It must shrink to about 27.5 um, which also meets the
-area goal.
+The layout is 64 sites (29.44 um) wide. Its middle lies within the 15 um of the latch-up rules LU.2 and LU.3
+from the taps that signoff places beside it. OpenROAD-flow-scripts puts the kit's taps 28 um apart in each
+sky130hd row (`tapcell -distance 14`), which leaves no gap wide enough for this cell, so a block that uses it
+must place its taps at least 30 um apart. Whether such a block passes LU.2 and LU.3 is not checked yet, and
+blocks/slice is to show it (pending row `block:slice`).
 
 The check before layout (doc/rzdfxtp_check.rst) runs the early, late, restore and detector cases in ngspice
 on the schematic and on the extracted layout, with CLK_DEL from a furl_clkdel_1.
@@ -114,10 +117,9 @@ commands, so the Python packages are installed by `make`.
 `signoff` is a tool the project needs. It judges what Furl builds and builds nothing itself. Its last line is
 the verdict, and only **SIGNOFF PASS** is signed off.
 
-Today `signoff run signoff/furl.toml` ends in SIGNOFF OPEN. abutment, lvs, pex, lef, original, logic, rebuilt
-and lock pass for the three cells, and drc for the two small ones. Every item that fails (furl_rzdfxtp_1's
-latch-up rules and area, Liberty, arcs, the routed block, the area goals of the cells not drawn yet) is on
-`signoff/pending`.
+Today `signoff run signoff/furl.toml` ends in SIGNOFF OPEN. drc, abutment, lvs, pex, lef, original, logic,
+rebuilt and lock pass for the three cells. Every item that fails (furl_rzdfxtp_1's area, Liberty, arcs, the
+routed block, the area goals of the cells not drawn yet) is on `signoff/pending`.
 
 `signoff/pending` is the one list of what is not met or not built yet. Keys of the form furl:CHECK:ITEM are
 signoff's own items. Every other key names a part of the specification that is not built or not covered yet,
@@ -141,17 +143,20 @@ abuts any hd cell in every flip.
 
 furl_rzdfxtp_1 is too large for hand-placed PCells, so its generator lists columns for `furl/compact.py`,
 left to right. A column is a gate (shared by the two rows or on one row only) or a contact column, and VGND
-and VPWR contacts join the rails. Poly contacts sit in two rows between the diffusions (the template's
-`pad_rows=2` raises its psdm edge and widens its npc band for them), so an n-only and a p-only gate may share
-an x. Every net between columns gets one of six met1 tracks 0.34 um apart, and each contact strap or pad
-reaches its track in li1. Columns are then placed left to right, each as close as the kit's spacing rules
-between its shapes and its neighbours' allow, with each pad moved up to 0.2 um off its gate where that helps.
+and VPWR contacts join the rails. A row may also be empty in a column, so that one row's diffusion ends while
+the other's goes on. Poly contacts sit in two rows between the diffusions (the template's `pad_rows=2` raises
+its psdm edge and widens its npc band for them), so an n-only and a p-only gate may share an x. Every net
+between columns gets one of six met1 tracks 0.34 um apart, and each contact strap or pad reaches its track in
+li1. Columns are then placed from the left by a beam search that keeps 30 partial placements. Each column lands
+as close as the kit's spacing rules between its shapes and its neighbours' allow, with each pad moved up to
+0.2 um off its gate where that helps.
 
 The stage order and mirroring come from a seeded random search for the narrowest cell that routes
-(`cells/furl_rzdfxtp_1/order.py SEED RESTARTS STEPS`, a fixed count of trials). The drawn order is the
-narrowest that it found from seeds 1 to 6 (10 restarts of 200 steps each) on 2026-12-19, before the 0.2 um pad
-offsets were added. The price is still width, because a pad keeps 0.34 um from any full contact strap beside
-it, and n FETs stay at 0.42 um and p FETs at 0.64 um or less to leave room for the two pad rows.
+(`cells/furl_rzdfxtp_1/order.py SEED RESTARTS STEPS`, a fixed count of trials, each placed with a beam of one).
+The drawn order is the narrowest that it found from seeds 1 to 6 (10 restarts of 200 steps each) on
+2026-12-19, for an earlier version of the cell whose shadow latch had a separate enable gate. The price is still
+width, because a pad keeps 0.34 um from any full contact strap beside it, and n FETs stay at 0.42 um and p FETs
+at 0.64 um or less to leave room for the two pad rows.
 
 Rule values live in `furl/rules.py`, each named after the kit's rule, and a PCell refuses a size that breaks
 one. Layer names are the kit's (`furl/layers.py`). `furl/lef.py` writes each LEF abstract from the layout's
