@@ -2,7 +2,7 @@ Design review table
 ===================
 
 The three reviews in the Design review of the Furl plan made 24 findings: R1 to R15 in the first, five cases
-in the second and R16 to R19 in the third. We rate 13 of them high, 10 medium and one low. The plan was
+in the second and R16 to R19 in the third. 13 of them are rated high, 10 medium and one low. The plan was
 corrected for each of them, and the fix column gives the correction in short.
 
 Only R13, and R14 in part, are covered today, because the parts that carry the other fixes are not built
@@ -74,7 +74,7 @@ Severity is one of three levels:
      - high
      - the detector's output node is labelled and judged in a case where the XOR alone does not flag
      - the detector case of the Razor flop check judges the labelled node at tt, and misses on the extracted
-       layout, where detect rises 33 ps after a bisected hang ends; pending ``review:R9``,
+       layout, where detect rises 27 ps after a bisected hang ends; pending ``review:R9``,
        ``bench:detector``, ``fault:detector_cut``
    * - review R10. With a new ngspice process for each measurement, a Razor flop takes about 4,800 CPU-s a
        corner

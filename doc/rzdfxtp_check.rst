@@ -1,17 +1,19 @@
 Razor flip-flop check on schematic and layout
 =============================================
 
-furl_rzdfxtp_1 has a schematic of 76 devices. CLK itself drives the p clock gates of the master's input and the
+furl_rzdfxtp_1 has a schematic of 73 devices. CLK itself drives the p clock gates of the master's input and the
 slave's feedback and the n gates of the master's feedback and the slave's transmission gate, with no second
-clock inverter. The restore multiplexer takes select_n from the restore-select latch. The layout is 68 sites
-wide, and its extracted netlist holds 80 transistors because the four widest devices (both devices of the output
-driver, Inv_n's nfet and Inv_p's pfet) are drawn as two fingers each.
+clock inverter. The restore multiplexer takes select_n from the restore-select latch. The shadow's input
+inverter has CLK_DEL and the select in series on its p side and clk_del_n and select_n on its n side, so the
+shadow is open only while CLK_DEL is low and the select is clear. The layout is 64 sites wide, and its
+extracted netlist holds 77 transistors because the four widest devices (both devices of the output driver,
+Inv_n's nfet and Inv_p's pfet) are drawn as two fingers each.
 
 One ngspice deck (``benches/rzdfxtp_check.sp``) checks four behaviours on both netlists: an early D, a late D,
 the restore cycle and the metastability detector, as the Furl architecture states them in sections 2.1 to 2.3,
 7.1 and 7.2. Each behaviour is printed as 0 or 1 beside the times and voltages that decide it. The early, late
 and restore cases pass on both netlists. The detector case passes on the schematic and fails on the extracted
-layout, where detect rises 33 ps after main_q has left the window. With main_q held at any of four levels
+layout, where detect rises 27 ps after main_q has left the window. With main_q held at any of four levels
 between the thresholds, detect asserts on both netlists.
 
 An earlier schematic fed main_q through a second inverter of master_n, outside the master's loop. While the
@@ -93,8 +95,8 @@ the start of the run, with CLK crossing vdd/2 at 1.025 ns.
      - extracted layout
    * - early
      - CLK to Q (``early_clk_to_q_ps``)
-     - 418.3 ps
-     - 714.1 ps
+     - 415.8 ps
+     - 713.9 ps
    * -
      - Q at the next edge (``early_q``)
      - 1.800 V
@@ -105,16 +107,16 @@ the start of the run, with CLK crossing vdd/2 at 1.025 ns.
      - 1.800 V
    * -
      - least ERROR_L from the edge to the next edge (``early_error_min_cycle``)
-     - 0.059 V at 5.454 ns
-     - -0.017 V at 5.779 ns
+     - 0.067 V at 5.451 ns
+     - -0.029 V at 5.776 ns
    * -
      - **result** (``early``)
      - **1**
      - **1**
    * - late
      - D to ERROR_L fall (``late_d_to_error_ps``)
-     - 338.0 ps
-     - 681.6 ps
+     - 368.0 ps
+     - 745.7 ps
    * -
      - greatest ERROR_L in the valid window (``late_error_max``)
      - 0.000 V
@@ -122,7 +124,7 @@ the start of the run, with CLK crossing vdd/2 at 1.025 ns.
    * -
      - shadow at the next edge (``late_shadow``)
      - 0.004 V
-     - 0.035 V
+     - 0.034 V
    * -
      - least Q through the cycle (``late_q_min``)
      - 1.799 V
@@ -134,67 +136,67 @@ the start of the run, with CLK crossing vdd/2 at 1.025 ns.
    * - restore
      - CLK to Q (``restore_clk_to_q_ps``)
      - 279.6 ps
-     - 474.3 ps
+     - 475.8 ps
    * -
      - CLK to ERROR_L rise (``restore_clk_to_error_ps``)
      - 500.0 ps
-     - 880.5 ps
+     - 858.3 ps
    * -
      - least ERROR_L from 20 ps after its rise to the next edge (``restore_error_min``)
      - 1.027 V
-     - 1.007 V
+     - 1.003 V
    * -
      - Q and shadow at the next edge (``restore_q``, ``restore_shadow``)
      - 0.000 V, 0.000 V
-     - 0.001 V, 0.034 V
+     - 0.001 V, 0.033 V
    * -
      - **result** (``restore``)
      - **1**
      - **1**
    * - detector
      - D offset from CLK after 30 steps (``detector_offset_ps``)
-     - -50.89 ps
-     - -147.75 ps
+     - -51.67 ps
+     - -147.63 ps
    * -
      - main_q 1 ns after the edge (``detector_level``)
-     - 0.769 V
-     - 0.782 V
+     - 0.790 V
+     - 0.780 V
    * -
      - main_q enters and leaves the thresholds (``detector_enter``, ``detector_leave``)
-     - 1.248, 2.432 ns
-     - 1.495, 2.386 ns
+     - 1.249, 2.126 ns
+     - 1.484, 2.385 ns
    * -
      - time between the thresholds (``detector_hang_ps``)
-     - 1184.2 ps
-     - 890.6 ps
+     - 876.8 ps
+     - 901.4 ps
    * -
      - detect rises and falls (``detector_on``, ``detector_off``)
-     - 1.807, 2.702 ns
-     - 2.419, 2.907 ns
+     - 1.806, 2.391 ns
+     - 2.413, 2.906 ns
    * -
      - main_q entering to detect rising (``detector_delay_ps``)
-     - 558.5 ps
-     - 923.8 ps
+     - 556.9 ps
+     - 928.8 ps
    * -
      - detect high (``detector_high_ps``)
-     - 895.3 ps
-     - 488.1 ps
+     - 585.0 ps
+     - 493.2 ps
    * -
      - ERROR_L first falls (``detector_error_fall``)
-     - 1.878 ns
-     - 2.517 ns
+     - 1.877 ns
+     - 2.511 ns
    * -
      - least ERROR_L while detect is high (``detector_error_min``)
-     - -0.045 V
+     - -0.044 V
      - -0.046 V
    * -
      - main_q and shadow at CLK_DEL's rise (``detector_main_q_end``, ``detector_shadow_end``)
-     - 1.736 V, 1.799 V
-     - 1.526 V, 1.786 V
+     - 1.787 V, 1.801 V
+     - 1.535 V, 1.792 V
    * -
      - least ERROR_L from CLK_DEL's rise to the next edge (``detector_error_window_min``)
-     - 1.741 V
-     - 1.091 V
+     - 1.798 V
+     - 1.108 V
    * -
      - **result** (``detector``)
      - **1**
@@ -228,96 +230,89 @@ the start of the run, with CLK crossing vdd/2 at 1.025 ns.
      - schematic
      - extracted layout
    * - 0.70 V
-     - 1031.8 ps
-     - 2675.3 ps
+     - 988.0 ps
+     - 2597.4 ps
    * - 0.75 V
-     - 491.4 ps
-     - 1168.5 ps
+     - 490.7 ps
+     - 1137.3 ps
    * - 0.77 V
-     - 392.2 ps
-     - 915.0 ps
+     - 391.5 ps
+     - 891.2 ps
    * - 0.80 V
      - 293.6 ps
-     - 668.4 ps
+     - 651.6 ps
 
 detect rises at every held level on both netlists, and it is slowest near the low threshold, where Inv_n's
 0.84 um nfet outdrives its 0.6 um long pull-up only a little. The printed delays of the layout are 1.7 to 2.0
-times those of the schematic in the window and restore cases, and 2.3 to 2.6 times in the held-level test. The
-extracted netlist adds wiring capacitance (5.3 fF on main_q, 5.3 fF on the shadow and 1.8 fF on detect_lo, each
+times those of the schematic in the window and restore cases, and 2.2 to 2.6 times in the held-level test. The
+extracted netlist adds wiring capacitance (5.1 fF on main_q, 6.1 fF on the shadow and 1.7 fF on detect_lo, each
 the sum of its extracted capacitors) and the diffusion areas that the schematic netlist leaves out.
 
 The detector miss on the layout
 -------------------------------
 
-Of the three detector conditions, the second fails on the layout. main_q is at 0.782 V 1 ns after the edge and
-stays between the thresholds for 891 ps, from 1.495 to 2.386 ns. detect rises at 2.419 ns, 33 ps after main_q
-has left, and ERROR_L falls through detect at 2.517 ns, after the hang rather than during it. The other two
+Of the three detector conditions, the second fails on the layout. main_q is at 0.780 V 1 ns after the edge and
+stays between the thresholds for 901 ps, from 1.484 to 2.385 ns. detect rises at 2.413 ns, 27 ps after main_q
+has left, and ERROR_L falls through detect at 2.511 ns, after the hang rather than during it. The other two
 conditions hold.
 
-The cause is that detect is slower than the hang. main_q does not sit at one level but climbs through the
-window. In a scratch transient of ``xmeta`` at the printed offset it read 0.60 V at 1.4 ns, 0.70 V at 1.6 ns,
-0.74 V at 1.8 ns, 0.78 V at 2.0 ns and 0.81 V at 2.2 ns, and detect_lo crossed vdd/2 only at 2.136 ns, 640 ps
-after main_q entered. With main_q held at 0.77 V and 0.80 V, the levels that bracket the one the bench reads at
-1 ns, the layout's detector needs 915 ps and 668 ps, and the whole hang lasts 891 ps. On the schematic the same
-case passes with detect rising 626 ps before main_q leaves.
+The cause is that detect is slower than the hang. With main_q held at 0.77 V and 0.80 V, the levels that
+bracket the one the bench reads at 1 ns, the layout's detector needs 891 ps and 652 ps, and the whole hang lasts
+901 ps; main_q does not sit at one level but climbs through the window. On the schematic the same case passes
+with detect rising 320 ps before main_q leaves.
 
 The bisected case therefore does not show on the layout that a mid-rail main_q asserts detect. The held-level
-test is what shows it. A main_q held anywhere from 0.70 to 0.80 V asserts detect on both netlists, after 0.67 to
-2.7 ns on the layout.
+test is what shows it. A main_q held anywhere from 0.70 to 0.80 V asserts detect on both netlists, after 0.65 to
+2.6 ns on the layout.
 
 What the runs showed besides the pass marks
 -------------------------------------------
 
-These notes come from the printed figures and from scratch transients described under "The runs".
+These notes come from the printed figures and from the scratch transients described under "The runs".
 
 - ERROR_L pulses low after a change of Q, before CLK_DEL rises, and the pulse reaches nearly 0 V
   (``early_error_min_cycle`` above). It comes from the detector. At the early edge main_q crossed vdd/2 at
-  5.246 ns (schematic) and 5.381 ns (layout). Inv_n's output fell 104 ps and 168 ps before Inv_p's, and detect
-  rose to 1.76 V and 1.60 V. The comparator's output reached only 0.23 V and 0.14 V, although the shadow, which
-  opens at CLK_DEL's fall, crossed vdd/2 only at 5.422 ns and 5.707 ns. ERROR_L was below vdd/2 from 5.400 to
-  5.583 ns on the schematic and from 5.676 to 5.957 ns on the layout.
-- When Q falls at the restore edge, detect pulses to 1.65 V (schematic) and 1.54 V (layout) and falls 58 ps and
-  133 ps after the comparator's output. It therefore holds ERROR_L low that much longer, inside the CLK to
-  ERROR_L rise in the table.
-- Both pulses lie outside the window in which the error is valid, and the early and restore cases pass. Note
+  5.243 ns (schematic) and 5.376 ns (layout). Inv_n's output fell 103 ps and 171 ps before Inv_p's, and detect
+  rose to 1.76 V and 1.62 V. The comparator's output reached only 0.22 V and 0.29 V before CLK_DEL's rise.
+  ERROR_L was below vdd/2 from 5.398 to 5.579 ns on the schematic and from 5.667 to 5.968 ns on the layout.
+  With the detect input of ERROR_L's gate tied to VGND, ERROR_L stayed above 1.79 V (schematic) and 1.77 V
+  (layout) from the edge to CLK_DEL's rise.
+- The pulse lies outside the window in which the error is valid, and the early and restore cases pass. Note
   that the error tree and whatever makes RESTORE must not read ERROR_L before CLK_DEL's rise, and that the
   Liberty model and the Icarus comparison will meet this pulse.
-- On the schematic the comparator does not flag before detect, but it does flag during the hang. In the scratch
-  transient of ``xmeta`` its output rose through the hang (0.46 V at 1.6 ns, 0.75 V at 1.8 ns) and crossed
-  vdd/2 at 2.022 ns, 216 ps after detect rose, 144 ps after ERROR_L fell and 410 ps before main_q left the
-  window. With the detect input of ERROR_L's gate tied to VGND in a scratch copy of the netlist, which stands
-  for a detector that never asserts, ERROR_L still fell at 2.152 ns, while main_q was between the thresholds
-  until 2.543 ns in that run. On the schematic ERROR_L alone would therefore pass a cut detector. This is why
-  the bench judges detect itself (Design review of the Furl plan, R9).
-- On the layout the comparator's output stayed below 0.36 V from the CLK rise to CLK_DEL's rise, and the
-  shadow crossed vdd/2 at 1.693 ns. ERROR_L fell only through detect, 98 ps after detect rose. With the same tie
-  to VGND, ERROR_L stayed above 1.76 V from the CLK rise to CLK_DEL's rise. On the layout the bisected case is
-  one in which the comparator alone does not flag, as the Furl architecture, section 7.2, asks.
+- In the bisected detector case the comparator alone does not flag, on either netlist, as the Furl
+  architecture, section 7.2, asks. Its output peaked at 0.85 V at 2.052 ns on the schematic and at 0.33 V at
+  2.265 ns on the layout, below vdd/2 on both. With the detect input of ERROR_L's gate tied to VGND, which
+  stands for a detector that never asserts, ERROR_L stayed above 1.32 V (schematic) and 1.76 V (layout) from the
+  CLK rise to CLK_DEL's rise. ERROR_L falls in this case only through detect, which is why the bench judges
+  detect itself (Design review of the Furl plan, R9). The bench does not judge the comparator's output, so this
+  holds for these two runs only.
 - In the layout's detector run, ERROR_L was still returning from the detector's late pulse at CLK_DEL's rise
-  (1.091 V at 3.143 ns). It passes the vdd/2 rule by 0.19 V.
+  (1.108 V at 3.145 ns). It passes the vdd/2 rule by 0.21 V.
 
 The runs
 --------
 
-Both commands were run on 2026-12-19 with the configuration ``signoff/rzdfxtp_check.toml``, which includes the
+Both commands were run on 2026-12-20 with the configuration ``signoff/rzdfxtp_check.toml``, which includes the
 project's ``signoff/furl.toml`` and adds the ``rzdfxtp_check`` bench::
 
    signoff sim signoff/rzdfxtp_check.toml rzdfxtp_check --schematic --corner tt_025C_1v80
    signoff sim signoff/rzdfxtp_check.toml rzdfxtp_check --corner tt_025C_1v80
 
-The first simulated the schematics of furl_rzdfxtp_1 and furl_clkdel_1 in 5 minutes 45 seconds of wall time.
-The second simulated their extracted netlists from ``build/extracted`` in 6 minutes 56 seconds. The two ran one
-after the other, with nothing else running. An earlier run of each command, before the deck's comments were
-reworded, printed the same figures. ``build/extracted/furl_rzdfxtp_1.spice`` did not change between the runs or
-after them.
+The first simulated the schematics of furl_rzdfxtp_1 and furl_clkdel_1 in 12 minutes of wall time, the second
+their extracted netlists from ``build/extracted`` in 7 minutes, with a clean-clone run of ``.ci/run`` beside
+them for part of that time. The second run emptied the first's log folder, so the first was run again with
+``--out build/signoff/rz_sch``. It printed the same summary line, and its log holds the schematic figures
+above.
 
 The scratch transients used copies of the decks that signoff wrote for these commands, with the same netlists
-and sources and their control blocks replaced, and were run with ``ngspice -b``. One repeated the ``xdut``
-sequence. One repeated the last ``xmeta`` transient at the printed offset and gave the bench's printed
-detector_enter, detector_leave, detector_on and detector_error_fall to within 1 fs. The tie of ERROR_L's detect
-input to VGND was made in a copy of each netlist. It moved the end of the hang by 111 ps on the schematic and
-2 ps on the layout, because a case this near balance moves with any change to the circuit. These transients
-are not part of the bench.
+and sources and their control blocks replaced, and were run with ``ngspice -b``. On each netlist one repeated
+the ``xdut`` sequence and the last ``xmeta`` transient at the printed offset. They gave the bench's printed
+early CLK to Q, detector_enter, detector_leave, detector_on and detector_error_fall to within 20 fs. A second
+ran the same transients with the detect input of ERROR_L's gate (XMN37 and XMP34 of the schematic, the two
+devices with gate detect and drain ERROR_L in the extracted netlist) tied to VGND in a copy of the netlist. The
+tie moved the end of the hang by 6 ps on the schematic and 3 ps on the layout. These transients are not part of
+the bench.
 
 Not checked
 -----------
@@ -331,7 +326,7 @@ Not checked
 - The detector is judged at one bisected offset on each netlist, so at one hang length. The held-level test
   covers four levels with a 50 ps ramp, prints times without a pass mark, and does not look at detect's fall
   or at ERROR_L on ``xforce``.
-- The bench does not judge the comparator's output. On the schematic the bisected case is not one in which the
-  comparator alone stays quiet, as the Furl architecture, section 7.2, asks.
+- The bench does not judge the comparator's output. That the comparator alone stays quiet in the bisected
+  case rests on the scratch transients above.
 - The planted fault of a cut between Inv_n and the detector output was not run. The scratch tie of ERROR_L's
   detect input stands in only for the note above.

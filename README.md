@@ -1,7 +1,7 @@
 # Furl
 
 Furl is an add-on library of Razor timing-speculation flip-flops and synchronisers for the SkyWater sky130
-kit's high-density cells (sky130_fd_sc_hd). We build it for shuttle teams that run an aggressive supply or
+kit's high-density cells (sky130_fd_sc_hd). It is built for shuttle teams that run an aggressive supply or
 clock. A Razor flop double-samples a late path and flags the error, and a synchroniser resolves an asynchronous
 input with a known margin. Every cell sits on the kit's 2.72 um unithd rows, so it abuts hd cells, routes in
 OpenROAD and times in OpenSTA.
@@ -36,7 +36,7 @@ Every cell has VPWR VGND VPB VNB, named and ordered as the kit's. Cells are tapl
 kit's sky130_fd_sc_hd__tapvpwrvgnd_1.
 
 **furl_clkdel_1** is a clock inverter with balanced edges. Two sky130_fd_pr__pfet_01v8_hvt pull-ups of 1.0 um
-work against one sky130_fd_pr__nfet_01v8 pull-down of 0.60 um. We sized it for the CLK_DEL pins of four Razor
+work against one sky130_fd_pr__nfet_01v8 pull-down of 0.60 um. It is sized for the CLK_DEL pins of four Razor
 flops and their local wire, taken as 20 fF until furl_rzdfxtp_1's CLK_DEL pin is characterised (pending row
 `cell:clkdel_load`).
 
@@ -66,7 +66,7 @@ blocks/slice is to show it (pending row `block:slice`).
 The check before layout (doc/rzdfxtp_check.rst) runs the early, late, restore and detector cases in ngspice
 on the schematic and on the extracted layout, with CLK_DEL from a furl_clkdel_1.
 
-We draw no nfet narrower than 0.42 um. The kit's rules allow 0.36 um under areaid.standardc, but the kit's
+Furl draws no nfet narrower than 0.42 um. The kit's rules allow 0.36 um under areaid.standardc, but the kit's
 ngspice models have no sky130_fd_pr__nfet_01v8 bin under 0.42 um ("could not find a valid modelname"), so
 Furl's PCells refuse a narrower FET.
 
@@ -88,8 +88,8 @@ build/signoff/furl/spec/kit_compare/, one folder a corner.
 
 furl_clkdel_1 is a site smaller than clkinv_2 and about 20 ps slower at 20 fF. Its rise over fall delay is 1.04
 at tt and 0.95 at ss, but 1.30 at ff, 1.38 at sf and 0.79 at fs. The hvt pull-up and the pull-down do not
-track each other across the corners. Our own target of 0.75 to 1.33 is missed at sf. That row is a stretch row and gates
-nothing, since the specification sets no delay or energy limit for these two cells.
+track each other across the corners. Furl's own target of 0.75 to 1.33 is missed at sf. That row is a stretch
+row and gates nothing, since the specification sets no delay or energy limit for these two cells.
 
 Two figures were compared with a second source. For energy, the 20 fF load alone takes C V^2 = 20 fF x (1.8
 V)^2 = 64.8 fJ a cycle, and the 73.1 fJ measured adds the cell's own drain and wiring capacitance (1.6 fF of
