@@ -165,17 +165,18 @@ labels and the schematic's pin directions, with antenna gate and diffusion areas
 ## Budget
 
 The times below were measured by `.ci/run` on a clean clone with an empty HOME, on the 8-core development
-machine on 2026-12-19. The layout row is make's stage
-time less the set-up it prints. The signoff row holds the drawn checks, logic and the kit comparison bench for
-the three cells. The budgets are the Furl architecture's section 10, for the 8-core CI machine. Stages not
-built yet show no figure.
+machine on 2026-12-20, at the commit that reran the Razor flop check. The layout row is make's stage time less
+the set-up it prints. Timed alone on the same clone, furl_rzdfxtp_1's generator took 4.4 s and its extraction
+1.9 s. pytest builds furl_rzdfxtp_1 again. The signoff row holds the drawn checks, logic and the kit
+comparison bench for the three cells. The budgets are the Furl architecture's section 10, for the 8-core CI
+machine. Stages not built yet show no figure.
 
 | stage | budget | measured |
 |---|---|---|
 | set-up (venv, pip) | 2 min | 15 s |
-| layouts, extraction, LEF (three cells) | 2 min | 8 s |
+| layouts, extraction, LEF (three cells) | 2 min | 13 s |
 | characterisation, three corners | 12 min | not built |
 | blocks (OpenROAD-flow-scripts) | 8 min | not built |
-| pytest | 4 min | 3 s |
-| signoff run signoff/furl.toml (three cells) | 20 min | 37 s |
+| pytest | 4 min | 9 s |
+| signoff run signoff/furl.toml (three cells) | 20 min | 36 s |
 | signoff run signoff/ks16.toml | 10 min | not built |
