@@ -1,10 +1,3 @@
-"""Search the stage order and mirroring of furl_rzdfxtp_1 for the narrowest cell that routes.
-
-    python cells/furl_rzdfxtp_1/order.py SEED RESTARTS STEPS
-
-Each restart shuffles the stages from SEED's generator, then takes STEPS moves (swap two stages, or mirror
-one), keeping a move that leaves the compacted cell no wider. Trials are compacted with a beam of one, which is
-quicker and a little wider than the drawn cell. It prints each better result as JSON."""
 import json
 import os
 import random
@@ -16,7 +9,7 @@ import furl_rzdfxtp_1 as cell
 from furl import compact, template as T
 
 ROUTE_STEPS = 3000          # track assignments tried for one order
-TRIAL_BEAM = 1              # partial placements kept while compacting a trial
+TRIAL_BEAM = 1              # partial placements kept in a trial: quicker, a little wider than the drawn cell
 
 
 def width(order):
@@ -41,6 +34,7 @@ def main(seed, restarts, steps):
             rng.shuffle(shuffled)
             order = [(name, rng.random() < 0.5) for name in shuffled]
         here = width(order)
+        # swap two stages or mirror one, and keep a move that leaves the cell no wider
         for _ in range(steps):
             trial = order[:]
             if rng.random() < 0.5:
@@ -52,6 +46,7 @@ def main(seed, restarts, steps):
             w = width(trial)
             if w <= here:
                 order, here = trial, w
+        # each better result as JSON
         if best is None or here < best[0]:
             best = (here, order)
             print(json.dumps({"restart": r, "width_um": here, "order": order}), flush=True)
