@@ -154,9 +154,11 @@ as close as the kit's spacing rules between its shapes and its neighbours' allow
 The stage order and mirroring come from a seeded random search for the narrowest cell that routes
 (`cells/furl_rzdfxtp_1/order.py SEED RESTARTS STEPS`, a fixed count of trials, each placed with a beam of one).
 The drawn order is the narrowest that it found from seeds 1 to 6 (10 restarts of 200 steps each) on
-2026-12-19, for an earlier version of the cell whose shadow latch had a separate enable gate. The price is still
-width, because a pad keeps 0.34 um from any full contact strap beside it, and n FETs stay at 0.42 um and p FETs
-at 0.64 um or less to leave room for the two pad rows.
+2026-12-19, for an earlier version of the cell whose shadow latch had a separate enable gate. On 2026-12-20 the
+same search on the present stages found none narrower than its trial width of 29.735 um, and none of the 55
+single swaps or mirrors of the drawn order, each placed with the drawn beam of 30, came out narrower than the
+drawn 29.415 um. The price is still width, because a pad keeps 0.34 um from any full contact strap beside it,
+and n FETs stay at 0.42 um and p FETs at 0.64 um or less to leave room for the two pad rows.
 
 Rule values live in `furl/rules.py`, each named after the kit's rule, and a PCell refuses a size that breaks
 one. Layer names are the kit's (`furl/layers.py`). `furl/lef.py` writes each LEF abstract from the layout's
