@@ -24,6 +24,7 @@ OFFSETS = (0.0, -0.125, 0.125, -0.2, 0.2)
 TRACKS = (0.505, 0.845, 1.185, 1.525, 1.865, 2.205)
 MET1_END = R.snap(R.MCON / 2 + R.MET1_ENC_MCON_DIR)
 MET1_LAND_H = R.snap(R.MCON + 2 * R.MET1_ENC_MCON)
+CONTACT_DIFF_HALF = R.LICON / 2 + R.DIFF_ENC_LICON   # a contact column's diffusion either side of its centre
 WINDOW = 8                  # columns back that a new column's shapes are checked against
 BEAM = 30                   # partial placements kept from one column to the next
 
@@ -250,7 +251,7 @@ class CompactCell:
                 if len(bands) == 2 and bands[0] != bands[1]:
                     wide, narrow = sorted(bands, key=lambda b: b[0] - b[1])
                     y0, y1 = (narrow[1], wide[1]) if row == "n" else (wide[0], narrow[0])
-                    out.append(("diffx", -R.LICON / 2 - R.DIFF_ENC_LICON, R.LICON / 2 + R.DIFF_ENC_LICON, y0, y1, ""))
+                    out.append(("diffx", -CONTACT_DIFF_HALF, CONTACT_DIFF_HALF, y0, y1, ""))
             return out
         rows = self.pad_row[i]
         n_band = _band("n", col.n.w) if isinstance(col.n, G) else None
@@ -312,7 +313,7 @@ class CompactCell:
         """Column positions and pad offsets, by a beam search from the left: each partial placement is ranked
         by where the next column would land with its pad on its gate, and the BEAM best are kept."""
         cols = self.columns
-        states = [([R.snap(T.SIDE_KEEPOUT + R.LICON / 2 + R.DIFF_ENC_LICON)], {})]
+        states = [([R.snap(T.SIDE_KEEPOUT + CONTACT_DIFF_HALF)], {})]
         for i in range(1, len(cols)):
             choices = [{}]
             if cols[i].is_gate:
@@ -341,7 +342,7 @@ class CompactCell:
         x, self.offsets = states[0]
         for i, col in enumerate(cols):
             col.x = x[i]
-        self.right = R.snap(x[-1] + R.LICON / 2 + R.DIFF_ENC_LICON + T.SIDE_KEEPOUT)
+        self.right = R.snap(x[-1] + CONTACT_DIFF_HALF + T.SIDE_KEEPOUT)
 
     def _position(self, i, x, offsets):
         cols = self.columns
@@ -358,7 +359,7 @@ class CompactCell:
                 while j >= 0 and getattr(cols[j], row) is None:
                     j -= 1
                 if j >= 0 and not cols[j].is_gate:
-                    xi = max(xi, x[j] + 2 * (R.LICON / 2 + R.DIFF_ENC_LICON) + R.DIFF_SPACE)
+                    xi = max(xi, x[j] + 2 * CONTACT_DIFF_HALF + R.DIFF_SPACE)
         # met1: a wire starts on its track after the last wire that ended there
         for name, track in self.track.items():
             if self.span[name][0] != i:
@@ -381,9 +382,9 @@ class CompactCell:
             raise pcells.RuleError(f"a row cell {rc.width} um wide with {rc.pad_rows} pad rows cannot take "
                                    f"columns {self.right} um wide")
         self.rc, self.c = rc, rc.cell
-        self.draw()
+        self._draw()
 
-    def draw(self):
+    def _draw(self):
         for i in range(len(self.columns)):
             for layer, x0, x1, y0, y1, net in self._shapes(i, self.offsets):
                 if layer in ("gate", "diffx", "mcon", "met1"):
@@ -414,14 +415,13 @@ class CompactCell:
         if cols[a].is_gate or cols[b].is_gate:
             raise pcells.RuleError(f"{row} diffusion at x = {cols[a].x} does not end in contacts")
         contacts = [i for i in range(a, b + 1) if not cols[i].is_gate and getattr(cols[i], row) != PASS]
-        half = R.LICON / 2 + R.DIFF_ENC_LICON
         for s, e in zip(contacts, contacts[1:]):
             widths = {getattr(cols[i], row).w for i in range(s + 1, e) if isinstance(getattr(cols[i], row), G)}
             if len(widths) != 1:
                 raise pcells.RuleError(f"{row} diffusion from x = {cols[s].x} has FET widths {sorted(widths)}")
             w = widths.pop()
             y0, y1 = _band(row, w)
-            pcells.box(self.c, "diff", cols[s].x - half, y0, cols[e].x + half, y1)
+            pcells.box(self.c, "diff", cols[s].x - CONTACT_DIFF_HALF, y0, cols[e].x + CONTACT_DIFF_HALF, y1)
 
     def _met1(self):
         half = MET1_LAND_H / 2

@@ -27,7 +27,7 @@ def laid(columns, sites=40):
     cell = compact.CompactCell(rc, columns)
     cell.route()
     cell.place()
-    cell.draw()
+    cell.draw_into(rc)
     return rc, cell
 
 
