@@ -76,6 +76,47 @@ def _rect_line(b, indent="        "):
     return f"{indent}RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;"
 
 
+def _antenna(cell, gds_path, dirs, probes):
+    """{pin: (keyword, area)}, the gate or source/drain area on each signal pin's whole net. PROBES are
+    (name, layer, point) of the li1 labels and the rails."""
+    l2n = db.LayoutToNetlist(cell.name, cell.layout().dbu)
+    layers = {name: _region(cell, name) for name in ("poly", "licon1", "li1", "mcon", "met1")}
+    diff = _region(cell, "diff")
+    # poly splits the diffusion into sources and drains, and a gate is on its poly's net
+    layers["sd"] = diff - layers["poly"]
+    for name, region in layers.items():
+        l2n.register(region, name)
+        l2n.connect(region)
+    for lower, upper in (("sd", "licon1"), ("poly", "licon1"), ("licon1", "li1"), ("li1", "mcon"),
+                         ("mcon", "met1")):
+        l2n.connect(layers[lower], layers[upper])
+    l2n.extract_netlist()
+
+    names, pin_nets = {}, {}
+    for name, layer, point in probes:
+        net = l2n.probe_net(layers[layer], point)
+        names.setdefault(net.cluster_id, set()).add(name)
+        if name in dirs and name not in SUPPLY_USE:
+            pin_nets.setdefault(name, {})[net.cluster_id] = net
+
+    # a short would add the other net's gates or drains, so it stops the abstract
+    antenna = {}
+    for pin, nets in pin_nets.items():
+        for cluster in nets:
+            if names[cluster] != {pin}:
+                raise LefError(f"{gds_path}: pin {pin} is shorted to {sorted(names[cluster] - {pin})}")
+        if dirs[pin] == "I":
+            kind, what = "ANTENNAGATEAREA", "gate"
+            area = sum((l2n.shapes_of_net(n, layers["poly"], True) & diff).area() for n in nets.values())
+        else:
+            kind, what = "ANTENNADIFFAREA", "source or drain"
+            area = sum(l2n.shapes_of_net(n, layers["sd"], True).area() for n in nets.values())
+        if area == 0:
+            raise LefError(f"{gds_path}: pin {pin} reaches no {what}")
+        antenna[pin] = (kind, area)
+    return antenna
+
+
 class Abstract:
     """What the LEF says of one cell, taken from its layout."""
 
@@ -105,12 +146,10 @@ class Abstract:
             raise LefError(f"{gds_path}: outline {_um(self.outline.width())} x {_um(self.outline.height())} um "
                            f"is not whole unithd sites of {R.SITE_W} x {R.ROW_H} um")
         li1, met1 = _region(cell, "li1"), _region(cell, "met1")
-        poly, diff, licon = _region(cell, "poly"), _region(cell, "diff"), _region(cell, "licon1")
-        gate = poly & diff
         self.pins = {}
-        self.antenna = {}
         li1_pin = _region(cell, "li1.pin")
-        for text, pos in _labels(cell, "li1.label"):
+        li1_labels = _labels(cell, "li1.label")
+        for text, pos in li1_labels:
             if text in SUPPLY_USE:
                 raise LefError(f"{gds_path}: supply {text} is labelled on li1; supplies are met1 rails or wells")
             probe = db.Region(db.Box(pos.x - 1, pos.y - 1, pos.x + 1, pos.y + 1))
@@ -122,13 +161,6 @@ class Abstract:
             if text not in self.dirs:
                 continue    # an inner node named for probes; its li1 stays under OBS
             self.pins[text] = self.pins.get(text, db.Region()) + shapes
-            # antenna: gates that the pin reaches through its poly contacts, or drains under its contacts
-            contacts = licon.interacting(shapes)
-            if self.dirs[text] == "I":
-                self.antenna[text] = ("ANTENNAGATEAREA", gate.interacting(poly.interacting(contacts)).area())
-            else:
-                drains = (diff - poly).interacting(contacts)
-                self.antenna[text] = ("ANTENNADIFFAREA", drains.area())
         signals = [p for p in self.ports if p not in SUPPLY_USE]
         missing = [p for p in signals if p not in self.pins]
         if missing:
@@ -144,6 +176,9 @@ class Abstract:
         for net, rail in self.rails.items():
             if met1.interacting(db.Region(rail)).is_empty() or not (db.Region(rail) - met1).is_empty():
                 raise LefError(f"{gds_path}: {net} rail {rail} is not drawn in met1")
+        probes = [(text, "li1", pos) for text, pos in li1_labels]
+        probes += [(net, "met1", rail.center()) for net, rail in self.rails.items()]
+        self.antenna = _antenna(cell, gds_path, self.dirs, probes)
         nwell = _region(cell, "nwell")
         if nwell.is_empty():
             raise LefError(f"{gds_path}: {cell_name} has no nwell for VPB")
