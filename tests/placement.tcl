@@ -1,0 +1,39 @@
+set platform $::env(FLOW_HOME)/platforms/sky130hd
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set lef_dir [file join [file dirname [file dirname [file normalize [info script]]]] lef]
+
+read_lef $platform/lef/sky130_fd_sc_hd.tlef
+read_lef $platform/lef/sky130_fd_sc_hd_merged.lef
+read_lef $::env(PLACEMENT_FLOP_LEF)
+read_lef $lef_dir/furl_clkdel_1.lef
+read_verilog $cases/placement.v
+link_design razor_stage
+
+# seven rows of 240 sites, about a third full
+initialize_floorplan -site unithd -die_area {0 0 121.44 29.92} -core_area {5.52 5.44 115.92 24.48}
+source $platform/tapcell.tcl
+
+# The ports are not placed, and global_placement stops on unplaced ports unless it skips them.
+global_placement -skip_io
+
+# A placement that fails is reported, not raised. Any other error stops the run.
+set detailed [expr {[catch detailed_placement message] ? "fail $message" : "pass"}]
+set check [expr {[catch check_placement message] ? "fail $message" : "pass"}]
+
+# REPORT
+set block [ord::get_db_block]
+set report [open $::env(PLACEMENT_REPORT) w]
+set site [[lindex [$block getRows] 0] getSite]
+puts $report "site [$site getWidth] [$site getHeight]"
+foreach row [$block getRows] {
+  set box [$row getBBox]
+  puts $report "row [$row getName] [$box xMin] [$box yMin] [$box xMax]"
+}
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  puts $report "inst [$inst getName] [$master getName] [$master getWidth] [$inst getPlacementStatus] [join [$inst getLocation]]"
+}
+puts $report "detailed_placement $detailed"
+puts $report "check_placement $check"
+puts $report "end"
+close $report
