@@ -81,10 +81,13 @@ class CompactCell:
         self.rc, self.c = rc, rc.cell
         self.columns = []
         for n, p in columns:
+            col = Column(n, p)
             last = self.columns[-1] if self.columns else None
-            if last and not last.is_gate and (last.n, last.p) == (n, p):
+            # two contact columns side by side are one where each row has one net or none
+            if last and not last.is_gate and not col.is_gate and _joins(last.n, n) and _joins(last.p, p):
+                last.n, last.p = (last.n if last.n is not None else n), (last.p if last.p is not None else p)
                 continue
-            self.columns.append(Column(n, p))
+            self.columns.append(col)
         cols = self.columns
         if cols[0].is_gate or cols[-1].is_gate:
             raise pcells.RuleError("a compact cell starts and ends with contact columns")
@@ -456,6 +459,10 @@ class CompactCell:
                 if layer == "li1" and n == net:
                     return (R.snap(col.x + x0), R.snap(y0), R.snap(col.x + x1), R.snap(y1))
         raise pcells.RuleError(f"net {net} has no li1 on a {'gate' if gate else 'contact'} column")
+
+
+def _joins(a, b):
+    return a == b or a is None or b is None
 
 
 def _band(row, w):

@@ -57,15 +57,22 @@ def test_every_routed_terminal_has_an_mcon_under_met1():
     assert (region(rc.cell, "mcon") - region(rc.cell, "met1")).is_empty()
 
 
-def test_a_diffusion_ends_and_the_other_row_starts_beside_it_without_a_break():
-    # the p diffusion ends at Y, the n diffusion at the next VGND, and each starts again over the other's gap
+def test_an_n_diffusion_end_and_a_p_diffusion_start_share_one_contact_column():
+    # the n diffusion ends at VGND and the p diffusion starts at VPWR, over the other's gap
     columns = [RAIL, both("A"), ("Y", "Y"), (G("B", 0.42), None), ("VGND", None), (None, "VPWR"),
                (None, G("C", 0.42)), ("Z", "Z"), both("D"), RAIL]
     rc, cell = laid(columns)
+    assert [(c.n, c.p) for c in cell.columns if not c.is_gate] == [RAIL, ("Y", "Y"), RAIL, ("Z", "Z"), RAIL]
     x = [c.x for c in cell.columns]
-    assert x[5] - x[4] < 0.52
-    assert x[5] - x[2] >= 0.52 - 1e-9
-    assert x[7] - x[4] >= 0.52 - 1e-9
+    assert x[5] - x[4] == pytest.approx(0.215)
+    assert region(rc.cell, "diff").space_check(270).is_empty()
+
+
+def test_contact_columns_of_two_nets_in_one_row_keep_a_diffusion_break():
+    rc, cell = laid([RAIL, both("A"), ("Y", "Y"), ("W", "Y"), both("B"), RAIL])
+    x = [c.x for c in cell.columns]
+    assert len(cell.columns) == 6
+    assert x[3] - x[2] >= 0.52 - 1e-9
     assert region(rc.cell, "diff").space_check(270).is_empty()
 
 
@@ -120,8 +127,8 @@ def test_the_razor_flop_builds_with_its_probed_nodes():
     rc = furl_rzdfxtp_1.build()
     texts = {s.text_string for s in rc.cell.shapes(rc.layout.layer(*LAYERS["li1.label"])).each() if s.is_text()}
     assert {"main_q", "shadow", "detect", "detect_lo", "detect_hi"} <= texts
-    # 64 sites keep every diffusion within the 15 um of LU.2 and LU.3 from the taps beside the cell
-    assert rc.sites <= 64
+    # the locked area goal of 80.0 um2 is 63 sites
+    assert rc.sites <= 63
 
 
 def test_the_order_search_keeps_the_drawn_order_unless_it_finds_a_narrower_one(capsys):
@@ -130,14 +137,52 @@ def test_the_order_search_keeps_the_drawn_order_unless_it_finds_a_narrower_one(c
     import order
     drawn = order.width(furl_rzdfxtp_1.ORDER)
     order.main(seed=1, restarts=1, steps=3)
-    found = [line for line in capsys.readouterr().out.splitlines() if line]
+    found = [json.loads(line) for line in capsys.readouterr().out.splitlines() if line]
     assert found
-    assert json.loads(found[-1])["width_um"] <= drawn
+    assert (found[-1]["sites"], found[-1]["main_path_um"]) <= drawn
+
+
+def test_the_order_search_takes_fewer_sites_first_then_a_shorter_main_path(capsys, monkeypatch):
+    sys.path.insert(0, os.path.join(ROOT, "cells", "furl_rzdfxtp_1"))
+    import order
+    # the start, then four trials: fewer sites with a longer path, a shorter path, a longer one, more sites
+    widths = iter([(64, 30.0), (63, 40.0), (63, 35.0), (63, 36.0), (64, 1.0)])
+    monkeypatch.setattr(order, "width", lambda trial, beam=1: next(widths))
+    order.main(seed=1, restarts=1, steps=4)
+    found = json.loads(capsys.readouterr().out.splitlines()[-1])
+    assert (found["sites"], found["main_path_um"]) == (63, 35.0)
 
 
 def test_an_order_that_does_not_route_has_no_width():
     sys.path.insert(0, os.path.join(ROOT, "cells", "furl_rzdfxtp_1"))
     import order
-    jammed = [(name, False) for name in ("shadow", "error", "mux", "detector", "select", "output", "master",
-                                         "clock", "compare", "slave")]
-    assert order.width(jammed) == float("inf")
+    jammed = [(name, False) for name in ("shadow_in", "error", "mux_master", "inv_n", "select_in", "output_a",
+                                         "master_in", "clk_inv", "compare", "slave_gate", "shadow_keep",
+                                         "inv_p", "mux_shadow", "select_keep", "output_b", "master_fb",
+                                         "clk_del_inv", "slave_fb", "shadow_inv", "inv_n_finger",
+                                         "inv_p_finger", "detect_gate", "master_inv", "select_inv",
+                                         "slave_inv", "detect_hi_inv", "shadow_nx_inv")]
+    assert order.width(jammed) == (float("inf"), float("inf"))
+
+
+def test_the_least_pitch_of_two_columns_follows_their_rules():
+    sys.path.insert(0, os.path.join(ROOT, "cells", "furl_rzdfxtp_1"))
+    import width
+    gate, contact = compact.Column(*both("A")), compact.Column("Y", "Y")
+    n_gate, p_gate = compact.Column(G("A", 0.42), PASS), compact.Column(PASS, G("B", 0.42))
+    assert width.least_pitch(gate, contact) == pytest.approx(0.215)
+    assert width.least_pitch(contact, compact.Column("Z", "Z")) == pytest.approx(0.52)
+    assert width.least_pitch(gate, compact.Column(*both("B", l=0.3))) == pytest.approx(0.435)
+    assert width.least_pitch(n_gate, p_gate) == 0.0
+
+
+def test_block_moves_take_each_run_elsewhere_as_it_is_or_turned_round():
+    sys.path.insert(0, os.path.join(ROOT, "cells", "furl_rzdfxtp_1"))
+    import order
+    start = [("a", False, False), ("b", False, False), ("c", True, False)]
+    moves = list(order.block_moves(start))
+    # runs of one: 3 x (2 places as it is + 3 turned); of two: 2 x (1 + 2); of three: 1 x (0 + 1)
+    assert len(moves) == 15 + 6 + 1
+    assert [("c", False, False), ("b", True, False), ("a", True, False)] in moves
+    assert all(sorted(name for name, *_ in m) == ["a", "b", "c"] for m in moves)
+

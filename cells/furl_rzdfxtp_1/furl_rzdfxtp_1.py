@@ -25,42 +25,57 @@ def split(n_signal, p_signal):
     return [n_only(n_signal), p_only(p_signal)]
 
 
-def latch(data, open_n, open_p, node_n, node):
-    """Clocked input inverter, keeper, and forward inverter.
-
-    The keeper's pull-down is cut while the latch is open, because the input's hvt pull-ups could not
-    overdrive it; its long-channel pull-up alone loses easily to the input's nfets."""
-    return [RAIL, *split(open_n, open_p), both(data), (node_n, node_n), both(node, l=KEEPER_L),
-            n_only(open_p), RAIL, both(node_n), (node, node)]
-
-
-def stages():
+def chains():
+    """Chains of columns that share diffusion. The order search lays them side by side, and two chains whose
+    facing contact columns agree share one."""
     return {
-        "select": [("clk_del_n", "clk_del_n"), both("CLK_DEL")]
-        + latch("RESTORE", "CLK_DEL", "clk_del_n", "select_n", "select"),
-        # the shadow's input is gated by CLK_DEL and the select in series, and its keeper's pull-down is cut
-        # unless one of them holds it closed
-        "shadow": [("shadow", "shadow"), both("shadow_n"), RAIL, n_only("clk_del_n"), p_only("CLK_DEL", w=0.64),
-                   n_only("select_n"), p_only("select", w=0.64), both("D", wp=0.64), ("shadow_n", "shadow_n"),
-                   both("shadow", l=KEEPER_L), ("shadow_fb", "VPWR"), (G("select", 0.42), None),
-                   ("VGND", None), (G("CLK_DEL", 0.42), None), ("shadow_fb", None)],
-        "mux": [("shadow", "shadow"), *split("select", "select_n"), ("restore_mux", "restore_mux"),
-                *split("select_n", "select"), ("master", "master"), both("master_n"), RAIL],
-        "master": [("master_n", "master_n"), both("D"), *split("clk_n", "CLK"), RAIL, *split("CLK", "clk_n"),
-                   both("restore_mux"), ("master_n", "master_n")],
-        "clock": [("clk_n", "clk_n"), both("CLK", wp=0.64), RAIL],
-        "slave": [("master", "master"), *split("CLK", "clk_n"), ("main_q", "main_q"), both("slave_n"),
-                  *split("clk_n", "CLK"), RAIL, both("main_q"), ("slave_n", "slave_n")],
-        "output": [RAIL, both("slave_n", wp=0.5), ("Q", "Q"), both("slave_n", wp=0.5), RAIL],
-        "detector": [RAIL, n_only("main_q"), p_only("main_q", l=0.6), ("detect_lo", "detect_lo"),
-                     (G("main_q", 0.42), None), ("VGND", None),
-                     (None, "VPWR"), (None, G("main_q", 0.5)), ("detect_hi", "detect_hi"),
-                     n_only("main_q", l=0.6), p_only("main_q", w=0.5), RAIL,
-                     RAIL, both("detect_hi"), ("detect_hi_n", "detect_hi_n"),
-                     ("VGND", "detect"), both("detect_hi_n", wp=0.64), ("detect", PASS),
-                     both("detect_lo", wp=0.64), RAIL],
-        "compare": [RAIL, both("shadow"), ("shadow_nx", "shadow_nx"),
-                    ("mismatch", "mismatch_p"), both("shadow_nx", wp=0.64), (PASS, "mismatch"),
+        # CLOCKS
+        "clk_inv": [("clk_n", "clk_n"), both("CLK", wp=0.64), RAIL],
+        "clk_del_inv": [("clk_del_n", "clk_del_n"), both("CLK_DEL"), RAIL],
+
+        # MASTER: clocked input and feedback inverters, forward inverter, restore multiplexer
+        "master_in": [RAIL, *split("clk_n", "CLK"), both("D"), ("master_n", "master_n")],
+        "master_fb": [RAIL, *split("CLK", "clk_n"), both("restore_mux"), ("master_n", "master_n")],
+        "master_inv": [RAIL, both("master_n"), ("master", "master")],
+        "mux_master": [("master", "master"), *split("select_n", "select"), ("restore_mux", "restore_mux")],
+        "mux_shadow": [("shadow", "shadow"), *split("select", "select_n"), ("restore_mux", "restore_mux")],
+
+        # SLAVE AND OUTPUT
+        "slave_gate": [("master", "master"), *split("CLK", "clk_n"), ("main_q", "main_q")],
+        "slave_fb": [("main_q", "main_q"), both("slave_n"), *split("clk_n", "CLK"), RAIL],
+        "slave_inv": [RAIL, both("main_q"), ("slave_n", "slave_n")],
+        "output_a": [RAIL, both("slave_n", wp=0.5), ("Q", "Q")],
+        "output_b": [("Q", "Q"), both("slave_n", wp=0.5), RAIL],
+
+        # RESTORE SELECT LATCH
+        # the keeper's pull-down is cut while the latch is open, because the input's hvt pull-ups could not
+        # overdrive it; its long-channel pull-up alone loses easily to the input's nfets
+        "select_in": [RAIL, *split("CLK_DEL", "clk_del_n"), both("RESTORE"), ("select_n", "select_n")],
+        "select_keep": [("select_n", "select_n"), both("select", l=KEEPER_L), n_only("clk_del_n"), RAIL],
+        "select_inv": [RAIL, both("select_n"), ("select", "select")],
+
+        # SHADOW LATCH
+        # the input is gated by CLK_DEL and the select in series, and the keeper's pull-down is cut unless one
+        # of them holds the latch closed
+        "shadow_in": [RAIL, n_only("clk_del_n"), p_only("CLK_DEL", w=0.64), n_only("select_n"),
+                      p_only("select", w=0.64), both("D", wp=0.64), ("shadow_n", "shadow_n")],
+        "shadow_keep": [("shadow_n", "shadow_n"), both("shadow", l=KEEPER_L), ("shadow_fb", "VPWR"),
+                        (G("select", 0.42), None), ("VGND", None), (G("CLK_DEL", 0.42), None),
+                        ("shadow_fb", None)],
+        "shadow_inv": [RAIL, both("shadow_n"), ("shadow", "shadow")],
+
+        # DETECTOR: Inv_n, Inv_p, and detect = !detect_lo & detect_hi
+        "inv_n": [RAIL, n_only("main_q"), p_only("main_q", l=0.6), ("detect_lo", "detect_lo")],
+        "inv_n_finger": [("detect_lo", None), (G("main_q", 0.42), None), ("VGND", None)],
+        "inv_p": [("detect_hi", "detect_hi"), n_only("main_q", l=0.6), p_only("main_q", w=0.5), RAIL],
+        "inv_p_finger": [(None, "VPWR"), (None, G("main_q", 0.5)), (None, "detect_hi")],
+        "detect_hi_inv": [RAIL, both("detect_hi"), ("detect_hi_n", "detect_hi_n")],
+        "detect_gate": [("VGND", "detect"), both("detect_hi_n", wp=0.64), ("detect", PASS),
+                        both("detect_lo", wp=0.64), RAIL],
+
+        # COMPARATOR AND ERROR OUTPUT
+        "shadow_nx_inv": [RAIL, both("shadow"), ("shadow_nx", "shadow_nx")],
+        "compare": [("mismatch", "mismatch_p"), both("shadow_nx", wp=0.64), (PASS, "mismatch"),
                     both("slave_n", wp=0.64), ("VGND", "mismatch_p"), both("main_q", wp=0.64), (PASS, "VPWR"),
                     both("shadow", wp=0.64), ("mismatch", "mismatch_p")],
         "error": [("ERROR_L", "VPWR"), both("mismatch", wp=0.64), ("VGND", PASS), both("detect", wp=0.64),
@@ -69,13 +84,31 @@ def stages():
 
 
 # stage order and mirroring, from a seeded search that routes and compacts every trial (order.py beside this)
-ORDER = [("error", True), ("detector", True), ("output", False), ("compare", False), ("slave", True),
-         ("clock", True), ("master", True), ("mux", True), ("shadow", True), ("select", False)]
+ORDER = [("detect_gate", False, False), ("error", False, False), ("detect_hi_inv", True, False),
+         ("inv_p_finger", False, True), ("inv_p", False, True), ("inv_n", False, False),
+         ("inv_n_finger", False, False), ("output_a", False, False), ("output_b", False, True),
+         ("slave_inv", False, False), ("compare", True, True), ("shadow_nx_inv", True, False),
+         ("slave_fb", True, True), ("slave_gate", True, False), ("clk_inv", True, False),
+         ("master_fb", True, False), ("master_in", False, True), ("master_inv", False, False),
+         ("mux_master", False, False), ("mux_shadow", True, False), ("shadow_keep", True, True),
+         ("shadow_in", True, False), ("shadow_inv", False, False), ("clk_del_inv", False, False),
+         ("select_in", False, True), ("select_keep", False, False), ("select_inv", False, True)]
 
 
 def columns(order=ORDER):
-    parts = stages()
-    return [col for name, mirrored in order for col in (parts[name][::-1] if mirrored else parts[name])]
+    """The chains of ORDER, each (name, mirrored) or (name, mirrored, swapped). A swapped chain moves each
+    n-only gate that comes just before a p-only gate to after it, which changes neither row's order."""
+    parts = chains()
+    out = []
+    for name, mirrored, *swapped in order:
+        chain = parts[name][::-1] if mirrored else list(parts[name])
+        if swapped and swapped[0]:
+            for i in range(len(chain) - 1):
+                a, b = chain[i], chain[i + 1]
+                if a[1] == PASS and b[0] == PASS and isinstance(a[0], G) and isinstance(b[1], G):
+                    chain[i], chain[i + 1] = b, a
+        out += chain
+    return out
 
 
 def build(order=ORDER):
