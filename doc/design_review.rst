@@ -1,13 +1,15 @@
 Design review table
 ===================
 
-The three reviews in the Design review of the Furl plan made 24 findings: R1 to R15 in the first, five cases
-in the second and R16 to R19 in the third. 13 of them are rated high, 10 medium and one low. The plan was
-corrected for each of them, and the fix column gives the correction in short.
+The four reviews in the Design review of the Furl plan made 35 findings: R1 to R15 in the first, five cases
+in the second, R16 to R19 in the third, and M1 to M6 with R20 to R24 in the fourth. 18 of them are rated high,
+16 medium and one low. The plan was corrected for each of them, and the fix column gives the correction in
+short. Figures in the case column are the review's own, from the probes and measurements that it names.
 
-Only R13, and R14 in part, are covered today, because the parts that carry the other fixes are not built
-yet. A finding is covered by a test or a run that fails when the fault comes back. Until then the rows of
-``signoff/pending`` named in the last column stand for it, and the table changes as each part lands.
+A finding is covered by a test or a run that fails when the fault comes back. R6, R13 and M5 are covered
+today, and R5, R9, R14 and M1 in part. The parts that carry the other fixes are not built yet. Until then the rows
+of ``signoff/pending`` named in the last column stand for each open finding, and the table changes as each
+part lands.
 
 Severity is one of three levels:
 
@@ -37,7 +39,8 @@ Severity is one of three levels:
    * - review R3. D -> ERROR_L joins the late path, the XOR and the tree into one false path, and the error
        budget of the tree is never checked
      - high
-     - D -> ERROR_L disabled in the block SDC with its reason, and an own tested STA check of the error budget
+     - ERROR_L gated by the clocks, so the cell has no D -> ERROR_L arc and the error path starts at CLK_DEL's
+       rise, and an own tested STA check of the error budget
      - pending ``review:R3``, ``check:error_budget``
    * - review R4. The hold arc of D to CLK_DEL can be deleted and signoff's liberty check still passes, since
        D keeps a hold to CLK
@@ -99,8 +102,8 @@ Severity is one of three levels:
    * - review R14. Nothing fails if a Razor flop comes out five times the area of dfxtp_1
      - medium
      - locked area goals from the same function in kit cells, and an energy bench against dfxtp_1
-     - check goals of ``signoff run signoff/furl.toml`` for furl_clkdel_1 and furl_errcmb4_1, with pending
-       ``furl:goals:*`` for the cells not drawn and ``bench:energy``
+     - check goals of ``signoff run signoff/furl.toml`` for furl_clkdel_1, furl_errcmb4_1 and furl_rzdfxtp_1,
+       with pending ``furl:goals:*`` for each cell that is not drawn yet, and ``bench:energy``
    * - review R15. The crossings check of signoff takes a one-cell synchroniser for a macro, and the raw
        ERROR_L tree glitches ahead of the first stage
      - high
@@ -153,3 +156,75 @@ Severity is one of three levels:
      - high
      - a toggle flop carries the error as a level through furl_sync2_1, and the second domain counts both edges
      - pending ``review:R19``
+   * - fourth review, M1. The platform's ``tapcell -distance 14`` leaves free gaps of at most 59 sites in a
+       row, so the 64-site Razor flop cannot be placed in a block
+     - medium
+     - every Furl cell at most 59 sites wide, the Razor flops aiming at 48, so that a block keeps the
+       platform's own tap script
+     - tests/test_placement.py, an OpenROAD placement of eight furl_rzdfxtp_1 and a furl_clkdel_1 among kit
+       cells on the sky130hd platform's own tap script, with a copy of the abstract widened to one site past
+       the widest tap gap, which fails as it must. The committed flop is 63 sites and does not place, a listed
+       miss of that test; pending ``review:M1``, ``cell:rzdfxtp_tap_gap``
+   * - fourth review, M2. The main flop's CLK to Q is up to 2.3 times dfxtp_1's and its energy 2.9 times at
+       tt, because the master's minimum inverter drives main_q, which also carries the detector, the comparator
+       and the slave
+     - medium
+     - the targets of the Furl architecture, section 2.1, against dfxtp_1 at every corner, with the detector
+       and the comparator off the master's drive path
+     - pending ``review:M2``, ``bench:energy``
+   * - fourth review, M3. ERROR_L falls to about 0 V after every normal change of Q, from the detector, so the
+       whole error tree toggles in error-free cycles
+     - high
+     - ERROR_L gated by both clocks (review R20), and ERROR_L never below 0.8 vdd in an error-free cycle at
+       any corner
+     - pending ``review:M3``, ``bench:window``
+   * - review R20. A gate on CLK_DEL alone stays open for furl_clkdel_1's delay after CLK rises, while the main
+       flop takes the new word and the shadow still holds the old, so the select latch takes a false error and
+       the next edge restores a stale Q
+     - high
+     - ``ERROR_L = !(CLK_DEL & !CLK & (mismatch | detect))``, the same function under the legal pair, with a
+       CLK rise -> ERROR_L rise arc, and RESTORE's hold to CLK_DEL's fall kept as an STA check
+     - pending ``review:R20``, ``review:M3``, ``bench:window``, ``view:liberty``
+   * - review R21. T_min at 1.4 V cannot be timed from Liberty at 1.6 V and above, and scaling is unsafe
+       because between the two ss corners dfxtp_1 slows 1.5 times and inv_1 1.7 times
+     - medium
+     - Liberty at ss_100C_1v40 for every cell on the error path, within the characterisation budget, and the
+       T_min check at that corner
+     - pending ``review:R21``, ``view:liberty``, ``check:error_budget``
+   * - review R22. Near the metastable level the detector takes 0.65 to 2.6 ns to switch on the layout, against
+       a t_high of about 1.2 ns in ks16, so a hang that starts at CLK's rise is flagged later than the arc that
+       T_min assumes
+     - high
+     - the detector bench prints t_det, the target is 0.4 ns at tt, and t_high is at least t_det
+     - pending ``review:R22``, ``bench:detector``
+   * - review R23. For D at t_high less its setup to CLK_DEL, the shadow is still settling when CLK_DEL rises,
+       so ERROR_L falls later than the characterised CLK_DEL -> ERROR_L arc
+     - high
+     - the setup of D to CLK_DEL's rise characterised at a 10% push-out of that arc
+     - pending ``review:R23``, ``view:liberty``
+   * - review R24. Nothing bounds t_high by the flop's own settling. At ss_100C_1v40 CLK to Q grows to about
+       2.2 ns while ks16's CLK_DEL rises at about 1.6 ns, so every toggling cycle raises a false error, and an
+       unfinished restore edge raises a second
+     - high
+     - t_high + d_clkdel at least CLK to main_q settled plus the comparator and the detector's clearing, at a
+       normal and at a restore edge, at the slowest corner the block states, and a restore-edge row in the
+       targets
+     - pending ``review:R24``, ``review:M2``, ``check:error_budget``
+   * - fourth review, M4. The master's tau is about three times dfxtp_1's at tt and ss_100C_1v60, because while
+       CLK is high its loop also drives main_q and everything on it through the open slave gate
+     - medium
+     - the master loop sized for the load it carries while it resolves, and its tau held to dfxtp_1's at every
+       corner
+     - pending ``review:M4``, ``bench:tau``
+   * - fourth review, M5. The abstract's ANTENNAGATEAREA counts only the gates under each pin's own poly
+       contacts, 0.063 um2 for CLK against 0.411 um2 on its net, while the kit's LEF counts the whole net
+     - medium
+     - the LEF writer counts every gate on the pin's net
+     - the test in tests/test_lef.py that compares each pin's ANTENNAGATEAREA with the gate area on its net in
+       the extracted netlist
+   * - fourth review, M6. CLK drives six of the flop's gates directly, so the clock pins take 23.1 fJ a cycle
+       against dfxtp_1's 6.6 fJ, and energy figures that leave out the clock source's charge hide it
+     - medium
+     - a CLK pin load of at most 1.5 times dfxtp_1's with a quarter of furl_clkdel_1's, and energy figures
+       that count the clock pins' charge times vdd
+     - pending ``review:M6``, ``bench:energy``

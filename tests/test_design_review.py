@@ -10,7 +10,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TABLE = os.path.join(ROOT, "doc", "design_review.rst")
 PENDING = os.path.join(ROOT, "signoff", "pending")
 
-CASES = [f"review R{n}" for n in range(1, 20)] + [f"second review, case {n}" for n in range(1, 6)]
+CASES = ([f"review R{n}" for n in range(1, 25)] + [f"second review, case {n}" for n in range(1, 6)]
+         + [f"fourth review, M{n}" for n in range(1, 7)])
 COLUMNS = ["case", "severity", "fix", "covered by"]
 
 
@@ -45,7 +46,7 @@ def test_every_finding_has_one_row_of_four_columns():
     header, *rows = read_table(TABLE)
     assert header == COLUMNS
     assert all(len(row) == len(COLUMNS) for row in rows)
-    names = [re.match(r"(review R\d+|second review, case \d)\. ", row[0]) for row in rows]
+    names = [re.match(r"(review R\d+|second review, case \d|fourth review, M\d)\. ", row[0]) for row in rows]
     assert all(names), [row[0][:30] for row, name in zip(rows, names) if not name]
     assert sorted(name.group(1) for name in names) == sorted(CASES)
 
