@@ -83,7 +83,7 @@ def chains():
     }
 
 
-# stage order and mirroring, from a seeded search that routes and compacts every trial (order.py beside this)
+# order, mirroring and split pairs of the chains, from the search and sweep of order.py beside this
 ORDER = [("detect_gate", False, False), ("error", False, False), ("detect_hi_inv", True, False),
          ("inv_p_finger", False, True), ("inv_p", False, True), ("inv_n", False, False),
          ("inv_n_finger", False, False), ("output_a", False, False), ("output_b", False, True),

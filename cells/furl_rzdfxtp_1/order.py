@@ -3,6 +3,7 @@ import os
 import random
 import sys
 from concurrent.futures import ProcessPoolExecutor
+from functools import partial
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -68,26 +69,24 @@ def block_moves(order, longest=3):
                 yield rest[:j] + turned + rest[j:]
 
 
-def _trial(order):
-    return width(order)
-
-
-def _drawn(order):
-    return width(order, compact.BEAM)
+def _triples(order):
+    """ORDER with each chain as (name, mirrored, swapped)."""
+    return [(name, mirrored, bool(swapped) and swapped[0]) for name, mirrored, *swapped in order]
 
 
 def sweep(workers):
     """The block move of the drawn order with the fewest sites and then the shortest main path, both at the
     drawn beam. Every move is placed at the trial beam first, and the SWEEP_KEPT of them with the shortest
     main path among those no wider than the drawn order there are placed again at the drawn beam."""
-    order = [(name, mirrored, bool(swapped) and swapped[0]) for name, mirrored, *swapped in cell.ORDER]
+    order = _triples(cell.ORDER)
     moves = list(block_moves(order))
+    drawn = partial(width, beam=compact.BEAM)
     with ProcessPoolExecutor(workers) as pool:
-        first = list(pool.map(_trial, moves, chunksize=20))
-        limit = _trial(order)[0]
+        first = list(pool.map(width, moves, chunksize=20))
+        limit = width(order)[0]
         kept = sorted((w[1], i) for i, w in enumerate(first) if w[0] <= limit)[:SWEEP_KEPT]
-        again = list(pool.map(_drawn, [moves[i] for _, i in kept]))
-    here, best = _drawn(order), order
+        again = list(pool.map(drawn, [moves[i] for _, i in kept]))
+    here, best = drawn(order), order
     for w, (_, i) in zip(again, kept):
         if w < here:
             here, best = w, moves[i]
@@ -98,8 +97,7 @@ def main(seed, restarts, steps, beam=1):
     rng = random.Random(seed)
     best = None
     for r in range(restarts):
-        order = [(name, mirrored, bool(swapped) and swapped[0]) for name, mirrored, *swapped in
-                 (best[1] if best else cell.ORDER)]
+        order = _triples(best[1] if best else cell.ORDER)
         # each restart after the first starts from the best order after a few random moves
         for _ in range(5 if r else 0):
             order = _move(rng, order)
