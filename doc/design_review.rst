@@ -77,7 +77,7 @@ Severity is one of three levels:
      - high
      - the detector's output node is labelled and judged in a case where the XOR alone does not flag
      - the detector case of the Razor flop check judges the labelled node at tt, and misses on the extracted
-       layout, where detect rises 27 ps after a bisected hang ends; pending ``review:R9``,
+       layout, where detect rises 43 ps after a bisected hang ends (63-site layout); pending ``review:R9``,
        ``bench:detector``, ``fault:detector_cut``
    * - review R10. With a new ngspice process for each measurement, a Razor flop takes about 4,800 CPU-s a
        corner
