@@ -10,6 +10,13 @@ from furl.compact import G, PASS
 from furl.layers import LAYERS
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# the Razor flop's generator, order search and width study
+sys.path.insert(0, os.path.join(ROOT, "cells", "furl_rzdfxtp_1"))
+import furl_rzdfxtp_1
+import order
+import width
+
 RAIL = ("VGND", "VPWR")
 
 
@@ -122,8 +129,6 @@ def test_seven_crossing_nets_fail_and_six_fit():
 
 
 def test_the_razor_flop_builds_with_its_probed_nodes():
-    sys.path.insert(0, os.path.join(ROOT, "cells", "furl_rzdfxtp_1"))
-    import furl_rzdfxtp_1
     rc = furl_rzdfxtp_1.build()
     texts = {s.text_string for s in rc.cell.shapes(rc.layout.layer(*LAYERS["li1.label"])).each() if s.is_text()}
     assert {"main_q", "shadow", "detect", "detect_lo", "detect_hi"} <= texts
@@ -132,9 +137,6 @@ def test_the_razor_flop_builds_with_its_probed_nodes():
 
 
 def test_the_order_search_keeps_the_drawn_order_unless_it_finds_a_narrower_one(capsys):
-    sys.path.insert(0, os.path.join(ROOT, "cells", "furl_rzdfxtp_1"))
-    import furl_rzdfxtp_1
-    import order
     drawn = order.width(furl_rzdfxtp_1.ORDER)
     order.main(seed=1, restarts=1, steps=3)
     found = [json.loads(line) for line in capsys.readouterr().out.splitlines() if line]
@@ -143,8 +145,6 @@ def test_the_order_search_keeps_the_drawn_order_unless_it_finds_a_narrower_one(c
 
 
 def test_the_order_search_takes_fewer_sites_first_then_a_shorter_main_path(capsys, monkeypatch):
-    sys.path.insert(0, os.path.join(ROOT, "cells", "furl_rzdfxtp_1"))
-    import order
     # the start, then four trials: fewer sites with a longer path, a shorter path, a longer one, more sites
     widths = iter([(64, 30.0), (63, 40.0), (63, 35.0), (63, 36.0), (64, 1.0)])
     monkeypatch.setattr(order, "width", lambda trial, beam=1: next(widths))
@@ -154,8 +154,6 @@ def test_the_order_search_takes_fewer_sites_first_then_a_shorter_main_path(capsy
 
 
 def test_an_order_that_does_not_route_has_no_width():
-    sys.path.insert(0, os.path.join(ROOT, "cells", "furl_rzdfxtp_1"))
-    import order
     jammed = [(name, False) for name in ("shadow_in", "error", "mux_master", "inv_n", "select_in", "output_a",
                                          "master_in", "clk_inv", "compare", "slave_gate", "shadow_keep",
                                          "inv_p", "mux_shadow", "select_keep", "output_b", "master_fb",
@@ -166,8 +164,6 @@ def test_an_order_that_does_not_route_has_no_width():
 
 
 def test_the_least_pitch_of_two_columns_follows_their_rules():
-    sys.path.insert(0, os.path.join(ROOT, "cells", "furl_rzdfxtp_1"))
-    import width
     gate, contact = compact.Column(*both("A")), compact.Column("Y", "Y")
     n_gate, p_gate = compact.Column(G("A", 0.42), PASS), compact.Column(PASS, G("B", 0.42))
     assert width.least_pitch(gate, contact) == pytest.approx(0.215)
@@ -177,8 +173,6 @@ def test_the_least_pitch_of_two_columns_follows_their_rules():
 
 
 def test_block_moves_take_each_run_elsewhere_as_it_is_or_turned_round():
-    sys.path.insert(0, os.path.join(ROOT, "cells", "furl_rzdfxtp_1"))
-    import order
     start = [("a", False, False), ("b", False, False), ("c", True, False)]
     moves = list(order.block_moves(start))
     # runs of one: 3 x (2 places as it is + 3 turned); of two: 2 x (1 + 2); of three: 1 x (0 + 1)
