@@ -31,7 +31,7 @@ BEAM = 30                   # partial placements kept from one column to the nex
 # spacing between shapes of two columns, whatever their nets: (layer, layer) -> um. "diffx" is the part of a
 # contact column's diffusion that belongs only to the wider of its two sides
 RULES = {("poly", "poly"): R.POLY_SPACE, ("li1", "li1"): R.LI_SPACE, ("licon", "licon"): R.LICON_SPACE,
-         ("licon", "gate"): R.LICON_SPACE_GATE, ("gate", "licon"): R.LICON_SPACE_GATE,
+         ("licon", "gate"): R.LICON_SPACE_SC_GATE, ("gate", "licon"): R.LICON_SPACE_SC_GATE,
          ("mcon", "mcon"): R.MCON_SPACE, ("met1", "met1"): R.MET1_SPACE, ("poly", "diffx"): R.POLY_SPACE_DIFF,
          ("diffx", "poly"): R.POLY_SPACE_DIFF}
 
@@ -124,10 +124,10 @@ class CompactCell:
     @staticmethod
     def _rows(col):
         """{row: pad height} of a gate column: an n gate's pad low, a p gate's high, and a shared gate's low,
-        which placement may still raise."""
+        which placement may still raise. A shared gate may have two lengths, its poly stepping at the pad."""
         n, p = col.n, col.p
         if isinstance(n, G) and isinstance(p, G):
-            if n.signal != p.signal or n.l != p.l:
+            if n.signal != p.signal:
                 raise pcells.RuleError(f"a shared gate column has {n} below and {p} above")
             return {"both": LO}
         return {"n": LO} if isinstance(n, G) else {"p": HI}
@@ -155,8 +155,9 @@ class CompactCell:
     REACH = {"full": (2, 3, 1, 4, 0, 5), "n": (0, 1, 2, 3, 4), "p": (5, 4, 3, 2, 1), "lo": (1, 2, 3, 4, 0, 5),
              "hi": (3, 4, 2, 1, 5, 0), "join": (2, 3, 1, 4, 0, 5)}
 
-    def route(self, steps=SEARCH_STEPS):
-        """One met1 track for each net that spans columns, chosen by a search of at most STEPS steps."""
+    def route(self, steps=SEARCH_STEPS, tracks=None):
+        """One met1 track for each net that spans columns, chosen by a search of at most STEPS steps, or given
+        as TRACKS {net: track}, which must fit."""
         wires = {}
         for t in self._terminals():
             wires.setdefault(t.net, []).append(t)
@@ -192,10 +193,12 @@ class CompactCell:
             for other, j in chosen.items():
                 if j == k and lo <= span[other][1] and span[other][0] <= hi:
                     return False
+            # an n and a p contact of one column: the n wire below the p wire, with a track between them, as
+            # landings on tracks side by side in one column break ct.2 and m1.2
             for a, b in below:
-                if a == name and b in chosen and not k < chosen[b]:
+                if a == name and b in chosen and not k + 2 <= chosen[b]:
                     return False
-                if b == name and a in chosen and not chosen[a] < k:
+                if b == name and a in chosen and not chosen[a] + 2 <= k:
                     return False
             return True
 
@@ -217,7 +220,14 @@ class CompactCell:
                     del chosen[order[i]]
             return False
 
-        if not search(0):
+        if tracks is not None:
+            if set(tracks) != set(wires):
+                raise RouteError(f"tracks are given for {sorted(tracks)}, not for the wires {sorted(wires)}")
+            for name in order:
+                if tracks[name] not in domains[name] or not fits(name, tracks[name]):
+                    raise RouteError(f"wire {name} does not fit on met1 track {tracks[name]}")
+                chosen[name] = tracks[name]
+        elif not search(0):
             raise RouteError(f"wire {order[deepest[0]]} finds no met1 track")
         self.wires, self.track, self.span = wires, chosen, span
         # tracks that each terminal's li1 must reach
@@ -260,25 +270,33 @@ class CompactCell:
         n_band = _band("n", col.n.w) if isinstance(col.n, G) else None
         p_band = _band("p", col.p.w) if isinstance(col.p, G) else None
         if "both" in rows:
-            g = col.n
-            out.append(("poly", -g.l / 2, g.l / 2, n_band[0] - R.POLY_EXT_GATE, p_band[1] + R.POLY_EXT_GATE, g.signal))
-            out += [("gate", -g.l / 2, g.l / 2, *n_band, g.signal), ("gate", -g.l / 2, g.l / 2, *p_band, g.signal)]
-            pads = [("both", g.signal)]
+            gn, gp = col.n, col.p
+            if gn.l == gp.l:
+                out.append(("poly", -gn.l / 2, gn.l / 2, n_band[0] - R.POLY_EXT_GATE, p_band[1] + R.POLY_EXT_GATE,
+                            gn.signal))
+            else:
+                y = offsets.get((i, "row"), LO)
+                out.append(("poly", -gn.l / 2, gn.l / 2, n_band[0] - R.POLY_EXT_GATE, y, gn.signal))
+                out.append(("poly", -gp.l / 2, gp.l / 2, y, p_band[1] + R.POLY_EXT_GATE, gn.signal))
+            out += [("gate", -gn.l / 2, gn.l / 2, *n_band, gn.signal), ("gate", -gp.l / 2, gp.l / 2, *p_band, gn.signal)]
+            pads = [("both", gn.signal)]
         else:
             pads = []
             if n_band:
                 g = col.n
-                out.append(("poly", -g.l / 2, g.l / 2, n_band[0] - R.POLY_EXT_GATE, LO + PAD_HALF_Y, g.signal))
+                y = offsets.get((i, "row"), LO)
+                out.append(("poly", -g.l / 2, g.l / 2, n_band[0] - R.POLY_EXT_GATE, y + PAD_HALF_Y, g.signal))
                 out.append(("gate", -g.l / 2, g.l / 2, *n_band, g.signal))
                 pads.append(("n", g.signal))
             if p_band:
                 g = col.p
-                out.append(("poly", -g.l / 2, g.l / 2, HI - PAD_HALF_Y, p_band[1] + R.POLY_EXT_GATE, g.signal))
+                y = offsets.get((i, "row"), HI)
+                out.append(("poly", -g.l / 2, g.l / 2, y - PAD_HALF_Y, p_band[1] + R.POLY_EXT_GATE, g.signal))
                 out.append(("gate", -g.l / 2, g.l / 2, *p_band, g.signal))
                 pads.append(("p", g.signal))
         joined = len(pads) == 2 and pads[0][1] == pads[1][1]
         for row, net in pads:
-            y = offsets.get((i, "row"), LO) if row == "both" else rows[row]
+            y = offsets.get((i, "row"), LO if row == "both" else rows[row])
             off = offsets.get((i, row), 0.0)
             out.append(("poly", off - PAD_HALF_X, off + PAD_HALF_X, y - PAD_HALF_Y, y + PAD_HALF_Y, net))
             out.append(("licon", off - R.LICON / 2, off + R.LICON / 2, y - R.LICON / 2, y + R.LICON / 2, net))
@@ -301,7 +319,7 @@ class CompactCell:
     @staticmethod
     def _need(a_shapes, b_shapes):
         """Least x from column a's centre to column b's so that no rule between their shapes breaks."""
-        need = 0.0
+        need = float("-inf")
         for la, ax0, ax1, ay0, ay1, anet in a_shapes:
             for lb, bx0, bx1, by0, by1, bnet in b_shapes:
                 rule = RULES.get((la, lb))
@@ -312,14 +330,17 @@ class CompactCell:
                 need = max(need, ax1 + rule - bx0)
         return need
 
-    def place(self, beam=BEAM):
+    def place(self, beam=BEAM, fixed=None):
         """Column positions and pad offsets, by a beam search from the left: each partial placement is ranked
-        by where the next column would land with its pad on its gate, and the BEAM best are kept."""
+        by where the next column would land with its pad on its gate, and the BEAM best are kept. Given
+        FIXED {(column, row): offset or pad row}, each column goes as far left as those pads let it."""
         cols = self.columns
         states = [([R.snap(T.SIDE_KEEPOUT + CONTACT_DIFF_HALF)], {})]
         for i in range(1, len(cols)):
             choices = [{}]
-            if cols[i].is_gate:
+            if fixed is not None:
+                choices = [{k: v for k, v in fixed.items() if k[0] == i}]
+            elif cols[i].is_gate:
                 keys = [(i, r) for r in self.pad_row[i]]
                 choices = [dict(zip(keys, combo)) for combo in product(OFFSETS, repeat=len(keys))]
                 if "both" in self.pad_row[i]:
@@ -345,12 +366,14 @@ class CompactCell:
         x, self.offsets = states[0]
         for i, col in enumerate(cols):
             col.x = x[i]
-        self.right = R.snap(x[-1] + CONTACT_DIFF_HALF + T.SIDE_KEEPOUT)
+        self.right = R.snap(max(x) + CONTACT_DIFF_HALF + T.SIDE_KEEPOUT)
 
     def _position(self, i, x, offsets):
         cols = self.columns
         shapes_i = self._shapes(i, offsets)
-        xi = 0.0
+        # a column goes no further left than the one before it, unless the two are an n-only and a p-only
+        # gate, whose shapes alone decide which goes first
+        xi = 0.0 if self._apart(i - 1, i) else x[i - 1]
         for j in range(max(0, i - WINDOW), i):
             xi = max(xi, x[j] + self._need(self._shapes(j, offsets), shapes_i))
         # a contact column that starts a row's diffusion keeps diff/tap.3 to the contact that ended the last one
@@ -374,6 +397,12 @@ class CompactCell:
                     theirs = max(self._pad_x(t, offsets) for t in self.wires[other] if t.column == last)
                     xi = max(xi, x[last] + theirs + 2 * MET1_END + R.MET1_SPACE - mine)
         return R.snap(xi)
+
+    def _apart(self, a, b):
+        """True for columns A and B that are gates in no common row."""
+        ca, cb = self.columns[a], self.columns[b]
+        return ca.is_gate and cb.is_gate and not any(
+            isinstance(getattr(ca, r), G) and isinstance(getattr(cb, r), G) for r in ("n", "p"))
 
     def sites(self):
         return int(-(-round(self.right * 1000) // round(R.SITE_W * 1000)))

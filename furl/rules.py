@@ -23,8 +23,9 @@ DIFF_ENC_LICON = 0.04       # licon.5a: diffusion around a diffusion contact
 DIFF_ENC_LICON_DIR = 0.06   # licon.5c: ... on two opposite sides
 POLY_ENC_LICON = 0.05       # licon.8: poly around a poly contact
 POLY_ENC_LICON_DIR = 0.08   # licon.8a: ... on two opposite sides
-LICON_SPACE_GATE = 0.055    # licon.11: diffusion contact to gate; 0.05 in standardc, but Furl keeps the
-                            # periphery value so that a cell is clean outside areaid.standardc too
+LICON_SPACE_GATE = 0.055    # licon.11: diffusion contact to gate, the periphery value, which the PCells keep
+LICON_SPACE_SC_GATE = 0.05  # licon.11a: the same inside areaid.standardc, where every Furl device is; the
+                            # compactor of furl_rzdfxtp_1 spaces its columns by it
 PLICON_SPACE_DIFF = 0.19    # licon.14: poly contact to diffusion
 PLICON_SPACE_PDIFF = 0.235  # licon.9 + psd.5a: poly contact to p diffusion
 NPC_ENC_PLICON = 0.10       # licon.15: npc around a poly contact

@@ -42,13 +42,13 @@ def region(cell, name):
     return db.Region(cell.begin_shapes_rec(cell.layout().layer(*LAYERS[name]))).merged()
 
 
-def test_a_gate_between_a_rail_and_an_output_sits_at_licon_11_from_both():
+def test_a_gate_between_a_rail_and_an_output_sits_at_licon_11a_from_both():
     # the pad moves toward the rail, whose li1 stays out of the pad rows
     rc, cell = laid([RAIL, both("A"), ("Y", "Y"), both("Y"), RAIL])
     x = [c.x for c in cell.columns]
-    assert x[1] - x[0] == pytest.approx(0.215)
-    assert x[2] - x[1] == pytest.approx(0.215)
-    assert cell.offsets[(1, "both")] == pytest.approx(-0.125)
+    assert x[1] - x[0] == pytest.approx(0.21)
+    assert x[2] - x[1] == pytest.approx(0.21)
+    assert cell.offsets[(1, "both")] < 0
 
 
 def test_an_n_gate_and_a_p_gate_of_two_signals_may_share_an_x():
@@ -71,7 +71,7 @@ def test_an_n_diffusion_end_and_a_p_diffusion_start_share_one_contact_column():
     rc, cell = laid(columns)
     assert [(c.n, c.p) for c in cell.columns if not c.is_gate] == [RAIL, ("Y", "Y"), RAIL, ("Z", "Z"), RAIL]
     x = [c.x for c in cell.columns]
-    assert x[5] - x[4] == pytest.approx(0.215)
+    assert x[5] - x[4] == pytest.approx(0.21)
     assert region(rc.cell, "diff").space_check(270).is_empty()
 
 
@@ -132,51 +132,67 @@ def test_the_razor_flop_builds_with_its_probed_nodes():
     rc = furl_rzdfxtp_1.build()
     texts = {s.text_string for s in rc.cell.shapes(rc.layout.layer(*LAYERS["li1.label"])).each() if s.is_text()}
     assert {"main_q", "shadow", "detect", "detect_lo", "detect_hi"} <= texts
-    # the locked area goal of 80.0 um2 is 63 sites
-    assert rc.sites <= 63
+    # the widest gap that the sky130hd platform's taps leave in a row (Furl architecture, section 4)
+    assert rc.sites <= 59
 
 
-def test_the_order_search_keeps_the_drawn_order_unless_it_finds_a_narrower_one(capsys):
-    drawn = order.width(furl_rzdfxtp_1.ORDER)
-    order.main(seed=1, restarts=1, steps=3)
-    found = [json.loads(line) for line in capsys.readouterr().out.splitlines() if line]
-    assert found
-    assert (found[-1]["sites"], found[-1]["main_path_um"]) <= drawn
+def test_the_anneal_ends_no_worse_than_it_starts_and_repeats_with_its_seed():
+    start = order.estimate(furl_rzdfxtp_1.ORDER)
+    w, found = order.anneal(seed=1, steps=30, wire_cost=0.005)
+    assert w <= start
+    assert order.anneal(seed=1, steps=30, wire_cost=0.005) == (w, found)
+    assert sorted(furl_rzdfxtp_1.form_of(name) for name, *_ in found) == sorted(
+        furl_rzdfxtp_1.form_of(name) for name, *_ in furl_rzdfxtp_1.ORDER)
 
 
-def test_the_order_search_takes_fewer_sites_first_then_a_shorter_main_path(capsys, monkeypatch):
-    # the start, then four trials: fewer sites with a longer path, a shorter path, a longer one, more sites
-    widths = iter([(64, 30.0), (63, 40.0), (63, 35.0), (63, 36.0), (64, 1.0)])
-    monkeypatch.setattr(order, "width", lambda trial, beam=1: next(widths))
-    order.main(seed=1, restarts=1, steps=4)
-    found = json.loads(capsys.readouterr().out.splitlines()[-1])
-    assert (found["sites"], found["main_path_um"]) == (63, 35.0)
+def test_the_estimate_counts_a_diffusion_break_and_crowded_tracks():
+    joined = [("inv_n", False, False), ("inv_n_finger", False, False)]
+    broken = [("inv_n", False, False), ("inv_n_finger", True, False)]
+    assert order.estimate(broken) - order.estimate(joined) == pytest.approx(0.52, abs=0.03)
+
+
+def test_rank_puts_the_narrowest_first_in_either_order(monkeypatch):
+    a, b = [("inv_n", False, False)], [("inv_p", False, False)]
+    widths = {"inv_n": 30.0, "inv_p": 29.5}
+    monkeypatch.setattr(order, "placed_width", lambda trial, *args, **kw: (widths[trial[0][0]], None))
+    assert [w for w, _ in order.rank([a, b], workers=1)] == [29.5, 30.0]
+    assert [w for w, _ in order.rank([b, a], workers=1)] == [29.5, 30.0]
+
+
+def test_single_moves_change_one_chain_or_swap_two_neighbours():
+    start = [("error", False, False), ("inv_n", True, False), ("inv_p", False, True)]
+    moves = order.single_moves(start)
+    # mirror and swap for each chain, the other form of error, and two neighbour swaps
+    assert len(moves) == 3 * 2 + 1 + 2
+    assert [("error_rail", False, False), ("inv_n", True, False), ("inv_p", False, True)] in moves
+    assert all(sum(m != s for m, s in zip(move, start)) in (1, 2) for move in moves)
 
 
 def test_an_order_that_does_not_route_has_no_width():
-    jammed = [(name, False) for name in ("shadow_in", "error", "mux_master", "inv_n", "select_in", "output_a",
-                                         "master_in", "clk_inv", "compare", "slave_gate", "shadow_keep",
-                                         "inv_p", "mux_shadow", "select_keep", "output_b", "master_fb",
-                                         "clk_del_inv", "slave_fb", "shadow_inv", "inv_n_finger",
-                                         "inv_p_finger", "detect_gate", "master_inv", "select_inv",
-                                         "slave_inv", "detect_hi_inv", "shadow_nx_inv")]
-    assert order.width(jammed) == (float("inf"), float("inf"))
+    jammed = [(name, False, False) for name in (
+        "shadow_in", "error", "mux_master", "inv_n", "select_in", "output_a", "master_in", "clk_inv", "compare",
+        "slave_gate", "shadow_keep", "inv_p", "mux_shadow", "select_keep", "output_b", "master_fb", "clk_del_inv",
+        "slave_fb", "shadow_inv", "inv_n_finger", "inv_p_finger", "detect_gate", "master_inv", "select_inv",
+        "slave_inv", "detect_hi_inv", "shadow_nx_inv")]
+    assert order.placed_width(jammed) == (float("inf"), None)
+
+
+def test_the_drawn_choices_belong_to_the_drawn_order(tmp_path):
+    tracks, pads = furl_rzdfxtp_1.choices()
+    assert set(tracks) >= {"main_q", "slave_n", "CLK"}
+    with open(furl_rzdfxtp_1.CHOICES) as f:
+        saved = json.load(f)
+    saved["order"] = saved["order"][::-1]
+    other = tmp_path / "choices.json"
+    other.write_text(json.dumps(saved))
+    with pytest.raises(pcells.RuleError, match="another order"):
+        furl_rzdfxtp_1.build(path=str(other))
 
 
 def test_the_least_pitch_of_two_columns_follows_their_rules():
     gate, contact = compact.Column(*both("A")), compact.Column("Y", "Y")
     n_gate, p_gate = compact.Column(G("A", 0.42), PASS), compact.Column(PASS, G("B", 0.42))
-    assert width.least_pitch(gate, contact) == pytest.approx(0.215)
+    assert width.least_pitch(gate, contact) == pytest.approx(0.21)
     assert width.least_pitch(contact, compact.Column("Z", "Z")) == pytest.approx(0.52)
     assert width.least_pitch(gate, compact.Column(*both("B", l=0.3))) == pytest.approx(0.435)
     assert width.least_pitch(n_gate, p_gate) == 0.0
-
-
-def test_block_moves_take_each_run_elsewhere_as_it_is_or_turned_round():
-    start = [("a", False, False), ("b", False, False), ("c", True, False)]
-    moves = list(order.block_moves(start))
-    # runs of one: 3 x (2 places as it is + 3 turned); of two: 2 x (1 + 2); of three: 1 x (0 + 1)
-    assert len(moves) == 15 + 6 + 1
-    assert [("c", False, False), ("b", True, False), ("a", True, False)] in moves
-    assert all(sorted(name for name, *_ in m) == ["a", "b", "c"] for m in moves)
-

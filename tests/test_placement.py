@@ -130,15 +130,13 @@ def run_placement(folder, flop_lef, openroad="openroad", script=SCRIPT, timeout=
 
 # PLACEMENT
 
-# A listed miss: furl_rzdfxtp_1 is 63 sites, wider than the platform's 59-site tap gap (signoff/pending,
-# cell:rzdfxtp_tap_gap). Strict, so the test fails CI once the flop places and the mark must go.
-@pytest.mark.xfail(strict=True, reason="furl_rzdfxtp_1 is 63 sites, four past the widest tap gap of 59")
 def test_the_committed_flop_places(tmp_path):
     result = run_placement(tmp_path, FLOP_LEF)
     tap = tap_cell()
     assert result.masters()[FLOP] >= 8 and result.masters()["furl_clkdel_1"] == 1
     width = {result.sites(w) for _, master, w, *_ in result.insts if master == FLOP}
     gap = result.widest_gap(tap)
+    assert max(width) <= gap
     assert (result.detailed, result.check) == ("pass", "pass"), f"{FLOP} is {width} sites, the widest gap {gap}"
     assert result.placed() == len(result.insts)
 

@@ -1,9 +1,12 @@
+import json
+import os
 import sys
 
-from furl import compact, template as T
+from furl import compact, pcells, template as T
 from furl.compact import G, PASS
 
 NAME = "furl_rzdfxtp_1"
+CHOICES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "choices.json")
 RAIL = ("VGND", "VPWR")
 KEEPER_L = 0.3
 
@@ -65,9 +68,10 @@ def chains():
         "shadow_inv": [RAIL, both("shadow_n"), ("shadow", "shadow")],
 
         # DETECTOR: Inv_n, Inv_p, and detect = !detect_lo & detect_hi
-        "inv_n": [RAIL, n_only("main_q"), p_only("main_q", l=0.6), ("detect_lo", "detect_lo")],
+        # each a shared gate of two lengths, its poly stepping at the pad
+        "inv_n": [RAIL, (G("main_q", 0.42), G("main_q", 0.42, 0.6)), ("detect_lo", "detect_lo")],
         "inv_n_finger": [("detect_lo", None), (G("main_q", 0.42), None), ("VGND", None)],
-        "inv_p": [("detect_hi", "detect_hi"), n_only("main_q", l=0.6), p_only("main_q", w=0.5), RAIL],
+        "inv_p": [("detect_hi", "detect_hi"), (G("main_q", 0.42, 0.6), G("main_q", 0.5)), RAIL],
         "inv_p_finger": [(None, "VPWR"), (None, G("main_q", 0.5)), (None, "detect_hi")],
         "detect_hi_inv": [RAIL, both("detect_hi"), ("detect_hi_n", "detect_hi_n")],
         "detect_gate": [("VGND", "detect"), both("detect_hi_n", wp=0.64), ("detect", PASS),
@@ -80,19 +84,40 @@ def chains():
                     both("shadow", wp=0.64), ("mismatch", "mismatch_p")],
         "error": [("ERROR_L", "VPWR"), both("mismatch", wp=0.64), ("VGND", PASS), both("detect", wp=0.64),
                   ("ERROR_L", "ERROR_L")],
+
+        # OTHER FORMS of three chains: the same devices and nets in another diffusion order, ending on a rail
+        # or on the output where the form above ends on the other
+        "detect_gate_out": [("detect", "detect"), both("detect_hi_n", wp=0.64), ("VGND", PASS),
+                            both("detect_lo", wp=0.64), ("detect", "VPWR")],
+        "compare_vgnd": [("VGND", "mismatch_p"), both("slave_n", wp=0.64), (PASS, "mismatch"),
+                         both("shadow_nx", wp=0.64), ("mismatch", "mismatch_p"), both("shadow", wp=0.64),
+                         (PASS, "VPWR"), both("main_q", wp=0.64), ("VGND", "mismatch_p")],
+        "error_rail": [RAIL, both("mismatch", wp=0.64), ("ERROR_L", PASS), both("detect", wp=0.64),
+                       ("VGND", "ERROR_L")],
     }
 
 
-# order, mirroring and split pairs of the chains, from the search and sweep of order.py beside this
-ORDER = [("detect_gate", False, False), ("error", False, False), ("detect_hi_inv", True, False),
-         ("inv_p_finger", False, True), ("inv_p", False, True), ("inv_n", False, False),
-         ("inv_n_finger", False, False), ("output_a", False, False), ("output_b", False, True),
-         ("slave_inv", False, False), ("compare", True, True), ("shadow_nx_inv", True, False),
-         ("slave_fb", True, True), ("slave_gate", True, False), ("clk_inv", True, False),
-         ("master_fb", True, False), ("master_in", False, True), ("master_inv", False, False),
-         ("mux_master", False, False), ("mux_shadow", True, False), ("shadow_keep", True, True),
-         ("shadow_in", True, False), ("shadow_inv", False, False), ("clk_del_inv", False, False),
-         ("select_in", False, True), ("select_keep", False, False), ("select_inv", False, True)]
+# the forms of one chain, of which an order takes one
+FORMS = {"detect_gate": ("detect_gate", "detect_gate_out"), "compare": ("compare", "compare_vgnd"),
+         "error": ("error", "error_rail")}
+
+
+def form_of(name):
+    """The chain whose form NAME is."""
+    return next((chain for chain, forms in FORMS.items() if name in forms), name)
+
+
+# order, mirroring, split pairs and forms of the chains, from the anneal, polish and single moves of order.py
+# beside this (README, where the width went)
+ORDER = [("error_rail", True, False), ("detect_gate", True, True), ("detect_hi_inv", True, False),
+         ("inv_n", False, True), ("inv_n_finger", False, True), ("inv_p_finger", False, True),
+         ("inv_p", False, True), ("shadow_nx_inv", False, False), ("compare_vgnd", False, True),
+         ("slave_inv", True, False), ("output_a", False, True), ("output_b", False, False),
+         ("slave_fb", True, False), ("slave_gate", True, False), ("master_inv", True, True),
+         ("master_fb", False, False), ("master_in", True, True), ("clk_inv", True, False),
+         ("mux_master", False, False), ("mux_shadow", True, True), ("shadow_inv", True, True),
+         ("select_inv", False, True), ("shadow_in", True, False), ("select_in", False, True),
+         ("select_keep", False, False), ("clk_del_inv", True, True), ("shadow_keep", False, True)]
 
 
 def columns(order=ORDER):
@@ -111,10 +136,20 @@ def columns(order=ORDER):
     return out
 
 
-def build(order=ORDER):
+def choices(order=ORDER, path=CHOICES):
+    """The met1 tracks and pads that `order.py solve` chose for ORDER and wrote to PATH."""
+    with open(path) as f:
+        saved = json.load(f)
+    if [list(item) for item in saved["order"]] != [list(item) for item in order]:
+        raise pcells.RuleError(f"{path} holds the choices of another order: run order.py solve")
+    return saved["tracks"], {(i, key): value for i, key, value in saved["pads"]}
+
+
+def build(order=ORDER, path=CHOICES):
     cell = compact.CompactCell(T.RowCell(NAME, 1, pad_rows=2), columns(order))
-    cell.route()
-    cell.place()
+    tracks, pads = choices(order, path)
+    cell.route(tracks=tracks)
+    cell.place(fixed=pads)
     rc = T.RowCell(NAME, cell.sites(), pad_rows=2)
     cell.draw_into(rc)
 

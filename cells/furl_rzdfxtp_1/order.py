@@ -1,122 +1,174 @@
+"""The order of furl_rzdfxtp_1's chains (ORDER in the generator) and the met1 tracks and pads for it
+(choices.json beside it), in steps run by hand:
+
+    order.py anneal SEED STEPS WIRE_COST    anneal ORDER on the quick estimate; prints the order found
+    order.py rank WORKERS FILE              place each order of JSON-lines FILE by CP-SAT, narrowest first
+    order.py moves WORKERS FILE             every single move of FILE's first order, each placed by CP-SAT
+    order.py solve                          tracks and pads for ORDER by CP-SAT; writes choices.json
+
+An order is a list of (chain or form, mirrored, split pairs swapped)."""
 import json
+import math
 import os
 import random
 import sys
 from concurrent.futures import ProcessPoolExecutor
-from functools import partial
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import furl_rzdfxtp_1 as cell
-from furl import compact, template as T
+import width
+from furl import compact, solve, template as T
 
-ROUTE_STEPS = 3000          # track assignments tried for one order
-
-
-# the main flop's nets from the slave's gate to Q, whose wiring the search keeps short once the sites are
-# fixed, because CLK to Q grows with their capacitance
+ROUTE_STEPS = 3000          # track assignments that the compactor's router tries for one order
+TRACK_COUNT = len(compact.TRACKS)
+CROWDING = 3.0              # um of estimate for each column where one wire more than the tracks would cross
+TEMPERATURE = 1.5           # um, at the first step of the anneal, falling straight to 0.01 at the last
+TRIAL_CONFLICTS = 20000     # CP-SAT conflicts for one order in rank and moves
+SOLVE_CONFLICTS = 400000    # and for the drawn order in solve, on one worker so that a run repeats
+# pad offsets that CP-SAT may take: every 0.025 um while the pad still overlaps its gate
+PAD_OFFSETS = tuple(round(-0.2 + 0.025 * k, 3) for k in range(17))
+# the main flop's nets from the slave's gate to Q, whose wiring solve keeps short once the sites are fixed,
+# because CLK to Q grows with their capacitance
 MAIN_PATH = ("main_q", "slave_n")
-SWEEP_KEPT = 42             # block moves of the trial beam that the sweep places again at the drawn beam
 
 
-def width(order, beam=1):
-    """(sites, met1 length of the main path's nets in um) of ORDER placed with BEAM partial placements; an
-    order that does not route has no width. A beam of one is quick and a little wider than the drawn cell."""
+def estimate(order, wire_cost=0.005):
+    """Quick estimate of ORDER's width in um: the columns at their least pitch, WIRE_COST um for each column
+    that a wire spans, and more where more wires cross a column than there are tracks."""
+    c = compact.CompactCell(T.RowCell("trial", 1, pad_rows=2), cell.columns(order))
+    cols = c.columns
+    pitch = sum(width.least_pitch(a, b) for a, b in zip(cols, cols[1:]))
+    spans = {}
+    for t in c._terminals():
+        spans.setdefault(t.net, set()).add(t.column)
+    crossing = [0] * len(cols)
+    length = 0
+    for columns in spans.values():
+        if len(columns) > 1:
+            a, b = min(columns), max(columns)
+            length += b - a
+            for k in range(a, b + 1):
+                crossing[k] += 1
+    over = sum(max(0, n - TRACK_COUNT) for n in crossing)
+    return pitch + CROWDING * over + wire_cost * length
+
+
+def placed_width(order, conflicts=TRIAL_CONFLICTS, workers=1, any_row=True, short=()):
+    """ORDER's width in um with tracks and pads chosen by CP-SAT, and those choices; an order whose wires do
+    not route has no width."""
     try:
         c = compact.CompactCell(T.RowCell("trial", 1, pad_rows=2), cell.columns(order))
         c.route(steps=ROUTE_STEPS)
-        c.place(beam=beam)
+        c.place(beam=1)
+        model = solve.Model(c, any_row=any_row, offsets=PAD_OFFSETS)
+        model.hint(c)
+        tracks, pads, x_last = model.solve(workers=workers, conflicts=conflicts, short=short)
     except compact.RouteError:
-        return (float("inf"), float("inf"))
-    length = 0.0
-    for net in MAIN_PATH:
-        xs = [c.columns[t.column].x for t in c.wires.get(net, ())]
-        length += max(xs) - min(xs) if xs else 0.0
-    return (c.sites(), round(length, 3))
+        return float("inf"), None
+    right = compact.R.snap(x_last + compact.CONTACT_DIFF_HALF + T.SIDE_KEEPOUT)
+    return right, (tracks, pads)
 
 
-def _move(rng, order):
-    """Swap two chains, mirror one, swap its split pairs, move one elsewhere, or turn a run of chains round."""
+def move(rng, order):
+    """Swap two chains, mirror one, swap its split pairs, move one elsewhere, turn a run of chains round, or
+    draw a chain in another of its forms."""
     trial = order[:]
-    move = rng.randrange(5)
-    if move == 0:
+    kind = rng.randrange(6)
+    if kind == 0:
         i, j = rng.sample(range(len(trial)), 2)
         trial[i], trial[j] = trial[j], trial[i]
-    elif move == 1:
+    elif kind == 1:
         i = rng.randrange(len(trial))
         trial[i] = (trial[i][0], not trial[i][1], trial[i][2])
-    elif move == 2:
+    elif kind == 2:
         i = rng.randrange(len(trial))
         trial[i] = (trial[i][0], trial[i][1], not trial[i][2])
-    elif move == 3:
+    elif kind == 3:
         item = trial.pop(rng.randrange(len(trial)))
         trial.insert(rng.randrange(len(trial) + 1), item)
-    else:
+    elif kind == 4:
         i, j = sorted(rng.sample(range(len(trial) + 1), 2))
         trial[i:j] = [(name, not mirrored, swapped) for name, mirrored, swapped in reversed(trial[i:j])]
+    else:
+        i = rng.randrange(len(trial))
+        name, mirrored, swapped = trial[i]
+        others = [form for form in cell.FORMS.get(cell.form_of(name), ()) if form != name]
+        if others:
+            trial[i] = (rng.choice(others), mirrored, swapped)
     return trial
 
 
-def block_moves(order, longest=3):
-    """Every run of one to LONGEST chains of ORDER moved to every other place, as it is or turned round."""
-    for k in range(1, longest + 1):
-        for i in range(len(order) - k + 1):
-            run, rest = order[i:i + k], order[:i] + order[i + k:]
-            turned = [(name, not mirrored, swapped) for name, mirrored, swapped in reversed(run)]
-            for j in range(len(rest) + 1):
-                if j != i:
-                    yield rest[:j] + run + rest[j:]
-                yield rest[:j] + turned + rest[j:]
-
-
-def _triples(order):
-    """ORDER with each chain as (name, mirrored, swapped)."""
-    return [(name, mirrored, bool(swapped) and swapped[0]) for name, mirrored, *swapped in order]
-
-
-def sweep(workers):
-    """The block move of the drawn order with the fewest sites and then the shortest main path, both at the
-    drawn beam. Every move is placed at the trial beam first, and the SWEEP_KEPT of them with the shortest
-    main path among those no wider than the drawn order there are placed again at the drawn beam."""
-    order = _triples(cell.ORDER)
-    moves = list(block_moves(order))
-    drawn = partial(width, beam=compact.BEAM)
-    with ProcessPoolExecutor(workers) as pool:
-        first = list(pool.map(width, moves, chunksize=20))
-        limit = width(order)[0]
-        kept = sorted((w[1], i) for i, w in enumerate(first) if w[0] <= limit)[:SWEEP_KEPT]
-        again = list(pool.map(drawn, [moves[i] for _, i in kept]))
-    here, best = drawn(order), order
-    for w, (_, i) in zip(again, kept):
-        if w < here:
-            here, best = w, moves[i]
-    print(json.dumps({"moves": len(moves), "sites": here[0], "main_path_um": here[1], "order": best}))
-
-
-def main(seed, restarts, steps, beam=1):
+def anneal(seed, steps, wire_cost=0.005, start=None):
+    """The order of least estimate met in STEPS annealing moves from START (default ORDER)."""
     rng = random.Random(seed)
-    best = None
-    for r in range(restarts):
-        order = _triples(best[1] if best else cell.ORDER)
-        # each restart after the first starts from the best order after a few random moves
-        for _ in range(5 if r else 0):
-            order = _move(rng, order)
-        here = width(order, beam)
-        # keep a move that leaves the cell no wider and, at the same sites, its main path no longer
-        for _ in range(steps):
-            trial = _move(rng, order)
-            w = width(trial, beam)
-            if w <= here:
-                order, here = trial, w
-        # each better result as JSON
-        if best is None or here < best[0]:
-            best = (here, order)
-            print(json.dumps({"restart": r, "sites": here[0], "main_path_um": here[1], "order": order}),
-                  flush=True)
+    order = [tuple(item) for item in (start or cell.ORDER)]
+    here = estimate(order, wire_cost)
+    best = (here, order)
+    for k in range(steps):
+        trial = move(rng, order)
+        w = estimate(trial, wire_cost)
+        temperature = TEMPERATURE * (1 - k / steps) + 0.01
+        if w <= here or rng.random() < math.exp(-(w - here) / temperature):
+            order, here = trial, w
+            if here < best[0]:
+                best = (here, order)
+    return best
+
+
+def single_moves(order):
+    """Every order one move away from ORDER: a chain mirrored, its split pairs swapped or drawn in another form,
+    or two neighbours swapped."""
+    out = []
+    for i, (name, mirrored, swapped) in enumerate(order):
+        others = [form for form in cell.FORMS.get(cell.form_of(name), ()) if form != name]
+        for item in [(name, not mirrored, swapped), (name, mirrored, not swapped)] + [
+                (form, mirrored, swapped) for form in others]:
+            out.append(order[:i] + [item] + order[i + 1:])
+    for i in range(len(order) - 1):
+        out.append(order[:i] + [order[i + 1], order[i]] + order[i + 2:])
+    return out
+
+
+def rank(orders, workers):
+    """[(width, order)] of ORDERS placed by CP-SAT, narrowest first."""
+    orders = [[tuple(item) for item in order] for order in orders]
+    if workers > 1:
+        with ProcessPoolExecutor(workers) as pool:
+            widths = [w for w, _ in pool.map(placed_width, orders)]
+    else:
+        widths = [placed_width(order)[0] for order in orders]
+    return sorted(zip(widths, orders), key=lambda item: item[0])
+
+
+def solve_drawn(path=cell.CHOICES):
+    """Tracks and pads for ORDER, written to PATH for the generator."""
+    right, (tracks, pads) = placed_width(cell.ORDER, SOLVE_CONFLICTS, short=MAIN_PATH)
+    pads = sorted([i, key, value] for (i, key), value in pads.items())
+    lines = [f'"generated_by": "cells/furl_rzdfxtp_1/order.py solve; do not edit"', f'"width_um": {right}',
+             '"order": [\n' + ",\n".join(json.dumps(list(item)) for item in cell.ORDER) + "]",
+             '"tracks": ' + json.dumps(dict(sorted(tracks.items()))),
+             '"pads": [\n' + ",\n".join(json.dumps(item) for item in pads) + "]"]
+    with open(path, "w") as f:
+        f.write("{\n" + ",\n".join(lines) + "\n}\n")
+    return right
+
+
+def _orders(path):
+    with open(path) as f:
+        return [json.loads(line)["order"] for line in f if line.startswith("{")]
 
 
 if __name__ == "__main__":
-    if sys.argv[1] == "sweep":
-        sweep(int(sys.argv[2]))
+    if sys.argv[1] == "anneal":
+        w, found = anneal(int(sys.argv[2]), int(sys.argv[3]), float(sys.argv[4]))
+        print(json.dumps({"estimate_um": round(w, 3), "order": found}))
+    elif sys.argv[1] in ("rank", "moves"):
+        orders = _orders(sys.argv[3])
+        orders = single_moves([tuple(item) for item in orders[0]]) if sys.argv[1] == "moves" else orders
+        for w, order in rank(orders, int(sys.argv[2])):
+            print(json.dumps({"width_um": w, "order": order}), flush=True)
+    elif sys.argv[1] == "solve":
+        print(json.dumps({"width_um": solve_drawn()}))
     else:
-        main(*map(int, sys.argv[1:5]))
+        sys.exit(__doc__)

@@ -18,10 +18,19 @@ RELAXED = [
 
 
 def placed():
+    """The drawn order with the drawn tracks and pads."""
     c = compact.CompactCell(T.RowCell("study", 1, pad_rows=2), cell.columns())
-    c.route()
-    c.place()
+    tracks, pads = cell.choices()
+    c.route(tracks=tracks)
+    c.place(fixed=pads)
     return c
+
+
+def bound(workers):
+    """The drawn order's width with its tracks and pads chosen again by CP-SAT, as order.py solve does, under
+    the compactor's rules as patched at the time of the call."""
+    import order
+    return order.placed_width(cell.ORDER, order.SOLVE_CONFLICTS, workers)[0]
 
 
 def least_pitch(a, b):
@@ -33,11 +42,11 @@ def least_pitch(a, b):
                          for r in ("n", "p"))
         return (length(a) + length(b)) / 2 + R.POLY_SPACE if shared_row else 0.0
     if a.is_gate or b.is_gate:
-        return length(a if a.is_gate else b) / 2 + R.LICON_SPACE_GATE + R.LICON / 2
+        return length(a if a.is_gate else b) / 2 + R.LICON_SPACE_SC_GATE + R.LICON / 2
     return 2 * compact.CONTACT_DIFF_HALF + R.DIFF_SPACE
 
 
-def main():
+def main(workers):
     c = placed()
     cols = c.columns
     pitch = [least_pitch(a, b) for a, b in zip(cols, cols[1:])]
@@ -46,9 +55,9 @@ def main():
             "least_pitch_sum_um": round(sum(pitch), 3), "drawn_um": c.right, "sites": c.sites()}
     for name, patch in RELAXED:
         with mock.patch.multiple(compact, **patch):
-            rows[f"without {name}_um"] = placed().right
+            rows[f"without {name}_um"] = bound(workers)
     print(json.dumps(rows, indent=1))
 
 
 if __name__ == "__main__":
-    main()
+    main(int(sys.argv[1]) if len(sys.argv) > 1 else 8)
