@@ -6,8 +6,8 @@ in the second, R16 to R19 in the third, and M1 to M6 with R20 to R24 in the four
 16 medium and one low. The plan was corrected for each of them, and the fix column gives the correction in
 short. Figures in the case column are the review's own, from the probes and measurements that it names.
 
-A finding is covered by a test or a run that fails when the fault comes back. R6, R13 and M5 are covered
-today, and R5, R9, R14 and M1 in part. The parts that carry the other fixes are not built yet. Until then the rows
+A finding is covered by a test or a run that fails when the fault comes back. R6, R13, M1 and M5 are covered
+today, and R5, R9 and R14 in part. The parts that carry the other fixes are not built yet. Until then the rows
 of ``signoff/pending`` named in the last column stand for each open finding, and the table changes as each
 part lands.
 
@@ -76,8 +76,8 @@ Severity is one of three levels:
        while Q is mid-rail
      - high
      - the detector's output node is labelled and judged in a case where the XOR alone does not flag
-     - the detector case of the Razor flop check judges the labelled node at tt, and misses on the extracted
-       layout, where detect rises 43 ps after a bisected hang ends (63-site layout); pending ``review:R9``,
+     - the detector case of the Razor flop check judges the labelled node at tt, and passes on the 59-site
+       extracted layout by 53 ps (the 63-site layout missed by 43 ps); pending ``review:R9``,
        ``bench:detector``, ``fault:detector_cut``
    * - review R10. With a new ngspice process for each measurement, a Razor flop takes about 4,800 CPU-s a
        corner
@@ -162,9 +162,9 @@ Severity is one of three levels:
      - every Furl cell at most 59 sites wide, the Razor flops aiming at 48, so that a block keeps the
        platform's own tap script
      - tests/test_placement.py, an OpenROAD placement of eight furl_rzdfxtp_1 and a furl_clkdel_1 among kit
-       cells on the sky130hd platform's own tap script, with a copy of the abstract widened to one site past
-       the widest tap gap, which fails as it must. The committed flop is 63 sites and does not place, a listed
-       miss of that test; pending ``review:M1``, ``cell:rzdfxtp_tap_gap``
+       cells on the sky130hd platform's own tap script. The committed flop, 59 sites since its tracks and pads
+       are chosen by CP-SAT, places; a copy of the abstract widened to one site past the widest tap gap fails,
+       as it must. The 48 sites that the Razor flops aim at are not reached
    * - fourth review, M2. The main flop's CLK to Q is up to 2.3 times dfxtp_1's and its energy 2.9 times at
        tt, because the master's minimum inverter drives main_q, which also carries the detector, the comparator
        and the slave

@@ -5,16 +5,16 @@ furl_rzdfxtp_1 has a schematic of 73 devices. CLK itself drives the p clock gate
 slave's feedback and the n gates of the master's feedback and the slave's transmission gate, with no second
 clock inverter. The restore multiplexer takes select_n from the restore-select latch. The shadow's input
 inverter has CLK_DEL and the select in series on its p side and clk_del_n and select_n on its n side, so the
-shadow is open only while CLK_DEL is low and the select is clear. The layout is 63 sites wide, and its
+shadow is open only while CLK_DEL is low and the select is clear. The layout is 59 sites wide, and its
 extracted netlist holds 77 transistors because the four widest devices (both devices of the output driver,
 Inv_n's nfet and Inv_p's pfet) are drawn as two fingers each.
 
 One ngspice deck (``benches/rzdfxtp_check.sp``) checks four behaviours on both netlists: an early D, a late D,
 the restore cycle and the metastability detector, as the Furl architecture states them in sections 2.1 to 2.3,
 7.1 and 7.2. Each behaviour is printed as 0 or 1 beside the times and voltages that decide it. The early, late
-and restore cases pass on both netlists. The detector case passes on the schematic and fails on the extracted
-layout, where detect rises 43 ps after main_q has left the window. With main_q held at any of four levels
-between the thresholds, detect asserts on both netlists.
+and restore cases pass on both netlists, and so does the detector case. On the extracted layout detect rises
+53 ps before main_q leaves the window, a narrow margin; the 63-site layout missed it by 43 ps. With main_q held
+at any of four levels between the thresholds, detect asserts on both netlists.
 
 An earlier schematic fed main_q through a second inverter of master_n, outside the master's loop. While the
 master hung, that inverter left main_q near its old value, so the detector saw main_q only after the master had
@@ -83,13 +83,14 @@ Results
 -------
 
 The figures are those that ngspice printed in the runs listed under "The runs": the schematic's from the run on
-the unchanged schematic, the layout's from the run on the 63-site layout. Detector times count from the start
+the unchanged schematic, the layout's from the run on the 59-site layout. Detector times count from the start
 of the run, with CLK crossing vdd/2 at 1.025 ns.
 
-On the 64-site layout that this one replaces, the same bench printed 713.9 ps for the early CLK to Q and
-475.8 ps for the restore edge's (Q falling), and the same pass marks. The 63-site layout is faster on both
-(701.3 and 464.2 ps), because its order of chains puts less wire on main_q and slave_n (4.97 and 3.25 fF of
-extracted capacitance on the two nets, against 5.15 and 3.56 fF). The 457.6 ps for CLK to Q falling in the
+On the 64-site layout the same bench printed 713.9 ps for the early CLK to Q and 475.8 ps for the restore
+edge's (Q falling), and on the 63-site layout 701.3 and 464.2 ps, each with the detector case failing. The
+59-site layout is faster on both (669.4 and 454.8 ps), with less wire on main_q and slave_n: 4.56 and 3.13 fF
+of extracted capacitance on the two nets, against 4.97 and 3.25 fF on the 63-site layout and 5.15 and 3.56 fF
+on the 64-site one. The 457.6 ps for CLK to Q falling in the
 Furl architecture, section 2.1, came from another run, with four flops on one furl_clkdel_1, which this bench
 does not repeat.
 
@@ -104,11 +105,11 @@ does not repeat.
    * - early
      - CLK to Q (``early_clk_to_q_ps``)
      - 415.8 ps
-     - 701.3 ps
+     - 669.4 ps
    * -
      - Q at the next edge (``early_q``)
      - 1.800 V
-     - 1.801 V
+     - 1.803 V
    * -
      - least ERROR_L in the valid window (``early_error_min``)
      - 1.800 V
@@ -116,7 +117,7 @@ does not repeat.
    * -
      - least ERROR_L from the edge to the next edge (``early_error_min_cycle``)
      - 0.067 V at 5.451 ns
-     - -0.016 V at 5.779 ns
+     - -0.049 V at 5.763 ns
    * -
      - **result** (``early``)
      - **1**
@@ -124,7 +125,7 @@ does not repeat.
    * - late
      - D to ERROR_L fall (``late_d_to_error_ps``)
      - 368.0 ps
-     - 735.1 ps
+     - 770.2 ps
    * -
      - greatest ERROR_L in the valid window (``late_error_max``)
      - 0.000 V
@@ -132,11 +133,11 @@ does not repeat.
    * -
      - shadow at the next edge (``late_shadow``)
      - 0.004 V
-     - 0.037 V
+     - 0.043 V
    * -
      - least Q through the cycle (``late_q_min``)
      - 1.799 V
-     - 1.798 V
+     - 1.797 V
    * -
      - **result** (``late``)
      - **1**
@@ -144,19 +145,19 @@ does not repeat.
    * - restore
      - CLK to Q (``restore_clk_to_q_ps``)
      - 279.6 ps
-     - 464.2 ps
+     - 454.8 ps
    * -
      - CLK to ERROR_L rise (``restore_clk_to_error_ps``)
      - 500.0 ps
-     - 933.0 ps
+     - 798.4 ps
    * -
      - least ERROR_L from 20 ps after its rise to the next edge (``restore_error_min``)
      - 1.027 V
-     - 1.004 V
+     - 1.008 V
    * -
      - Q and shadow at the next edge (``restore_q``, ``restore_shadow``)
      - 0.000 V, 0.000 V
-     - 0.001 V, 0.036 V
+     - 0.002 V, 0.037 V
    * -
      - **result** (``restore``)
      - **1**
@@ -164,51 +165,51 @@ does not repeat.
    * - detector
      - D offset from CLK after 30 steps (``detector_offset_ps``)
      - -51.67 ps
-     - -146.31 ps
+     - -98.23 ps
    * -
      - main_q 1 ns after the edge (``detector_level``)
      - 0.790 V
-     - 0.781 V
+     - 0.779 V
    * -
      - main_q enters and leaves the thresholds (``detector_enter``, ``detector_leave``)
      - 1.249, 2.126 ns
-     - 1.483, 2.387 ns
+     - 1.442, 2.400 ns
    * -
      - time between the thresholds (``detector_hang_ps``)
      - 876.8 ps
-     - 904.5 ps
+     - 958.4 ps
    * -
      - detect rises and falls (``detector_on``, ``detector_off``)
      - 1.806, 2.391 ns
-     - 2.430, 2.899 ns
+     - 2.347, 2.903 ns
    * -
      - main_q entering to detect rising (``detector_delay_ps``)
      - 556.9 ps
-     - 947.8 ps
+     - 905.3 ps
    * -
      - detect high (``detector_high_ps``)
      - 585.0 ps
-     - 468.8 ps
+     - 555.5 ps
    * -
      - ERROR_L first falls (``detector_error_fall``)
      - 1.877 ns
-     - 2.527 ns
+     - 2.442 ns
    * -
      - least ERROR_L while detect is high (``detector_error_min``)
      - -0.044 V
-     - -0.034 V
+     - -0.040 V
    * -
      - main_q and shadow at CLK_DEL's rise (``detector_main_q_end``, ``detector_shadow_end``)
      - 1.787 V, 1.801 V
-     - 1.544 V, 1.796 V
+     - 1.559 V, 1.814 V
    * -
      - least ERROR_L from CLK_DEL's rise to the next edge (``detector_error_window_min``)
      - 1.798 V
-     - 1.163 V
+     - 1.188 V
    * -
      - **result** (``detector``)
      - **1**
-     - **0**
+     - **1**
 
 .. list-table:: Detector thresholds (DC sweep of main_q on xforce)
    :header-rows: 1
@@ -239,46 +240,43 @@ does not repeat.
      - extracted layout
    * - 0.70 V
      - 988.0 ps
-     - 2728.5 ps
+     - 2371.8 ps
    * - 0.75 V
      - 490.7 ps
-     - 1190.0 ps
+     - 1045.8 ps
    * - 0.77 V
      - 391.5 ps
-     - 930.8 ps
+     - 821.0 ps
    * - 0.80 V
      - 293.6 ps
-     - 678.9 ps
+     - 601.5 ps
 
 detect rises at every held level on both netlists, and it is slowest near the low threshold, where Inv_n's
-0.84 um nfet outdrives its 0.6 um long pull-up only a little. The printed delays of the layout are 1.7 to 2.0
-times those of the schematic in the window and restore cases, and 2.3 to 2.8 times in the held-level test. The
-extracted netlist adds wiring capacitance (5.0 fF on main_q, 5.9 fF on the shadow and 2.0 fF on detect_lo, each
+0.84 um nfet outdrives its 0.6 um long pull-up only a little. The printed delays of the layout are 1.6 to 2.1
+times those of the schematic in the window and restore cases, and 2.0 to 2.4 times in the held-level test. The
+extracted netlist adds wiring capacitance (4.6 fF on main_q, 6.1 fF on the shadow and 1.5 fF on detect_lo, each
 the sum of its extracted capacitors) and the diffusion areas that the schematic netlist leaves out.
 
-The detector miss on the layout
--------------------------------
+The detector on the layout
+--------------------------
 
-Of the three detector conditions, the second fails on the layout. main_q is at 0.781 V 1 ns after the edge and
-stays between the thresholds for 905 ps, from 1.483 to 2.387 ns. detect rises at 2.430 ns, 43 ps after main_q
-has left, and ERROR_L falls through detect at 2.527 ns, after the hang rather than during it. The other two
-conditions hold.
+All three detector conditions hold on the 59-site layout, but the second by little. main_q is at 0.779 V 1 ns
+after the edge and stays between the thresholds for 958 ps, from 1.442 to 2.400 ns. detect rises at 2.347 ns,
+53 ps before main_q leaves, and ERROR_L falls through detect at 2.442 ns, 42 ps after main_q has left. On the
+63-site layout detect rose 43 ps after the hang ended, and the case failed.
 
-The cause is that detect is slower than the hang. With main_q held at 0.77 V and 0.80 V, the levels that
-bracket the one the bench reads at 1 ns, the layout's detector needs 931 ps and 679 ps, and the whole hang lasts
-905 ps; main_q does not sit at one level but climbs through the window. On the schematic the same case passes
-with detect rising 320 ps before main_q leaves.
-
-The bisected case therefore does not show on the layout that a mid-rail main_q asserts detect. The held-level
-test is what shows it. A main_q held anywhere from 0.70 to 0.80 V asserts detect on both netlists, after 0.68 to
-2.7 ns on the layout.
+detect is barely faster than the hang. With main_q held at 0.77 V and 0.80 V, the levels that bracket the one
+the bench reads at 1 ns, the layout's detector needs 821 ps and 602 ps, and the whole hang lasts 958 ps; main_q
+does not sit at one level but climbs through the window. On the schematic the same case passes with detect
+rising 320 ps before main_q leaves. A hang a little shorter, or another corner, may well miss, so the detector
+bench of the Furl architecture, section 7.2, which judges it over the corners, stays pending.
 
 What the runs showed besides the pass marks
 -------------------------------------------
 
 These notes come from the printed figures and from the scratch transients described under "The runs". The
 scratch transients were run on the 64-site layout, and their layout figures were not taken again on the
-63-site one.
+63-site or the 59-site one.
 
 - ERROR_L pulses low after a change of Q, before CLK_DEL rises, and the pulse reaches nearly 0 V
   (``early_error_min_cycle`` above). It comes from the detector. At the early edge main_q crossed vdd/2 at
@@ -297,8 +295,8 @@ scratch transients were run on the 64-site layout, and their layout figures were
   CLK rise to CLK_DEL's rise. ERROR_L falls in this case only through detect, which is why the bench judges
   detect itself (Design review of the Furl plan, R9). The bench does not judge the comparator's output, so this
   holds for these two runs only.
-- In the layout's detector run, ERROR_L was still returning from the detector's late pulse at CLK_DEL's rise
-  (1.163 V at 3.145 ns). It passes the vdd/2 rule by 0.26 V.
+- In the layout's detector run, ERROR_L was still returning from the detector's pulse at CLK_DEL's rise
+  (1.188 V at 3.143 ns). It passes the vdd/2 rule by 0.29 V.
 
 The runs
 --------
@@ -307,15 +305,15 @@ The commands were run on 2026-12-20 with the configuration ``signoff/rzdfxtp_che
 project's ``signoff/furl.toml`` and adds the ``rzdfxtp_check`` bench::
 
    signoff sim signoff/rzdfxtp_check.toml rzdfxtp_check --schematic --corner tt_025C_1v80
-   signoff sim signoff/rzdfxtp_check.toml rzdfxtp_check --corner tt_025C_1v80 --out build/signoff/rz_ext4
+   signoff sim signoff/rzdfxtp_check.toml rzdfxtp_check --corner tt_025C_1v80 --out build/signoff/rz59
 
 The first simulated the schematics of furl_rzdfxtp_1 and furl_clkdel_1 in 12 minutes of wall time, with a
 clean-clone run of ``.ci/run`` beside it for part of that time. It was run again with ``--out
 build/signoff/rz_sch``, printed the same summary line, and its log holds the schematic figures above. The
-schematic has not changed since. The second simulated the extracted netlists of the 63-site layout and of
-furl_clkdel_1 in 8 minutes of wall time, with other jobs on the other cores, and its log holds
-the layout figures above. The same command on the 64-site layout, run earlier that day, gave the 64-site
-figures quoted under "Results".
+schematic has not changed since. The second simulated the extracted netlists of the 59-site layout and of
+furl_clkdel_1 in 7 minutes of wall time, with other jobs on the other cores, and its log holds the layout
+figures above. The same command on the 64-site and the 63-site layouts, run earlier that day with other
+``--out`` folders, gave their figures quoted under "Results".
 
 The scratch transients used copies of the decks that signoff wrote for these commands, with the same netlists
 and sources and their control blocks replaced, and were run with ``ngspice -b``. On each netlist one repeated

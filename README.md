@@ -10,9 +10,9 @@ The scheme is the one of "Razor: A Low-Power Pipeline Based on Circuit-Level Tim
 and 2.1). The plan is the Furl architecture, and its known faults are in the Design review of the Furl plan.
 
 Three cells are drawn today, and all three pass every drawn check and meet their area goals. The Razor
-flip-flop furl_rzdfxtp_1 is 63 sites wide, four sites more than a gap between the taps of an OpenROAD block on
-the kit's rows, so a block cannot place it yet. The other Razor flip-flops, the synchronisers, Liberty and the
-blocks are still to come, and `signoff/pending` lists them.
+flip-flop furl_rzdfxtp_1 is 59 sites wide, so it fits in a gap between the taps of an OpenROAD block on the
+kit's rows. The other Razor flip-flops, the synchronisers, Liberty and the blocks are still to come, and
+`signoff/pending` lists them.
 
 ## Cells
 
@@ -20,7 +20,7 @@ blocks are still to come, and `signoff/pending` lists them.
 |---|---|---|---|---|---|
 | furl_clkdel_1 | 0.1 | CLK_DEL = !CLK, the Razor flops' local delayed clock | 3 | 3.75 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass |
 | furl_errcmb4_1 | 0.1 | ERROR_L = E0_L & E1_L & E2_L & E3_L (active-low OR of errors) | 7 | 8.76 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass |
-| furl_rzdfxtp_1 | 0.1 | Razor flip-flop, drive 1 | 63 | 78.83 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass; four sites too wide to place between the platform's taps |
+| furl_rzdfxtp_1 | 0.1 | Razor flip-flop, drive 1 | 59 | 73.82 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass; places between the platform's taps |
 | furl_rzdfxtp_2 | 0.1 | Razor flip-flop, drive 2 | | | not built |
 | furl_sync2_1 | 0.1 | two-stage synchroniser | | | not built |
 | furl_rzdfrtp_1 | 0.2 | Razor flip-flop with asynchronous reset | | | not built |
@@ -31,7 +31,7 @@ blocks are still to come, and `signoff/pending` lists them.
 
 Areas are signoff's placement outlines, in whole sites of 0.46 x 2.72 um. furl_clkdel_1 and furl_errcmb4_1
 meet their locked area goals of 5.0 um2 (the kit's clkinv_2) and 8.76 um2 (the kit's and4_1), and
-furl_rzdfxtp_1 meets its goal of 80.0 um2 at 63 sites.
+furl_rzdfxtp_1 meets its goal of 80.0 um2 at 59 sites (73.82 um2).
 
 Every cell has VPWR VGND VPB VNB, named and ordered as the kit's. Cells are tapless, and the flow places the
 kit's sky130_fd_sc_hd__tapvpwrvgnd_1.
@@ -58,17 +58,18 @@ output drives ERROR_L. The detector is a strong-nfet and a strong-pfet inverter 
 main_q, shadow, detect, detect_lo and detect_hi are labelled on li1 without a pin, so the extracted netlist
 keeps their names for probes.
 
-The layout is 63 sites (28.98 um) wide. Its middle lies within the 15 um of the latch-up rules LU.2 and LU.3
-from the taps that signoff places beside it. The sky130hd platform of OpenROAD-flow-scripts runs `tapcell
--distance 14`, which leaves gaps of at most 59 sites (27.14 um) between the taps of a row, so a block on the
-platform's own tap script cannot place this cell yet. The placement test (`tests/test_placement.py`) runs
-OpenROAD on the platform's rows and tap script with eight furl_rzdfxtp_1 and a furl_clkdel_1 among kit cells,
-and reads the widest gap from that run. Its case for the committed flop is a listed miss until the cell is 59
-sites or fewer (pending row `cell:rzdfxtp_tap_gap`). A copy of the abstract widened to one site past the
-widest gap fails there, as it must.
+The layout is 59 sites (27.14 um) wide, the widest that fits between the taps of a block on the sky130hd
+platform of OpenROAD-flow-scripts, whose `tapcell -distance 14` leaves gaps of at most 59 sites in a row. Its
+middle lies within the 15 um of the latch-up rules LU.2 and LU.3 from the taps that signoff places beside it.
+The placement test (`tests/test_placement.py`) runs OpenROAD on the platform's rows and tap script with eight
+furl_rzdfxtp_1 and a furl_clkdel_1 among kit cells, reads the widest gap from that run, and places the
+committed abstract. A copy of the abstract widened to one site past the widest gap fails there, as it must.
+The Furl architecture's aim of 48 sites for the Razor flops is not reached.
 
 The Razor flip-flop check on schematic and layout (in doc/) runs the early, late, restore and detector cases
-in ngspice on the schematic and on the extracted layout, with CLK_DEL from a furl_clkdel_1.
+in ngspice on the schematic and on the extracted layout, with CLK_DEL from a furl_clkdel_1. On the 59-site
+layout at tt all four pass, the detector by 53 ps, and CLK to Q is 669.4 ps for Q rising and 454.8 ps at the
+restore edge (Q falling), against 713.9 and 475.8 ps on the 64-site layout (run of 2026-12-20, named there).
 
 Furl draws no nfet narrower than 0.42 um. The kit's rules allow 0.36 um under areaid.standardc, but the kit's
 ngspice models have no sky130_fd_pr__nfet_01v8 bin under 0.42 um ("could not find a valid modelname"), so
@@ -149,58 +150,68 @@ abuts any hd cell in every flip.
 furl_rzdfxtp_1 is too large for hand-placed PCells, so its generator lists chains of columns for
 `furl/compact.py`. A chain is a run of columns that share diffusion, such as an inverter, a clocked inverter
 or one finger of a wide device, and the chains are laid side by side. A column is a gate (shared by the two
-rows or on one row only) or a contact column, and VGND and VPWR contacts join the rails. A row may also be
-empty in a column, so that one row's diffusion ends while the other's goes on. Two contact columns that meet
-are drawn as one where each row has one net or none, so chains that end and begin on the same nets share a
-contact, and an n diffusion that ends may share its contact column with a p diffusion that begins. Poly
-contacts sit in two rows between the diffusions (the template's `pad_rows=2` raises its psdm edge and widens
-its npc band for them), so an n-only and a p-only gate may share an x. Every net between columns gets one of
-six met1 tracks 0.34 um apart, and each contact strap or pad reaches its track in li1. Columns are then placed
-from the left by a beam search that keeps 30 partial placements. Each column lands as close as the kit's
-spacing rules between its shapes and its neighbours' allow, with each pad moved up to 0.2 um off its gate
-where that helps.
+rows or on one row only) or a contact column, and VGND and VPWR contacts join the rails. A shared gate may
+have two lengths, its poly stepping at its pad, as in the detector's two inverters, whose long device is on
+one row. A row may also be empty in a column, so that one row's diffusion ends while the other's goes on. Two
+contact columns that meet are drawn as one where each row has one net or none, so chains that end and begin on
+the same nets share a contact, and an n diffusion that ends may share its contact column with a p diffusion
+that begins. Poly contacts sit in two rows between the diffusions (the template's `pad_rows=2` raises its psdm
+edge and widens its npc band for them). An n-only and a p-only gate may share an x, and either may take its
+pad in the other's row, its poly then crossing the channel. Every net between columns gets one of six met1
+tracks 0.34 um apart, and each contact strap or pad reaches its track in li1.
 
-The order of the chains, the mirroring of each and the order of the n and the p gate of each split pair come
-from `cells/furl_rzdfxtp_1/order.py`. It ranks an order by its sites and then by the met1 span of main_q and
-slave_n, the two nets between the slave's gate and Q, because a longer wire there slows CLK to Q. `order.py
-SEED RESTARTS STEPS BEAM` is a seeded random search of a fixed count of trials, and `order.py sweep WORKERS`
-tries every run of one to three chains of the drawn order at every other place, as it is or turned round.
+The tracks, the pad rows and the pads' offsets from their gates (up to 0.2 um, in 0.025 um steps) are chosen
+together by CP-SAT of OR-Tools (`furl/solve.py`). Its model holds the compactor's own shapes and spacing rules
+between columns, and it minimises the width. At the sites found, a second solve keeps main_q and slave_n
+short, the two nets between the slave's gate and Q, because CLK to Q grows with their capacitance.
+`cells/furl_rzdfxtp_1/order.py solve` runs it for the drawn order, on one worker with a fixed seed and a count
+of conflicts, and writes `choices.json` beside the generator. The generator replays those choices through the
+compactor, which places each column as far left as its neighbours' shapes let it, so a build runs no solver. A
+choices file written for another order fails the build. Columns keep licon.11a, the kit's 0.05 um from a
+diffusion contact to a gate inside areaid.standardc, where every Furl device is. The PCells of the two other
+cells keep licon.11's 0.055 um.
+
+The order of the chains, the mirroring of each, the order of the n and the p gate of each split pair, and the
+form of three chains that may end on a rail or on their output, come from `order.py`. `order.py anneal` anneals
+on a quick estimate (each column at its least pitch, a cost for each column that a wire spans, and more where
+more wires cross than there are tracks). `order.py rank` places each of a list of orders by CP-SAT, and
+`order.py moves` does so for every single move of an order (a chain mirrored, its split pairs swapped, its
+other form, or two neighbours swapped).
 
 ### Where the width went
 
-The 64-site layout of 2026-12-20 drew the cell as ten stages in the order that a search found on 2026-12-19.
-The table gives each change of this layout, with the width that the compactor placed at the drawn beam of 30.
+The 63-site layout drew 96 columns with one met1 track for each net chosen first by a search and the pads
+placed after, column by column, by a beam search. The table gives each change since, with the width it
+measured. A width from CP-SAT is that of the last column plus its diffusion and the side keep-out. All runs
+were on 2026-12-20, on this machine.
 
 | change | width um | sites | how it was measured |
 |---|---|---|---|
-| the 64-site layout | 29.415 | 64 | its generator at commit 7dd1907 |
-| the ten stages split into 27 chains, contact columns joined where each row has one net or none, same order | 29.475 | 65 | the generator, with the chains in the 64-site order |
-| chain order by the search, ranked by width alone | 28.85 | 63 | an earlier order.py, seeds 1 to 6, 4 restarts of 800 steps at a beam of one |
-| the same sites, main_q and slave_n shorter | 28.855 | 63 | order.py, block moves and `order.py sweep 5`, as below |
+| the 63-site layout | 28.855 | 63 | its generator at commit 402bec9 |
+| the same order, tracks and pads chosen by CP-SAT | 28.805 | 63 | furl/solve.py on that order with 8 workers, proven optimal, pads in the rows of that layout and offsets of 0, 0.125 and 0.2 um |
+| another order: the narrowest of 32 anneals | 27.69 | 61 | anneals of seeds 0 to 15 at wire costs of 0.003 and 0.006 um, 20,000 steps each, ranked by CP-SAT at 3,000 conflicts a run, the narrowest placed again with 8 workers |
+| the detector's inverters as shared gates of two lengths | 27.44 | 60 | CP-SAT on that order with 8 workers, proven optimal |
+| pads in either row, offsets in 0.025 um steps | 27.305 | 60 | CP-SAT with 8 workers |
+| four single moves: select_in's split pair swapped, compare and error in their other forms, master_fb's pair swapped | 27.2 | 60 | `order.py moves` on that order (83 moves at 20,000 conflicts each), then the improving moves together |
+| licon.11a in place of licon.11 | 27.08 | 59 | CP-SAT with 8 workers |
+| a track between the n and the p wire of one contact column | 27.22 | 60 | CP-SAT with 8 workers; signoff's DRC had found ct.2 and m1.2 broken where such wires took tracks side by side in one column |
+| detect_gate mirrored | 26.83 | 59 | `order.py moves` on that order (83 moves at 20,000 conflicts each) |
+| main_q and slave_n kept short within 59 sites | 27.12 | 59 | `order.py solve`, as the generator draws it |
 
-The last row took three steps on 2026-12-20. order.py at a beam of 30 (seeds 41 to 46, one restart of 150
-steps) ranked orders by the spans of master, main_q, slave_n, CLK and clk_n. Block moves of the best of those
-were then ranked by master, main_q, slave_n and clk_n, and block moves of that result by main_q and slave_n
-alone, which is what `order.py sweep 5` does. From the drawn order, `order.py sweep 5` finds no order of 63
-sites with a shorter main_q and slave_n (3982 moves). The drawn order's extracted netlist puts 4.97 fF on
-main_q and 3.25 fF on slave_n, where the 64-site layout had 5.15 and 3.56 fF, and the Razor flip-flop check
-gives a CLK to Q of 701.3 ps for Q rising, against 713.9 ps on the 64-site layout.
+No device was made narrower for the width. n FETs stay at 0.42 um and p FETs at 0.64 um or less to leave room
+for the two pad rows. On the extracted netlists, measured as the wiring capacitance that Magic puts on each
+net, main_q carries 4.56 fF and slave_n 3.13 fF, where the 63-site layout had 4.97 and 3.25 fF.
 
-`cells/furl_rzdfxtp_1/width.py` prints where the width of the drawn order goes. The 96 columns (52 of them
-gates, and 9 diffusion breaks of 0.52 um) would need 22.21 um if each stood at the least pitch that its gate
-and contact rules allow. The compactor places them in 28.855 um. The rest is the spacing between the shapes in
-the channel between the diffusions, and li1 holds the most of it: with li.3 left out between columns the same
-order would place in 26.435 um (58 sites), with poly.2 left out in 28.325 um and with m1.2 and ct.2 left out
-in 28.21 um. Each pad needs 0.34 um of li1 to any strap or pad beside it in its row, and the straps of the
-contact columns that join n and p diffusion cross both pad rows. These figures are bounds from the compactor
-with a rule left out, not drawable cells.
-
-So this style of layout stops short of 59 sites. Every net between columns rides on one of six met1 tracks
-and every contact strap crosses the channel, whereas the kit's flip-flops route most nets in li1 across the
-channel and keep met1 for a few. A layout of that kind is what the cell needs to reach 59 sites and the 48 that
-the Furl architecture aims at, and the pending row `cell:rzdfxtp_tap_gap` stands until it does. No device was
-made narrower for the width. n FETs stay at 0.42 um and p FETs at 0.64 um or less to leave room for the two
-pad rows.
+`cells/furl_rzdfxtp_1/width.py` prints where the width of the drawn layout goes (`width.py 6`, run on
+2026-12-20). Its 91 columns (50 of them gates, and 6 diffusion breaks of 0.52 um) would need 20.76 um if each
+stood at the least pitch that its gate and contact rules allow, and the drawn columns span 27.12 um. The rest
+is spacing between shapes in the channel between the diffusions. Solved again by CP-SAT with one rule left out
+between columns, the same order would take 24.16 um without li.3, 25.015 um without poly.2 and 26.24 um
+without m1.2 and ct.2. These are bounds from the model with a rule left out, not drawable cells. li1 still
+holds the most. Each pad needs 0.34 um of li1 to a strap or pad beside it in its row, and the straps of the
+contact columns that join n and p diffusion cross both pad rows. The 48 sites that the Furl architecture aims
+at would take a layout that routes most nets in li1 across the channel, as the kit's flip-flops do, which this
+compactor does not.
 
 Rule values live in `furl/rules.py`, each named after the kit's rule, and a PCell refuses a size that breaks
 one. Layer names are the kit's (`furl/layers.py`).
