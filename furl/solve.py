@@ -32,7 +32,8 @@ def domains(cell):
 class Model:
     """The choices of CELL, a CompactCell that has been routed once (its wires and spans are the model's)."""
 
-    def __init__(self, cell, window=compact.WINDOW, any_row=True, offsets=compact.OFFSETS, rows=(compact.LO, compact.HI)):
+    def __init__(self, cell, window=compact.WINDOW, any_row=True, offsets=compact.OFFSETS,
+                 rows=(compact.LO, compact.HI)):
         self.cell, self.window, self.offsets, self.rows = cell, window, tuple(offsets), tuple(rows)
         self.dom = domains(cell)
         self.terms = {}
@@ -45,7 +46,7 @@ class Model:
         self.tb = {n: {k: m.NewBoolVar(f"t_{n}_{k}") for k in d} for n, d in self.dom.items()}
         for n, lits in self.tb.items():
             m.AddExactlyOne(lits.values())
-        self.off, self.hi = {}, {}
+        self.off, self.pad_y = {}, {}   # each gate's pad offset, and {row: literal}
         for i, col in enumerate(cols):
             if col.is_gate:
                 (row,) = cell.pad_row[i]
@@ -54,8 +55,8 @@ class Model:
                 # a shared gate's pad may take either row; with ANY_ROW so may an n-only or p-only gate's,
                 # whose poly then crosses the channel to it
                 if row == "both" or any_row:
-                    self.hi[i] = {y: m.NewBoolVar(f"row{i}_{y}") for y in self.rows}
-                    m.AddExactlyOne(self.hi[i].values())
+                    self.pad_y[i] = {y: m.NewBoolVar(f"row{i}_{y}") for y in self.rows}
+                    m.AddExactlyOne(self.pad_y[i].values())
         self.shapes = [self._column(i) for i in range(len(cols))]
         self._rules()
 
@@ -64,7 +65,7 @@ class Model:
         out = []
         if i in self.off:
             out.append(("off", self.off[i][0]))
-        if i in self.hi:
+        if i in self.pad_y:
             out.append(("row", None))
         for t in self.terms.get(i, ()):
             out.append(("track", t.net))
@@ -81,7 +82,7 @@ class Model:
     def _lit(self, i, var, value):
         kind, key = var
         if kind == "row":
-            return self.hi[i][value]
+            return self.pad_y[i][value]
         return self.tb[key][value]
 
     def _shapes_at(self, i, assignment):
@@ -233,10 +234,10 @@ class Model:
             self.m.AddHint(self.x[i], _nm(col.x) // 5)
         for i, (row, var) in self.off.items():
             self.m.AddHint(var, _nm(cell.offsets.get((i, row), 0.0)) // 5)
-            if i in self.hi:
+            if i in self.pad_y:
                 default = compact.HI if row == "p" else compact.LO
                 y = cell.offsets.get((i, "row"), default)
-                for value, v in self.hi[i].items():
+                for value, v in self.pad_y[i].items():
                     self.m.AddHint(v, value == y)
 
     def solve(self, workers=1, seed=1, conflicts=None, short=()):
@@ -267,9 +268,8 @@ class Model:
         pads = {}
         for i, (row, var) in self.off.items():
             pads[(i, row)] = s.Value(var) * 5 / NM
-            if i in self.hi:
-                pads[(i, "row")] = next(y for y, v in self.hi[i].items() if s.Value(v))
-        self.placed = [s.Value(v) * 5 / NM for v in self.x]
+            if i in self.pad_y:
+                pads[(i, "row")] = next(y for y, v in self.pad_y[i].items() if s.Value(v))
         return tracks, pads, s.Value(self.x[-1]) * 5 / NM
 
     def _keep(self, s):
@@ -282,7 +282,7 @@ class Model:
                 self.m.AddHint(v, s.Value(v))
         for _, v in self.off.values():
             self.m.AddHint(v, s.Value(v))
-        for lits in self.hi.values():
+        for lits in self.pad_y.values():
             for v in lits.values():
                 self.m.AddHint(v, s.Value(v))
 

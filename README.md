@@ -227,19 +227,21 @@ slave's feedback pfet (0.42 um each). That is 2.74 um x 0.15 um = 0.411 um2, the
 ## Budget
 
 The times below were measured by `.ci/run` on a clean clone with an empty HOME, on the 8-core development
-machine on 2026-12-20, at the commit that drew furl_rzdfxtp_1 at 63 sites. The layout row is make's stage time
-less the set-up it prints. Timed alone on the same clone, furl_rzdfxtp_1's generator took 5.8 s and its
-extraction 2.5 s. pytest builds furl_rzdfxtp_1 again and runs the placement test, which took 6.6 s
-alone with all of its OpenROAD runs. The signoff row holds the drawn checks, logic and the kit comparison bench for the three cells.
-The budgets are the Furl architecture's section 10, for the 8-core CI machine. Stages not built yet show no
-figure. The Razor flip-flop check is not part of CI, and its run on the extracted layout took 8 minutes.
+machine on 2026-12-20, at the commit that drew furl_rzdfxtp_1 at 59 sites. The layout row is make's stage time
+less the set-up it prints. Timed alone on the same clone, furl_rzdfxtp_1's generator took 0.3 s, since it
+replays the committed choices and runs no solver, and its extraction 1.7 s. pytest builds furl_rzdfxtp_1 again
+and runs the placement test, which took 5.3 s alone with all of its OpenROAD runs. The signoff row holds the
+drawn checks, logic and the kit comparison bench for the three cells. The budgets are the Furl architecture's
+section 10, for the 8-core CI machine. Stages not built yet show no figure. Neither the Razor flip-flop check
+nor `order.py` is part of CI. The check's run on the extracted layout took 7 minutes, and `order.py solve`
+about 3.5 minutes on one core.
 
 | stage | budget | measured |
 |---|---|---|
-| set-up (venv, pip) | 2 min | 15 s |
-| layouts, extraction, LEF (three cells) | 2 min | 15 s |
+| set-up (venv, pip) | 2 min | 32 s |
+| layouts, extraction, LEF (three cells) | 2 min | 5 s |
 | characterisation, four corners | 16 min | not built |
 | blocks (OpenROAD-flow-scripts) | 8 min | not built |
-| pytest | 4 min | 17 s |
-| signoff run signoff/furl.toml (three cells) | 20 min | 35 s |
+| pytest | 4 min | 12 s |
+| signoff run signoff/furl.toml (three cells) | 20 min | 21 s |
 | signoff run signoff/ks16.toml | 10 min | not built |
