@@ -25,6 +25,7 @@ TRACKS = (0.505, 0.845, 1.185, 1.525, 1.865, 2.205)
 MET1_END = R.snap(R.MCON / 2 + R.MET1_ENC_MCON_DIR)
 MET1_LAND_H = R.snap(R.MCON + 2 * R.MET1_ENC_MCON)
 CONTACT_DIFF_HALF = R.LICON / 2 + R.DIFF_ENC_LICON   # a contact column's diffusion either side of its centre
+BREAK = R.snap(2 * CONTACT_DIFF_HALF + R.DIFF_SPACE)  # centre to centre of two contacts across a diffusion break
 WINDOW = 8                  # columns back that a new column's shapes are checked against
 BEAM = 30                   # partial placements kept from one column to the next
 
@@ -376,16 +377,8 @@ class CompactCell:
         xi = 0.0 if self._apart(i - 1, i) else x[i - 1]
         for j in range(max(0, i - WINDOW), i):
             xi = max(xi, x[j] + self._need(self._shapes(j, offsets), shapes_i))
-        # a contact column that starts a row's diffusion keeps diff/tap.3 to the contact that ended the last one
-        if not cols[i].is_gate:
-            for row in ("n", "p"):
-                if getattr(cols[i], row) is None:
-                    continue
-                j = i - 1
-                while j >= 0 and getattr(cols[j], row) is None:
-                    j -= 1
-                if j >= 0 and not cols[j].is_gate:
-                    xi = max(xi, x[j] + 2 * CONTACT_DIFF_HALF + R.DIFF_SPACE)
+        for j in self.diffusion_breaks(i):
+            xi = max(xi, x[j] + BREAK)
         # met1: a wire starts on its track after the last wire that ended there
         for name, track in self.track.items():
             if self.span[name][0] != i:
@@ -397,6 +390,21 @@ class CompactCell:
                     theirs = max(self._pad_x(t, offsets) for t in self.wires[other] if t.column == last)
                     xi = max(xi, x[last] + theirs + 2 * MET1_END + R.MET1_SPACE - mine)
         return R.snap(xi)
+
+    def diffusion_breaks(self, i):
+        """The contact columns that ended a row's diffusion which contact column i starts again: i keeps
+        diff/tap.3 (BREAK between their centres) to each."""
+        cols, out = self.columns, []
+        if not cols[i].is_gate:
+            for row in ("n", "p"):
+                if getattr(cols[i], row) is None:
+                    continue
+                j = i - 1
+                while j >= 0 and getattr(cols[j], row) is None:
+                    j -= 1
+                if j >= 0 and not cols[j].is_gate:
+                    out.append(j)
+        return out
 
     def _apart(self, a, b):
         """True for columns A and B that are gates in no common row."""

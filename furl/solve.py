@@ -155,16 +155,8 @@ class Model:
                 for a in self.shapes[j]:
                     for b in self.shapes[i]:
                         self._pair(j, a, i, b)
-            # diff/tap.3 between a contact that starts a row's diffusion and the contact that ended the last
-            if not cols[i].is_gate:
-                for row in ("n", "p"):
-                    if getattr(cols[i], row) is None:
-                        continue
-                    j = i - 1
-                    while j >= 0 and getattr(cols[j], row) is None:
-                        j -= 1
-                    if j >= 0 and not cols[j].is_gate:
-                        m.Add(5 * (self.x[i] - self.x[j]) >= _nm(2 * compact.CONTACT_DIFF_HALF + R.DIFF_SPACE))
+            for j in c.diffusion_breaks(i):
+                m.Add(5 * (self.x[i] - self.x[j]) >= _nm(compact.BREAK))
         # met1: wires whose spans meet take two tracks; one that ends before another starts on its track
         # leaves m1.2 between their landings
         gap = _nm(2 * compact.MET1_END + R.MET1_SPACE)

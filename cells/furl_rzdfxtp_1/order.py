@@ -1,5 +1,5 @@
 """The order of furl_rzdfxtp_1's chains (ORDER in the generator) and the met1 tracks and pads for it
-(choices.json beside it), in steps run by hand:
+(choices.json beside it), in steps that run apart from the build:
 
     order.py anneal SEED STEPS WIRE_COST    anneal ORDER on the quick estimate; prints the order found
     order.py rank WORKERS FILE              place each order of JSON-lines FILE by CP-SAT, narrowest first

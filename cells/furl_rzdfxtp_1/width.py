@@ -43,7 +43,7 @@ def least_pitch(a, b):
         return (length(a) + length(b)) / 2 + R.POLY_SPACE if shared_row else 0.0
     if a.is_gate or b.is_gate:
         return length(a if a.is_gate else b) / 2 + R.LICON_SPACE_SC_GATE + R.LICON / 2
-    return 2 * compact.CONTACT_DIFF_HALF + R.DIFF_SPACE
+    return compact.BREAK
 
 
 def main(workers):
