@@ -25,7 +25,7 @@ TRACKS = (0.505, 0.845, 1.185, 1.525, 1.865, 2.205)
 MET1_END = R.snap(R.MCON / 2 + R.MET1_ENC_MCON_DIR)
 MET1_LAND_H = R.snap(R.MCON + 2 * R.MET1_ENC_MCON)
 CONTACT_DIFF_HALF = R.LICON / 2 + R.DIFF_ENC_LICON   # a contact column's diffusion either side of its centre
-BREAK = R.snap(2 * CONTACT_DIFF_HALF + R.DIFF_SPACE)  # centre to centre of two contacts across a diffusion break
+BREAK = R.snap(2 * CONTACT_DIFF_HALF + R.DIFF_SPACE)  # contact to contact across a diffusion break
 WINDOW = 8                  # columns back that a new column's shapes are checked against
 BEAM = 30                   # partial placements kept from one column to the next
 
@@ -279,7 +279,8 @@ class CompactCell:
                 y = offsets.get((i, "row"), LO)
                 out.append(("poly", -gn.l / 2, gn.l / 2, n_band[0] - R.POLY_EXT_GATE, y, gn.signal))
                 out.append(("poly", -gp.l / 2, gp.l / 2, y, p_band[1] + R.POLY_EXT_GATE, gn.signal))
-            out += [("gate", -gn.l / 2, gn.l / 2, *n_band, gn.signal), ("gate", -gp.l / 2, gp.l / 2, *p_band, gn.signal)]
+            out += [("gate", -gn.l / 2, gn.l / 2, *n_band, gn.signal),
+                    ("gate", -gp.l / 2, gp.l / 2, *p_band, gn.signal)]
             pads = [("both", gn.signal)]
         else:
             pads = []
@@ -370,7 +371,6 @@ class CompactCell:
         self.right = R.snap(max(x) + CONTACT_DIFF_HALF + T.SIDE_KEEPOUT)
 
     def _position(self, i, x, offsets):
-        cols = self.columns
         shapes_i = self._shapes(i, offsets)
         # a column goes no further left than the one before it, unless the two are an n-only and a p-only
         # gate, whose shapes alone decide which goes first

@@ -57,7 +57,10 @@ class Model:
                 if row == "both" or any_row:
                     self.pad_y[i] = {y: m.NewBoolVar(f"row{i}_{y}") for y in self.rows}
                     m.AddExactlyOne(self.pad_y[i].values())
+        # the shapes of each column under its choices, through the compactor's own; its route is kept
+        routed = cell.reach, cell.wire_of
         self.shapes = [self._column(i) for i in range(len(cols))]
+        cell.reach, cell.wire_of = routed
         self._rules()
 
     # VARIABLES OF A COLUMN
@@ -86,7 +89,8 @@ class Model:
         return self.tb[key][value]
 
     def _shapes_at(self, i, assignment):
-        """Column i's shapes with its variables at ASSIGNMENT, through the compactor's own _shapes."""
+        """Column i's shapes with its variables at ASSIGNMENT, through the compactor's own _shapes, which read
+        the tracks that each terminal reaches from the cell."""
         c = self.cell
         offsets, reach, wire_of = {}, {}, {}
         for (kind, key), value in assignment.items():
@@ -105,10 +109,9 @@ class Model:
         """Column i's shapes, each (table {dependent values: (layer, x0, x1, y0, y1, net)}, dependent
         variables, moves with the pad offset)."""
         variables = self._vars(i)
-        names = [v for v in variables]
         every = {}
         for values in product(*(self._values(v) for v in variables)):
-            every[values] = self._shapes_at(i, dict(zip(names, values)))
+            every[values] = self._shapes_at(i, dict(zip(variables, values)))
         counts = {len(s) for s in every.values()}
         if len(counts) != 1:
             raise compact.RouteError(f"column {i} has {sorted(counts)} shapes under different choices")
