@@ -55,8 +55,9 @@ def estimate(order, wire_cost=0.005):
 
 
 def placed_width(order, conflicts=TRIAL_CONFLICTS, workers=1, any_row=True, short=()):
-    """ORDER's width in um with tracks and pads chosen by CP-SAT, and those choices; an order whose wires do
-    not route has no width."""
+    """ORDER's width in um with tracks and pads chosen by CP-SAT, and those choices; an order whose wires the
+    compactor's router cannot route has no width. With SHORT, the span of those nets is kept least at the
+    sites found."""
     try:
         c = compact.CompactCell(T.RowCell("trial", 1, pad_rows=2), cell.columns(order))
         c.route(steps=ROUTE_STEPS)
