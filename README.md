@@ -107,10 +107,12 @@ the same edge the slower.
 
 `benches/tau.sp` bisects D's step against CLK's rise for furl_rzdfxtp_1 and the kit's dfxtp_1, both data
 edges, and `benches/tau_fit.py` fits the master latch's tau on the bisection's own transients (doc/tau.rst).
-Run by `signoff sim signoff/tau.toml tau` on 2026-12-20, the 59-site Razor flop's master tau is 158.3 ps
-against dfxtp_1's 70.5 ps at tt (2.25 times) and 476.5 against 165.4 ps at ss_100C_1v60 (2.88 times). The
-Furl architecture's target is no worse than dfxtp_1's, so both miss; the pace issue reworks the circuit for it.
-The slave, the other corners, the second method and the bench's rows in CI are still pending (`bench:tau`).
+signoff runs it at the five corners with the row `tau_master_ratio`, the Razor flop's master tau over
+dfxtp_1's, held to the Furl architecture's target of 1.0. In `signoff run signoff/furl.toml` on 2026-12-20 the
+59-site flop's master tau is 158.3 ps against dfxtp_1's 70.5 ps at tt (2.25 times), and the ratio runs from
+2.08 at ff_n40C_1v95 to 2.88 at ss_100C_1v60. Every corner misses, and the row stands on `signoff/pending`;
+the pace issue reworks the master for it. The slave, the margin of section 3, mismatch and the second method
+are still pending (`bench:tau`).
 
 ## Set-up and the two commands
 
@@ -241,9 +243,9 @@ less the set-up it prints. Timed alone on the same clone, furl_rzdfxtp_1's gener
 replays the committed choices and runs no solver, and its extraction 1.7 s. pytest builds furl_rzdfxtp_1 again
 and runs the placement test, which took 5.3 s alone with all of its OpenROAD runs. The signoff row holds the
 drawn checks, logic and the kit comparison bench for the three cells. The budgets are the Furl architecture's
-section 10, for the 8-core CI machine. Stages not built yet show no figure. The Razor flip-flop check, the tau
-bench and `order.py` are not part of CI. The check's run on the extracted layout took 7 minutes, the tau
-bench about 10 minutes a corner, and `order.py solve` about 3.5 minutes on one core.
+section 10, for the 8-core CI machine. Stages not built yet show no figure. The Razor flip-flop check and
+`order.py` are not part of CI. The check's run on the extracted layout took 7 minutes, and `order.py solve`
+about 3.5 minutes on one core. The signoff row includes the tau bench, whose five corners run side by side.
 
 | stage | budget | measured |
 |---|---|---|
