@@ -215,9 +215,9 @@ Severity is one of three levels:
      - medium
      - the master loop sized for the load it carries while it resolves, and its tau held to dfxtp_1's at every
        corner
-     - benches/tau.sp with benches/tau_fit.py measures it on the 59-site layout, by signoff sim and not yet in
-       CI: 2.25 times dfxtp_1's at tt and 2.88 times at ss_100C_1v60 (doc/tau.rst); pending ``review:M4``,
-       ``bench:tau``
+     - benches/tau.sp with benches/tau_fit.py, in signoff/furl.toml at the five corners with the row
+       tau_master_ratio, measures it on the 59-site layout at 2.08 to 2.88 times dfxtp_1's (doc/tau.rst);
+       pending ``review:M4``, ``bench:tau``
    * - fourth review, M5. The abstract's ANTENNAGATEAREA counts only the gates under each pin's own poly
        contacts, 0.063 um2 for CLK against 0.411 um2 on its net, while the kit's LEF counts the whole net
      - medium
