@@ -194,7 +194,9 @@ other form, or two neighbours swapped).
 The 63-site layout drew 96 columns with one met1 track for each net chosen first by a search and the pads
 placed after, column by column, by a beam search. The table gives each change since, with the width it
 measured. A width from CP-SAT is that of the last column plus its diffusion and the side keep-out. All runs
-were on 2026-12-20, on this machine.
+were on 2026-12-20, on this machine. The rows from the second to the eighth were measured with short scripts
+over `furl/solve.py` and the compactor that were not kept; `order.py rank` and `order.py moves` place an order
+the same way.
 
 | change | width um | sites | how it was measured |
 |---|---|---|---|
