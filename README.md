@@ -240,7 +240,7 @@ slave's feedback pfet (0.42 um each). That is 2.74 um x 0.15 um = 0.411 um2, the
 ## Budget
 
 The times below were measured by `.ci/run` on a clean clone with an empty HOME, on the 8-core development
-machine on 2026-12-20, at the commit that drew furl_rzdfxtp_1 at 59 sites. The layout row is make's stage time
+machine on 2026-12-20, at the commit that put the tau bench into signoff (commit 87a8415). The layout row is make's stage time
 less the set-up it prints. Timed alone on the same clone, furl_rzdfxtp_1's generator took 0.3 s, since it
 replays the committed choices and runs no solver, and its extraction 1.7 s. pytest builds furl_rzdfxtp_1 again
 and runs the placement test, which took 5.3 s alone with all of its OpenROAD runs. The signoff row holds the
@@ -251,10 +251,10 @@ about 3.5 minutes on one core. The signoff row includes the tau bench, whose fiv
 
 | stage | budget | measured |
 |---|---|---|
-| set-up (venv, pip) | 2 min | 32 s |
-| layouts, extraction, LEF (three cells) | 2 min | 5 s |
+| set-up (venv, pip) | 2 min | 31 s |
+| layouts, extraction, LEF (three cells) | 2 min | 8 s |
 | characterisation, four corners | 16 min | not built |
 | blocks (OpenROAD-flow-scripts) | 8 min | not built |
-| pytest | 4 min | 12 s |
-| signoff run signoff/furl.toml (three cells) | 20 min | 21 s |
+| pytest | 4 min | 17 s |
+| signoff run signoff/furl.toml (three cells) | 20 min | 13.1 min, of which the tau bench 13.1 min |
 | signoff run signoff/ks16.toml | 10 min | not built |
