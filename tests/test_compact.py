@@ -145,7 +145,7 @@ def test_the_anneal_ends_no_worse_than_it_starts_and_repeats_with_its_seed():
         furl_rzdfxtp_1.form_of(name) for name, *_ in furl_rzdfxtp_1.ORDER)
 
 
-def test_the_estimate_counts_a_diffusion_break_and_crowded_tracks():
+def test_the_estimate_counts_a_diffusion_break():
     joined = [("inv_n", False, False), ("inv_n_finger", False, False)]
     broken = [("inv_n", False, False), ("inv_n_finger", True, False)]
     assert order.estimate(broken) - order.estimate(joined) == pytest.approx(0.52, abs=0.03)

@@ -256,5 +256,5 @@ about 3.5 minutes on one core. The signoff row includes the tau bench, whose fiv
 | characterisation, four corners | 16 min | not built |
 | blocks (OpenROAD-flow-scripts) | 8 min | not built |
 | pytest | 4 min | 17 s |
-| signoff run signoff/furl.toml (three cells) | 20 min | 13.1 min, of which the tau bench 13.1 min |
+| signoff run signoff/furl.toml (three cells) | 20 min | 13.1 min, the tau bench's five corners beside the other checks |
 | signoff run signoff/ks16.toml | 10 min | not built |
