@@ -107,7 +107,7 @@ def form_of(name):
     return next((chain for chain, forms in FORMS.items() if name in forms), name)
 
 
-# order, mirroring, split pairs and forms of the chains, from the anneal, polish and single moves of order.py
+# order, mirroring, split pairs and forms of the chains, from the anneal, rank and single moves of order.py
 # beside this (README, where the width went)
 ORDER = [("error_rail", True, False), ("detect_gate", True, True), ("detect_hi_inv", True, False),
          ("inv_n", False, True), ("inv_n_finger", False, True), ("inv_p_finger", False, True),
