@@ -9,7 +9,9 @@ CONFIGS  := signoff/furl.toml
 FURL_PY  := $(wildcard furl/*.py)
 
 GDS       := $(CELLS:%=build/gds/%.gds)
-EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+# the kit's cells that the benches set beside Furl's, extracted by signoff as Furl's own are
+KIT_CELLS := sky130_fd_sc_hd__dfxtp_1
+EXTRACTED := $(CELLS:%=build/extracted/%.spice) $(KIT_CELLS:%=build/extracted/%.spice)
 LEF       := $(CELLS:%=build/lef/%.lef)
 
 # The venv is made only for the default PYTHON. The stamp, not bin/python, carries its age, because
@@ -42,6 +44,10 @@ build/gds/%.gds: cells/$$*/$$*.py $(FURL_PY) | $(PYTHON_READY)
 # signoff extract runs Magic's extraction and its match; the netlist is the one the characteriser simulates
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl signoff/furl.toml
 	$(SIGNOFF) extract signoff/furl.toml $*
+	test -s $@
+
+build/extracted/sky130_fd_sc_hd__%.spice: signoff/furl.toml
+	$(SIGNOFF) extract signoff/furl.toml sky130_fd_sc_hd__$*
 	test -s $@
 
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl $(FURL_PY) | $(PYTHON_READY)

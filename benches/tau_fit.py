@@ -1,13 +1,22 @@
-"""Regeneration time constant tau of the master latch, from the bisection that benches/tau.sp writes to
-tau_points.txt in $SIGNOFF_DIR (or the file named on the command line).
+"""Regeneration time constants of the master and slave latches of furl_rzdfxtp_1 and dfxtp_1, from the runs that
+benches/tau.mk leaves in $SIGNOFF_DIR (or the folder named on the command line): LATCH_CELL_EDGE/points.txt of
+each bisection, and ic_CELL/points.txt, high.txt and low.txt of the second method.
 
-The bisection is replayed from the ends that each step recorded, so that every data offset is known to double
-precision although ngspice's echo prints six digits. tau is the slope of CLK to Q against
+The first method replays each bisection from the ends that its steps recorded, so that every data offset is
+known to double precision although ngspice's echo prints six digits. tau is the slope of CLK to Q against
 -ln|offset - metastable offset| over the early ends whose CLK to Q lies between LOW times the first capture's
-and HIGH times the deepest one's, which leaves out the runs that end at the solver's floor. It prints tau for
-each flop and data edge, the larger of the two edges for each flop, each metastable offset, and the ratio of
-furl_rzdfxtp_1's master tau to dfxtp_1's. A missing or garbled file, or a case that leaves too few points in
-the window, fails with a non-zero exit."""
+and HIGH times the deepest one's, which leaves out the runs that end at the solver's floor. The larger of a
+latch's two data edges counts.
+
+The second method takes the last run of the .ic bisection that ended high and the last that ended low, and fits
+tau as the inverse slope of ln(d) against time, where d is the difference between the two runs' node
+differences, over the samples where d grows from IC_LOW to IC_HIGH.
+
+It prints every tau with its metastable offset and point count, each latch's tau and its ratio to dfxtp_1's,
+the second method's tau and its ratio to the first's, and the margin of the Furl architecture, section 3, in
+time constants at PERIOD with half of it high: t_high / tau_master + (T - t_high - setup) / tau_slave, where
+setup is the later of the cell's two master metastable offsets before CLK. A missing or garbled file, a case
+that leaves too few points in a window, or a tau below LEAST_TAU fails with a non-zero exit."""
 import math
 import os
 import sys
@@ -17,48 +26,80 @@ import numpy as np
 LOW = 1.5       # the window starts at 1.5 times the CLK to Q of the earliest capture
 HIGH = 0.9      # and ends at 90% of the deepest capture's
 LEAST = 4       # points that a fit needs in its window
-CASES = (("rz", "rise"), ("rz", "fall"), ("kit", "rise"), ("kit", "fall"))
+LEAST_TAU = 0.1e-12  # a fitted tau below 0.1 ps is no regeneration but a flat or noisy curve, and fails
+IC_LOW = 1e-3   # the second method's window on the growing difference, in volts
+IC_HIGH = 30e-3
+PERIOD = 10e-9  # the bench's period for the margin, with half of it high
+CELLS = ("rz", "kit")
+LATCHES = ("master", "slave")
+EDGES = ("rise", "fall")
+CASES = tuple((latch, cell, edge) for latch in LATCHES for cell in CELLS for edge in EDGES)
 
 
 class FitError(Exception):
     pass
 
 
-def read(text):
-    """(steps, (bracket low, high), CLK's mid-rise, {case: [(end, CLK to Q or None)]}) of a points file, all
-    times from the start of CLK's rise, in seconds."""
-    steps = bracket = clk = None
-    ends = {case: [] for case in CASES}
+def read(text, name):
+    """A bisection's points file NAME as a dict: steps, bracket (low, high), clk (CLK's mid-rise), high (the
+    slave's high time, where the file gives one) and ends [(end, CLK to Q or None)]; times in seconds from the
+    start of CLK's rise."""
+    got = {"ends": []}
     done = False
     for n, line in enumerate(text.splitlines(), 1):
         f = line.split()
         if not f:
             continue
         try:
-            if f[0] == "steps" and len(f) == 2:
-                steps = int(float(f[1]))
-            elif f[0] == "bracket" and len(f) == 3:
-                bracket = (float(f[1]), float(f[2]))
-            elif f[0] == "clk" and len(f) == 2:
-                clk = float(f[1])
-            elif f[0] == "step" and len(f) in (5, 6) and (f[2], f[3]) in ends:
-                case, end = (f[2], f[3]), f[4]
-                if int(float(f[1])) != len(ends[case]) or end not in ("early", "late") or \
-                        (end == "early") != (len(f) == 6):
+            if f[0] in ("steps", "clk", "high") and len(f) == 2 and f[0] not in got:
+                got[f[0]] = int(f[1]) if f[0] == "steps" else float(f[1])
+            elif f[0] == "bracket" and len(f) == 3 and "bracket" not in got:
+                got["bracket"] = (float(f[1]), float(f[2]))
+            elif f[0] == "step" and len(f) in (3, 4) and not done:
+                if int(f[1]) != len(got["ends"]) or f[2] not in ("early", "late") or \
+                        (f[2] == "early") != (len(f) == 4):
                     raise ValueError
-                ends[case].append((end, float(f[5]) if end == "early" else None))
-            elif f[0] == "end" and len(f) == 1:
+                got["ends"].append((f[2], float(f[3]) if f[2] == "early" else None))
+            elif f[0] == "end" and len(f) == 1 and not done:
                 done = True
             else:
                 raise ValueError
         except ValueError:
-            raise FitError(f"line {n} is not understood: {line!r}") from None
-    if steps is None or bracket is None or clk is None or not done:
-        raise FitError("the points file lacks its steps, bracket, clk or end line")
-    for case, recorded in ends.items():
-        if len(recorded) != steps:
-            raise FitError(f"{case[0]} {case[1]} has {len(recorded)} steps where the bisection ran {steps}")
-    return steps, bracket, clk, ends
+            raise FitError(f"{name} line {n} is not understood: {line!r}") from None
+    missing = [k for k in ("steps", "bracket", "clk") if k not in got] + ([] if done else ["end"])
+    if missing:
+        raise FitError(f"{name} lacks its {', '.join(missing)} line")
+    if len(got["ends"]) != got["steps"]:
+        raise FitError(f"{name} has {len(got['ends'])} steps where the bisection ran {got['steps']}")
+    return got
+
+
+def read_ic(text, name):
+    """The second method's points file NAME as (steps, [(end, code)])."""
+    steps, ends, done = None, [], False
+    for n, line in enumerate(text.splitlines(), 1):
+        f = line.split()
+        if not f:
+            continue
+        try:
+            if f[0] == "steps" and len(f) == 2 and steps is None:
+                steps = int(f[1])
+            elif f[0] == "ic" and len(f) == 4 and f[2] in ("high", "low") and int(f[1]) == len(ends) and not done:
+                ends.append((f[2], int(f[3])))
+            elif f[0] == "end" and len(f) == 1 and not done:
+                done = True
+            else:
+                raise ValueError
+        except ValueError:
+            raise FitError(f"{name} line {n} is not understood: {line!r}") from None
+    if steps is None or not done:
+        raise FitError(f"{name} lacks its {'steps' if steps is None else 'end'} line")
+    if len(ends) != steps:
+        raise FitError(f"{name} has {len(ends)} steps where the bisection ran {steps}")
+    sides = {end for end, _ in ends}
+    if sides != {"high", "low"}:
+        raise FitError(f"{name}: the bisection never ended {'low' if 'high' in sides else 'high'}")
+    return steps, ends
 
 
 def replay(bracket, clk, ends):
@@ -88,30 +129,96 @@ def fit(points, meta):
                        f"({first * 1e12:.1f} ps) and {HIGH} times the deepest ({deepest * 1e12:.1f} ps)")
     x = np.array([-math.log(abs(o - meta)) for o, _ in window])
     y = np.array([t for _, t in window])
-    return float(np.polyfit(x, y, 1)[0]), len(window)
+    tau = float(np.polyfit(x, y, 1)[0])
+    if not tau >= LEAST_TAU:
+        raise FitError(f"CLK to Q does not grow towards the metastable offset (slope {tau * 1e12:.3g} ps)")
+    return tau, len(window)
 
 
-def figures(text):
-    """The bench's figures, as (name, value) in print order."""
-    _, bracket, clk, ends = read(text)
-    out, master = [], {}
-    for cell, edge in CASES:
-        points, meta = replay(bracket, clk, ends[(cell, edge)])
-        tau, count = fit(points, meta)
-        out += [(f"tau_{cell}_{edge}_ps", tau * 1e12), (f"meta_{cell}_{edge}_ps", meta * 1e12),
-                (f"fit_points_{cell}_{edge}", count)]
-        master[cell] = max(master.get(cell, 0.0), tau)
-    out += [("tau_rz_master_ps", master["rz"] * 1e12), ("tau_kit_master_ps", master["kit"] * 1e12),
-            ("tau_master_ratio", master["rz"] / master["kit"])]
+def read_run(text, name):
+    """(time, node difference) of one wrdata file NAME: a header of names, then rows of time and difference."""
+    rows = []
+    for n, line in enumerate(text.splitlines()[1:], 2):
+        f = line.split()
+        try:
+            if len(f) != 2:
+                raise ValueError
+            rows.append([float(v) for v in f])
+        except ValueError:
+            raise FitError(f"{name} line {n} is not understood: {line!r}") from None
+    if len(rows) < 2:
+        raise FitError(f"{name} holds no run")
+    a = np.array(rows)
+    if np.any(np.diff(a[:, 0]) <= 0):
+        raise FitError(f"{name}'s times do not increase")
+    return a[:, 0], a[:, 1]
+
+
+def fit_ic(high, low):
+    """(tau, samples in the window) of the second method, from the (time, node difference) runs HIGH and LOW."""
+    t = high[0]
+    d = high[1] - np.interp(t, low[0], low[1])
+    above = np.nonzero(d > IC_HIGH)[0]
+    if not len(above):
+        raise FitError(f"the two runs never part by {IC_HIGH * 1e3:g} mV")
+    span = slice(0, above[0])
+    keep = np.nonzero(d[span] >= IC_LOW)[0]
+    if len(keep) < LEAST:
+        raise FitError(f"{len(keep)} samples lie between {IC_LOW * 1e3:g} and {IC_HIGH * 1e3:g} mV apart")
+    slope = float(np.polyfit(t[keep], np.log(d[keep]), 1)[0])
+    if not slope > 0:
+        raise FitError(f"the two runs do not part (slope {slope:.3g} per second)")
+    return 1 / slope, len(keep)
+
+
+def figures(cases, ics):
+    """The bench's figures as (name, value) in print order, from CASES {(latch, cell, edge): points file text}
+    and ICS {cell: (points file text, high.txt text, low.txt text)}."""
+    out, tau, meta_of, high = [], {}, {}, {}
+    for latch, cell, edge in CASES:
+        name = f"{latch}_{cell}_{edge}"
+        got = read(cases[(latch, cell, edge)], f"{name}/points.txt")
+        if latch == "slave":
+            if "high" not in got:
+                raise FitError(f"{name}/points.txt lacks its high line")
+            high[cell] = max(high.get(cell, 0.0), got["high"])
+        points, meta = replay(got["bracket"], got["clk"], got["ends"])
+        t, count = fit(points, meta)
+        out += [(f"tau_{name}_ps", t * 1e12), (f"meta_{name}_ps", meta * 1e12), (f"fit_points_{name}", count)]
+        tau[(cell, latch)] = max(tau.get((cell, latch), 0.0), t)
+        meta_of[(latch, cell, edge)] = meta
+    for latch in LATCHES:
+        out += [(f"tau_{cell}_{latch}_ps", tau[(cell, latch)] * 1e12) for cell in CELLS]
+        out.append((f"tau_{latch}_ratio", tau[("rz", latch)] / tau[("kit", latch)]))
+    t_high = PERIOD / 2
+    for cell in CELLS:
+        setup = max(-meta_of[("master", cell, edge)] for edge in EDGES)
+        margin = t_high / tau[(cell, "master")] + (PERIOD - t_high - setup) / tau[(cell, "slave")]
+        out += [(f"high_{cell}_ps", high[cell] * 1e12), (f"setup_{cell}_ps", setup * 1e12),
+                (f"margin_{cell}", margin)]
+    for cell in CELLS:
+        points, high_run, low_run = ics[cell]
+        read_ic(points, f"ic_{cell}/points.txt")
+        t, count = fit_ic(read_run(high_run, f"ic_{cell}/high.txt"), read_run(low_run, f"ic_{cell}/low.txt"))
+        out += [(f"tau_ic_{cell}_ps", t * 1e12), (f"ic_points_{cell}", count),
+                (f"tau_methods_ratio_{cell}", t / tau[(cell, "master")])]
     return out
 
 
+def load(folder):
+    """(cases, ics) for figures() from the runs in FOLDER."""
+    def text(*path):
+        with open(os.path.join(folder, *path)) as f:
+            return f.read()
+    cases = {case: text("_".join(case), "points.txt") for case in CASES}
+    ics = {cell: tuple(text(f"ic_{cell}", name) for name in ("points.txt", "high.txt", "low.txt")) for cell in CELLS}
+    return cases, ics
+
+
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "tau_points.txt")
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        with open(path) as f:
-            text = f.read()
-        for name, value in figures(text):
+        for name, value in figures(*load(folder)):
             print(f"{name} = {value:.6g}")
     except (OSError, FitError) as e:
         print(f"tau_fit: {e}", file=sys.stderr)

@@ -1,0 +1,40 @@
+# The tau bench (Furl architecture, section 7.3), as signoff runs it once a corner from the project's root, with
+# SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST (furl_rzdfxtp_1) set; furl_clkdel_1 and dfxtp_1 come from
+# make's build/extracted, which signoff extract wrote. Each flop, latch and data edge is bisected in a ngspice
+# run of its own, so that no other flop's steps move its time steps, and the second method runs once a cell;
+# each run has a folder of its own under SIGNOFF_DIR. benches/tau_fit.py then prints the figures.
+
+ifeq ($(SIGNOFF_DIR),)
+$(error SIGNOFF_DIR is not set: signoff runs this file at each corner)
+endif
+
+PYTHON ?= build/venv/bin/python
+CASES := master_rz_rise master_rz_fall slave_rz_rise slave_rz_fall \
+         master_kit_rise master_kit_fall slave_kit_rise slave_kit_fall
+NETLISTS := $(SIGNOFF_HEADER) $(SIGNOFF_NETLIST) $(CURDIR)/build/extracted/furl_clkdel_1.spice \
+            $(CURDIR)/build/extracted/sky130_fd_sc_hd__dfxtp_1.spice
+RUNS := $(CASES:%=$(SIGNOFF_DIR)/%/points.txt) $(SIGNOFF_DIR)/ic_rz/points.txt $(SIGNOFF_DIR)/ic_kit/points.txt
+
+.PHONY: all
+all: $(RUNS)
+	$(PYTHON) benches/tau_fit.py $(SIGNOFF_DIR)
+
+# a case's name is LATCH_CELL_EDGE
+part = $(word $(1),$(subst _, ,$*))
+
+$(SIGNOFF_DIR)/ic_%/points.txt: benches/tau_ic.sp benches/tau_ic_%.sp benches/tau.spiceinit $(NETLISTS)
+	mkdir -p $(@D)
+	cp benches/tau.spiceinit $(@D)/.spiceinit
+	{ echo "tau bench, second method, $*: written by benches/tau.mk"; \
+	  for f in $(NETLISTS) $(CURDIR)/benches/tau_ic_$*.sp; do echo ".include $$f"; done; \
+	  cat benches/tau_ic.sp; } > $(@D)/run.sp
+	cd $(@D) && ngspice -b run.sp > run.log 2>&1
+
+$(SIGNOFF_DIR)/%/points.txt: benches/tau.sp benches/tau_rz.sp benches/tau_kit.sp benches/tau.spiceinit $(NETLISTS)
+	mkdir -p $(@D)
+	cp benches/tau.spiceinit $(@D)/.spiceinit
+	{ echo "tau bench, $*: written by benches/tau.mk"; \
+	  for f in $(NETLISTS) $(CURDIR)/benches/tau_$(call part,2).sp; do echo ".include $$f"; done; \
+	  echo ".param rises=$(if $(filter rise,$(call part,3)),1,0) slave=$(if $(filter slave,$(call part,1)),1,0)"; \
+	  cat benches/tau.sp; } > $(@D)/run.sp
+	cd $(@D) && ngspice -b run.sp > run.log 2>&1
