@@ -6,8 +6,8 @@ in the second, R16 to R19 in the third, and M1 to M6 with R20 to R24 in the four
 16 medium and one low. The plan was corrected for each of them, and the fix column gives the correction in
 short. Figures in the case column are the review's own, from the probes and measurements that it names.
 
-A finding is covered by a test or a run that fails when the fault comes back. R6, R13, M1 and M5 are covered
-today, and R5, R9 and R14 in part. The parts that carry the other fixes are not built yet. Until then the rows
+A finding is covered by a test or a run that fails when the fault comes back. R6, R13, M1, M5 and the second
+review's case 4 are covered today, and R5, R9 and R14 in part. The parts that carry the other fixes are not built yet. Until then the rows
 of ``signoff/pending`` named in the last column stand for each open finding, and the table changes as each
 part lands.
 
@@ -129,7 +129,9 @@ Severity is one of three levels:
        comes out e^16.7 times too low in the review's example
      - medium
      - both latches' taus measured, each counted for its own phase
-     - pending ``case2:slave_tau``
+     - the tau bench (benches/tau.mk) measures the slave of furl_rzdfxtp_1 and dfxtp_1 after a short high
+       phase and prints the margin with each latch's tau, in signoff/furl.toml with the row tau_slave_ratio
+       at the five corners (doc/tau.rst); the synchronisers' margin waits for them, pending ``review:R7``
    * - second review, case 5. A hanging main flop lets ERROR_L change inside the endpoints' setup, so the Razor
        flops restore while the input registers load the next word
      - high
@@ -215,9 +217,11 @@ Severity is one of three levels:
      - medium
      - the master loop sized for the load it carries while it resolves, and its tau held to dfxtp_1's at every
        corner
-     - benches/tau.sp with benches/tau_fit.py, in signoff/furl.toml at the five corners with the row
-       tau_master_ratio, measures it on the 59-site layout at 2.08 to 2.88 times dfxtp_1's (doc/tau.rst);
-       pending ``review:M4``, ``bench:tau``
+     - the tau bench (benches/tau.mk with benches/tau_fit.py), in signoff/furl.toml at the five corners with
+       the rows tau_master_ratio and tau_slave_ratio, measures the master on the 59-site layout at 2.13 to
+       2.90 times dfxtp_1's and the slave at 2.65 to 3.47 times, with a second method for the master within
+       14% (doc/tau.rst); pending ``review:M4``, ``furl:spec:tau_master_ratio``,
+       ``furl:spec:tau_slave_ratio``
    * - fourth review, M5. The abstract's ANTENNAGATEAREA counts only the gates under each pin's own poly
        contacts, 0.063 um2 for CLK against 0.411 um2 on its net, while the kit's LEF counts the whole net
      - medium

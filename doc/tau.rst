@@ -1,100 +1,188 @@
-Regeneration time constant of the master latch
-==============================================
+Regeneration time constants
+===========================
 
-The Furl architecture, section 7.3, holds every sequential cell's tau no worse than the same latch of the kit's
-sky130_fd_sc_hd__dfxtp_1 at each corner. This first part of the tau bench measures the master latch of
-furl_rzdfxtp_1 (the 59-site layout) and of dfxtp_1, both extracted by signoff, for both data edges, at the five corners, with
-the row ``tau_master_ratio`` in ``signoff/furl.toml``. The slave latch, the margin of section 3, the second
-method and mismatch are not built yet, and ``signoff/pending`` says so under ``bench:tau``.
+The Furl architecture, section 7.3, holds the tau of each latch of every sequential cell no worse than the
+same latch of the kit's sky130_fd_sc_hd__dfxtp_1 at each corner, and section 3 counts a stage's resolution
+margin in each latch's own time constants. The tau bench measures the master and the slave of
+furl_rzdfxtp_1 (the 59-site layout) and of dfxtp_1, both extracted by signoff, for both data edges, at the five
+corners, with a second method for the master. Mismatch is not run yet (``bench:tau`` on ``signoff/pending``).
 
 The bench
 ---------
 
-``benches/tau.sp`` holds four flops on one CLK: furl_rzdfxtp_1 with D rising and with D falling, each with
-its own furl_clkdel_1 at 20 fF, and dfxtp_1 with D rising and falling. Q and ERROR_L carry 5 fF. A first CLK
-pulse, 1.5 ns high, loads each flop with D's starting value. CLK rises again at 3 ns and stays high to the end
-of the 12 ns transient, so the master holds what it took and Q follows it through the open slave.
+signoff runs ``benches/tau.mk`` once a corner. It writes ten plain ngspice decks, one folder each, and runs
+them two at a time, one thread each:
 
-Each of the 40 steps of the bisection halves every flop's bracket of D's step time, from 800 ps before CLK
-starts to rise to 200 ps after. A step that leaves Q at the new value at the end of the transient is an early
-end, and its CLK to Q (vdd/2 to vdd/2) is recorded; any other step is a late end. The four flops are bisected
-side by side, one transient a step, with a fixed step count and a 2 ps step limit.
+- eight bisections, one for each cell, latch and data edge (``benches/tau.sp`` with ``benches/tau_rz.sp`` or
+  ``benches/tau_kit.sp``)
+- two second-method runs, one for each cell (``benches/tau_ic.sp`` with ``benches/tau_ic_rz.sp`` or
+  ``benches/tau_ic_kit.sp``)
 
-``benches/tau_fit.py`` replays each bisection from its recorded ends, so that every offset is known to double
-precision (ngspice's echo prints six digits), and takes the last bracket's middle as the metastable offset. tau
-is the slope of CLK to Q against -ln|offset - metastable offset| over the early ends whose CLK to Q lies
-between 1.5 times the earliest capture's and 90% of the deepest one's, a window that leaves out the runs ending
-at the solver's floor or at the end of the transient. The larger of the two edges is the flop's master tau.
+``benches/tau_fit.py`` then reads the folders and prints the figures.
+
+Each flop has a run of its own because a shared transient couples the flops through their common time
+steps. In a first version, ten flops bisected side by side in one transient, the steps of the other flops
+moved each flop's time points. The bisections stopped converging about 0.1 ps from the metastable offset, and
+dfxtp_1's falling edge kept three points in the fit window at tt. The same flop bisected alone went on
+converging to the end of the bisection, with CLK to Q still growing at step 27 of 30.
+
+**Bisection.** A first CLK pulse, 1.5 ns high, loads D's starting value. CLK rises again at 3 ns. Each of the 32
+steps halves the bracket of D's step time, from 800 ps before CLK starts to rise to 200 ps after. A step that
+leaves Q at the new value is an early end, and its CLK to Q (vdd/2 to vdd/2) is recorded. The time step is
+at most 5 ps. Each transient stops once Q and the latches' nodes have settled within 10% of their rails and
+agree, which a hanging or moving latch never does, and otherwise runs to 15 ns.
+
+- For the master, CLK stays high to the end, so Q follows the master through the open slave.
+- For the slave, CLK falls again after a short high time, so that the master is still near its balance when
+  the slave takes over. The high time is the CLK to Q of the flop's earliest capture at that corner and edge,
+  measured by the same deck first, so that an early D passes the slave before CLK falls.
+
+The fit replays each bisection from its recorded ends, so that every offset is known to double precision.
+tau is the slope of CLK to Q against -ln|offset - metastable offset| over the early ends whose CLK to Q lies
+between 1.5 times the first capture's and 90% of the deepest one's. The window leaves out the runs near the
+solver's floor, and a fit needs at least four points and a tau of at least 0.1 ps. The larger of the two data
+edges is the latch's tau.
+
+**Second method.** The flop holds with CLK (and CLK_DEL) high from the start. An .ic sets the master's two nodes
+(master_n and master in furl_rzdfxtp_1, a_466_413 and a_634_159 in signoff's extraction of dfxtp_1), the first
+to a code times 10 uV and the second to vdd/2. Twenty steps bisect the code to the balance between ending high
+and ending low. tau is the inverse slope of ln(d) against time, where d is the difference between the node
+differences of the last run that ended high and the last that ended low, over the samples where d grows from
+1 mV to 30 mV.
+
+**Margin.** The margin of section 3, t_high / tau_master + (T - t_high - setup) / tau_slave, is printed at
+T = 10 ns with t_high = 5 ns. setup is the later of the flop's two master metastable offsets before CLK.
 
 Results
 -------
 
-.. list-table:: Master tau, from ``signoff run signoff/furl.toml`` on 2026-12-20
+The figures come from ``signoff sim signoff/furl.toml tau`` on 2026-12-20 at commit 07a9eaf, which runs the
+same command as ``signoff run``. The ratio rows hold each latch to at most 1.0, the specification's target.
+
+.. list-table:: Master tau
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 22 26 26 14
 
    * - corner
      - furl_rzdfxtp_1 D rising / falling
      - dfxtp_1 D rising / falling
-     - master tau, furl / kit
-     - ratio (at most 1.0, the target)
+     - ratio
    * - tt_025C_1v80
-     - 158.3 / 130.6 ps
-     - 70.5 / 64.7 ps
-     - 158.3 / 70.5 ps
-     - 2.25
+     - 156.7 / 126.6 ps
+     - 70.1 / 64.0 ps
+     - 2.24
    * - ss_100C_1v60
-     - 476.5 / 422.3 ps
-     - 165.4 / 162.8 ps
-     - 476.5 / 165.4 ps
-     - 2.88
+     - 478.1 / 456.0 ps
+     - 165.0 / 162.0 ps
+     - 2.90
    * - ff_n40C_1v95
-     - 76.7 / 62.2 ps
-     - 36.9 / 30.9 ps
-     - 76.7 / 36.9 ps
-     - 2.08
+     - 76.5 / 60.9 ps
+     - 35.9 / 30.4 ps
+     - 2.13
    * - sf_025C_1v80
-     - 181.3 / 138.6 ps
-     - 82.9 / 60.0 ps
-     - 181.3 / 82.9 ps
-     - 2.19
+     - 178.8 / 133.6 ps
+     - 82.5 / 59.8 ps
+     - 2.17
    * - fs_025C_1v80
-     - 150.3 / 148.4 ps
-     - 54.7 / 55.3 ps
-     - 150.3 / 55.3 ps
+     - 150.2 / 147.2 ps
+     - 53.1 / 55.3 ps
      - 2.72
 
-The fits used from 5 to 18 points; the fewest, 5, were dfxtp_1's falling edge at ff and at sf. At fs the
-kit's falling edge is the larger, so its master tau is that edge's. The
-metastable offsets at tt, from CLK's crossing of vdd/2, are -122.8 ps (rising) and -325.8 ps (falling) for
-furl_rzdfxtp_1, against -66.8 and -124.0 ps for dfxtp_1: the Razor flop needs D 123 ps and 326 ps before the
-clock where the kit's flop needs 67 and 124 ps.
+.. list-table:: Slave tau
+   :header-rows: 1
+   :widths: 22 26 26 14
 
-furl_rzdfxtp_1's master resolves at 2.08 (ff) to 2.88 (ss_100C_1v60) times dfxtp_1's tau, so it misses the
-target at every corner by a wide margin, as the fourth review's M4 found on the 64-site layout (191.3 against
-68.5 ps at tt and 525.1 against 163.6 ps at ss, by a bisection of D's rise with CLK held high and the same fit
-window). That earlier run stands as the second source for dfxtp_1, whose figures here lie within 3% (tt) and
-1.1% (ss) of it; the 59-site layout's lighter main_q accounts for the Razor flop's lower figures.
-The cause is in the pace issue: while CLK is high, the master's loop drives main_q through the open slave gate,
-with the detector, the comparator and the slave's inverter on it, so its gain works against a large load.
+   * - corner
+     - furl_rzdfxtp_1 D rising / falling
+     - dfxtp_1 D rising / falling
+     - ratio
+   * - tt_025C_1v80
+     - 142.1 / 182.0 ps
+     - 59.7 / 62.1 ps
+     - 2.93
+   * - ss_100C_1v60
+     - 424.7 / 568.9 ps
+     - 156.8 / 164.0 ps
+     - 3.47
+   * - ff_n40C_1v95
+     - 67.5 / 87.2 ps
+     - 28.1 / 30.7 ps
+     - 2.84
+   * - sf_025C_1v80
+     - 144.4 / 192.2 ps
+     - 54.9 / 69.1 ps
+     - 2.78
+   * - fs_025C_1v80
+     - 136.2 / 163.1 ps
+     - 61.5 / 51.7 ps
+     - 2.65
+
+.. list-table:: Margin at T = 10 ns, and the second method against the bisection
+   :header-rows: 1
+   :widths: 22 20 20 19 19
+
+   * - corner
+     - margin, furl_rzdfxtp_1 / dfxtp_1
+     - setup, furl_rzdfxtp_1 / dfxtp_1
+     - second method, furl_rzdfxtp_1 (ratio)
+     - second method, dfxtp_1 (ratio)
+   * - tt_025C_1v80
+     - 57.6 / 149.8
+     - 325.8 / 124.0 ps
+     - 141.4 ps (0.90)
+     - 71.7 ps (1.02)
+   * - ss_100C_1v60
+     - 18.3 / 59.6
+     - 552.6 / 201.8 ps
+     - 446.9 ps (0.93)
+     - 168.4 ps (1.02)
+   * - ff_n40C_1v95
+     - 120.0 / 298.7
+     - 228.7 / 95.3 ps
+     - 72.5 ps (0.95)
+     - 37.5 ps (1.04)
+   * - sf_025C_1v80
+     - 52.0 / 130.5
+     - 386.6 / 168.1 ps
+     - 154.2 ps (0.86)
+     - 81.8 ps (0.99)
+   * - fs_025C_1v80
+     - 62.2 / 170.2
+     - 283.4 / 93.5 ps
+     - 160.5 ps (1.07)
+     - 56.1 ps (1.01)
+
+furl_rzdfxtp_1 misses the target in both latches at every corner. The master resolves at 2.13 (ff) to 2.90
+(ss_100C_1v60) times dfxtp_1's tau, as the fourth review's M4 found, and the slave is worse, at 2.65 (fs) to
+3.47 (ss_100C_1v60) times. While CLK is high the master's loop drives main_q through the open slave gate, and
+once CLK falls the slave's own loop carries main_q with the detector, the comparator and the slave's inverter
+on it, so both loops work against a large load. Counted for each latch's phase, the Razor flop's margin at
+10 ns is 31% to 40% of dfxtp_1's, and at ss_100C_1v60 it is 18 time constants against 60.
+
+The second method agrees with the bisection within 14% for furl_rzdfxtp_1 and within 4% for dfxtp_1 at every
+corner, inside the 20% of section 7.3 (row ``tau_methods_ratio``, held at tt). The bisection's two data edges
+of the Razor master differ by up to 34% (sf), although one loop regenerates in both, and the second method
+lies between them. The fit window does not reach far enough into the asymptotic part of the curve to remove
+the edge's own start, so the larger edge reads from 7% below (fs) to 16% above (sf) the second method.
+
+The master figures lie within 2.7% of those that a four-flop, shared-transient version of the bench gave on
+the same layout with a 2 ps step at the five corners (158.3 and 70.5 ps at tt, 476.5 and 165.4 ps at
+ss_100C_1v60), which makes a third source for them.
 
 The runs
 --------
 
-::
-
-   signoff run signoff/furl.toml
-
-run on 2026-12-20 from the commit that added the bench's row, gave the table; its tau bench took 13 minutes of
-wall time for the five corners side by side, one ngspice thread each, and each corner's points are in
-``build/signoff/furl/spec/tau/CORNER/tau_points.txt`` with the fit's figures in ``post.log`` beside them.
-Earlier that day the same deck and post script, in a configuration of their own, ran at tt and
-ss_100C_1v60 by ``signoff sim ... tau --corner CORNER`` and printed the same figures at those two corners.
+The five corners ran side by side in about four minutes of wall time, ten ngspice runs at a time on the
+8-core development machine. Each corner's folders are under ``build/signoff/furl.sim.tau/spec/tau/CORNER/``
+with each run's deck, log and points, and ``benches/tau_fit.py FOLDER`` prints that corner's figures again.
 
 Not checked
 -----------
 
-- The slave latch's tau and its row, the margin t_high / tau_master + (T - t_high - setup) / tau_slave of
-  section 3, mismatch, and the second method (the master started at its balance by .ic) are not run.
-- One bracket and one step count serve every flop and corner; the fit window is the one stated above, and
-  no other window was tried on these runs.
+- Mismatch, with K copies of each flop, is not run.
+- The fit window is the one stated above, and no other window was tried on these runs. dfxtp_1's falling edge
+  kept 4 points in the master's window at sf_025C_1v80, the least that a fit accepts, and 5 at ff_n40C_1v95.
+- setup in the margin is the metastable offset, not a setup time with a CLK to Q push-out limit, and the margin
+  is printed at one period only.
+- The second method starts the master's second node at vdd/2 and bisects the first, so each run first settles
+  onto the balance along the fast mode. Only the growth between 1 and 30 mV is fitted.

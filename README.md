@@ -105,14 +105,20 @@ the same edge the slower.
 
 ### Regeneration time constant
 
-`benches/tau.sp` bisects D's step against CLK's rise for furl_rzdfxtp_1 and the kit's dfxtp_1, both data
-edges, and `benches/tau_fit.py` fits the master latch's tau on the bisection's own transients (doc/tau.rst).
-signoff runs it at the five corners with the row `tau_master_ratio`, the Razor flop's master tau over
-dfxtp_1's, held to the Furl architecture's target of 1.0. In `signoff run signoff/furl.toml` on 2026-12-20 the
-59-site flop's master tau is 158.3 ps against dfxtp_1's 70.5 ps at tt (2.25 times), and the ratio runs from
-2.08 at ff_n40C_1v95 to 2.88 at ss_100C_1v60. Every corner misses, and the row stands on `signoff/pending`;
-the pace issue reworks the master for it. The slave, the margin of section 3, mismatch and the second method
-are still pending (`bench:tau`).
+The tau bench (`benches/tau.mk`, doc/tau.rst) bisects D's step against CLK's rise for furl_rzdfxtp_1 and the
+kit's dfxtp_1, each flop, latch and data edge in a ngspice run of its own, and `benches/tau_fit.py` fits tau
+on the bisection's own transients. The master is measured with CLK held high, the slave after a short high
+phase. A second method starts each master at its balance by .ic and fits the growth of its node difference.
+signoff runs the bench at the five corners with the rows `tau_master_ratio` and `tau_slave_ratio`, each held to
+the Furl architecture's target of 1.0, and `tau_methods_ratio`, the 20% agreement of the two methods at tt.
+
+In `signoff sim signoff/furl.toml tau` on 2026-12-20 the 59-site flop's master tau is 156.7 ps against
+dfxtp_1's 70.1 ps at tt (2.24 times), and its slave's 182.0 ps against 62.1 ps (2.93 times). Over the five
+corners the master's ratio runs from 2.13 (ff_n40C_1v95) to 2.90 (ss_100C_1v60) and the slave's from 2.65
+(fs_025C_1v80) to 3.47 (ss_100C_1v60). Every corner misses in both latches, and both rows stand on
+`signoff/pending`; the pace issue reworks the circuit for them. The second method gives 141.4 ps for the
+Razor master at tt, 0.90 times the bisection's, and agrees within 14% at every corner. Mismatch is still
+pending (`bench:tau`).
 
 ## Set-up and the two commands
 
