@@ -40,12 +40,13 @@ class FitError(Exception):
     pass
 
 
-def read(text, name):
-    """A bisection's points file NAME as a dict: steps, bracket (low, high), clk (CLK's mid-rise), high (the
-    slave's high time, where the file gives one) and ends [(end, CLK to Q or None)]; times in seconds from the
-    start of CLK's rise."""
+def read(text, name, needs=("steps", "bracket", "clk")):
+    """A points file NAME as a dict: steps, bracket (low, high), clk (CLK's mid-rise), high (the slave's high
+    time) where the file gives them, and ends, one a step: (end, CLK to Q or None) of a bisection's "step"
+    lines or (end, code) of the second method's "ic" lines. Times are in seconds from the start of CLK's
+    rise."""
     got = {"ends": []}
-    done = False
+    kind = None
     for n, line in enumerate(text.splitlines(), 1):
         f = line.split()
         if not f:
@@ -55,18 +56,23 @@ def read(text, name):
                 got[f[0]] = int(f[1]) if f[0] == "steps" else float(f[1])
             elif f[0] == "bracket" and len(f) == 3 and "bracket" not in got:
                 got["bracket"] = (float(f[1]), float(f[2]))
-            elif f[0] == "step" and len(f) in (3, 4) and not done:
-                if int(f[1]) != len(got["ends"]) or f[2] not in ("early", "late") or \
-                        (f[2] == "early") != (len(f) == 4):
+            elif f[0] in ("step", "ic") and kind in (None, f[0]) and "end" not in got and int(f[1]) == len(got["ends"]):
+                kind = f[0]
+                if kind == "step" and f[2:3] == ["early"] and len(f) == 4:
+                    got["ends"].append(("early", float(f[3])))
+                elif kind == "step" and f[2:] == ["late"]:
+                    got["ends"].append(("late", None))
+                elif kind == "ic" and f[2] in ("high", "low") and len(f) == 4:
+                    got["ends"].append((f[2], int(f[3])))
+                else:
                     raise ValueError
-                got["ends"].append((f[2], float(f[3]) if f[2] == "early" else None))
-            elif f[0] == "end" and len(f) == 1 and not done:
-                done = True
+            elif f[0] == "end" and len(f) == 1 and "end" not in got:
+                got["end"] = True
             else:
                 raise ValueError
-        except ValueError:
+        except (ValueError, IndexError):
             raise FitError(f"{name} line {n} is not understood: {line!r}") from None
-    missing = [k for k in ("steps", "bracket", "clk") if k not in got] + ([] if done else ["end"])
+    missing = [k for k in needs + ("end",) if k not in got]
     if missing:
         raise FitError(f"{name} lacks its {', '.join(missing)} line")
     if len(got["ends"]) != got["steps"]:
@@ -76,30 +82,11 @@ def read(text, name):
 
 def read_ic(text, name):
     """The second method's points file NAME as (steps, [(end, code)])."""
-    steps, ends, done = None, [], False
-    for n, line in enumerate(text.splitlines(), 1):
-        f = line.split()
-        if not f:
-            continue
-        try:
-            if f[0] == "steps" and len(f) == 2 and steps is None:
-                steps = int(f[1])
-            elif f[0] == "ic" and len(f) == 4 and f[2] in ("high", "low") and int(f[1]) == len(ends) and not done:
-                ends.append((f[2], int(f[3])))
-            elif f[0] == "end" and len(f) == 1 and not done:
-                done = True
-            else:
-                raise ValueError
-        except ValueError:
-            raise FitError(f"{name} line {n} is not understood: {line!r}") from None
-    if steps is None or not done:
-        raise FitError(f"{name} lacks its {'steps' if steps is None else 'end'} line")
-    if len(ends) != steps:
-        raise FitError(f"{name} has {len(ends)} steps where the bisection ran {steps}")
-    sides = {end for end, _ in ends}
+    got = read(text, name, needs=("steps",))
+    sides = {end for end, _ in got["ends"]}
     if sides != {"high", "low"}:
         raise FitError(f"{name}: the bisection never ended {'low' if 'high' in sides else 'high'}")
-    return steps, ends
+    return got["steps"], got["ends"]
 
 
 def replay(bracket, clk, ends):

@@ -191,6 +191,7 @@ def test_a_second_method_that_never_ends_on_one_side_fails(side):
     (lambda text: text.replace("steps 40", "steps 40.7"), "not understood"),
     (lambda text: text.replace("step 5 ", "step 6 ", 1), "not understood"),
     (lambda text: text + "step 40 late\n", "not understood"),
+    (lambda text: text.replace("\nend\n", "\nic 40 low 9\nend\n"), "not understood"),
 ])
 def test_a_garbled_points_file_fails(edit, message):
     cases, ics = runs()
