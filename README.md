@@ -252,10 +252,11 @@ the tau bench. Timed alone on the same clone, furl_rzdfxtp_1's generator took 0.
 committed choices and runs no solver, and its extraction 1.7 s. pytest builds furl_rzdfxtp_1 again and runs the
 placement test, which took 5.3 s alone with all of its OpenROAD runs. The signoff row holds the drawn checks,
 logic, the kit comparison bench and the tau bench for the three cells. The tau bench's five corners run side by
-side, two ngspice runs at a time each, and signoff's spec check, which runs it beside the kit comparison bench, took 195 s in a run of `signoff run` alone on the
-same machine. The budgets are the Furl architecture's section 10, for the 8-core CI machine. Stages not built
-yet show no figure. The Razor flip-flop check and `order.py` are not part of CI. The check's run on the
-extracted layout took 7 minutes, and `order.py solve` about 3.5 minutes on one core.
+side, two ngspice runs at a time each, and signoff's spec check, which runs it beside the kit comparison bench,
+took 195 s in a run of `signoff run` alone on the same machine. The budgets are the Furl architecture's section
+10, for the 8-core CI machine. Stages not built yet show no figure. The Razor flip-flop check and `order.py`
+are not part of CI. The check's run on the extracted layout took 7 minutes, and `order.py solve` about 3.5
+minutes on one core.
 
 | stage | budget | measured |
 |---|---|---|
