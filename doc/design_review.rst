@@ -103,7 +103,9 @@ Severity is one of three levels:
      - medium
      - locked area goals from the same function in kit cells, and an energy bench against dfxtp_1
      - check goals of ``signoff run signoff/furl.toml`` for furl_clkdel_1, furl_errcmb4_1 and furl_rzdfxtp_1,
-       with pending ``furl:goals:*`` for each cell that is not drawn yet, and ``bench:energy``
+       with pending ``furl:goals:*`` for each cell that is not drawn yet, and benches/rz_compare.sp, whose
+       energy rows against dfxtp_1 miss (pending ``furl:spec:rz_energy_toggle_ratio``,
+       ``furl:spec:rz_energy_still_ratio``)
    * - review R15. The crossings check of signoff takes a one-cell synchroniser for a macro, and the raw
        ERROR_L tree glitches ahead of the first stage
      - high
@@ -173,13 +175,15 @@ Severity is one of three levels:
      - medium
      - the targets of the Furl architecture, section 2.1, against dfxtp_1 at every corner, with the detector
        and the comparator off the master's drive path
-     - pending ``review:M2``, ``bench:energy``
+     - benches/rz_compare.sp at the five corners, whose CLK to Q, restore-edge and energy rows miss; pending
+       ``review:M2``, ``furl:spec:rz_*``
    * - fourth review, M3. ERROR_L falls to about 0 V after every normal change of Q, from the detector, so the
        whole error tree toggles in error-free cycles
      - high
      - ERROR_L gated by both clocks (review R20), and ERROR_L never below 0.8 vdd in an error-free cycle at
        any corner
-     - pending ``review:M3``, ``bench:window``
+     - the row rz_error_l_least_share of benches/rz_compare.sp, which misses at every corner; pending
+       ``review:M3``, ``furl:spec:rz_error_l_least_share``, ``bench:window``
    * - review R20. A gate on CLK_DEL alone stays open for furl_clkdel_1's delay after CLK rises, while the main
        flop takes the new word and the shadow still holds the old, so the select latch takes a false error and
        the next edge restores a stale Q
@@ -233,4 +237,5 @@ Severity is one of three levels:
      - medium
      - a CLK pin load of at most 1.5 times dfxtp_1's with a quarter of furl_clkdel_1's, and energy figures
        that count the clock pins' charge times vdd
-     - pending ``review:M6``, ``bench:energy``
+     - the rows rz_clk_pin_ratio and rz_energy_*_ratio of benches/rz_compare.sp, which count the clock pins'
+       charge and miss; pending ``review:M6``, ``furl:spec:rz_clk_pin_ratio``

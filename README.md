@@ -103,6 +103,41 @@ edge (30 ps from 20% to 80%) and load, gives clkinv_2 73.4 ps rising and 82.4 ps
 ps) and and4_1 172.0 ps rising and 147.7 ps falling (bench 192.8 and 163.2 ps). The two agree within 13%, with
 the same edge the slower.
 
+### furl_rzdfxtp_1 against dfxtp_1
+
+`benches/rz_compare.sp` holds four furl_rzdfxtp_1 on one furl_clkdel_1 beside sky130_fd_sc_hd__dfxtp_1, with
+50 ps clock edges, a 4 ns period and 5 fF on Q and on ERROR_L, in two groups: D toggling 1 ns before every CLK
+rise, and D still. Each group and each dfxtp_1 has its own supply and CLK source. A Razor flop's share is a
+quarter of its group with the furl_clkdel_1. Energy a cycle is the supply's charge over two periods, halved,
+plus the charge into the clock pins on CLK's rise, times vdd, since an ideal clock source spends nothing that a
+real clock driver would. A fifth flop takes a late D and RESTORE, so that Q takes the shadow's value at the
+third CLK rise. signoff runs it at the five corners, and its rows hold Furl's design targets of the Furl
+architecture, section 2.1, which the specification does not set. The figures below are tt_025C_1v80, from
+`signoff sim signoff/furl.toml rz_compare` on 2026-12-20.
+
+| figure | furl_rzdfxtp_1 | dfxtp_1 | ratio | target |
+|---|---|---|---|---|
+| CLK rise to Q rise | 669.3 ps | 315.5 ps | 2.12 | 1.25 |
+| CLK rise to Q fall | 438.8 ps | 317.5 ps | 1.38 | 1.25 |
+| CLK rise to Q rise at a restore edge | 695.8 ps | 315.5 ps | 2.21 | 1.5 |
+| charge into CLK on its rise, over vdd | 7.13 fF | 2.04 fF | 3.50 | 1.5 |
+| energy a cycle, D toggling | 270.0 fJ | 94.0 fJ | 2.87 | 1.8 |
+| energy a cycle, D still | 76.6 fJ | 48.8 fJ | 1.57 | 1.5 |
+| least ERROR_L in cycles without an error | -0.050 V | | -0.03 vdd | 0.8 vdd |
+
+Every row misses at every corner, and each stands on `signoff/pending` with its figures at the five corners;
+the pace issue reworks the circuit for them. Two figures were compared with a hand calculation from
+dfxtp_1's extracted netlist, with the kit models' oxide (toxe of 4.148 nm for nfet_01v8 and 4.23 nm for
+pfet_01v8_hvt, 8.32 and 8.16 fF/um2, the nfet's figures also for the 0.36 um special_nfet_01v8 devices),
+their gate overlap (cgso plus cgdo, 0.49 and 0.12 fF/um), and the extracted wiring capacitance, a coupling
+between two clock nets counted on both:
+
+- CLK pin: 1.59 fF of gate on the two devices of CLK's inverter and 0.49 fF of wiring give 2.08 fF, against the
+  2.04 fF measured.
+- Energy with D still: the clock nets CLK, a_27_47 and a_193_47 hold 7.94 fF of gate and 5.87 fF of wiring.
+  Each charges once a cycle, so 13.81 fF x (1.8 V)^2 = 44.7 fJ, against the 48.8 fJ measured, which adds the
+  drain junctions and the crowbar current that the calculation leaves out.
+
 ### Regeneration time constant
 
 The tau bench (`benches/tau.mk`, doc/tau.rst) bisects D's step against CLK's rise for furl_rzdfxtp_1 and the
