@@ -76,9 +76,9 @@ Severity is one of three levels:
        while Q is mid-rail
      - high
      - the detector's output node is labelled and judged in a case where the XOR alone does not flag
-     - the detector case of the Razor flop check judges the labelled node at tt, and passes on the 59-site
-       extracted layout by 53 ps (the 63-site layout missed by 43 ps); pending ``review:R9``,
-       ``bench:detector``, ``fault:detector_cut``
+     - the detector case of the Razor flop check judges the labelled node, and on the 59-site extracted
+       layout passes at tt by 53 ps (the 63-site layout missed by 43 ps) and at ff_n40C_1v95, and fails at
+       ss_100C_1v60; pending ``review:R9``, ``bench:detector``, ``fault:detector_cut``
    * - review R10. With a new ngspice process for each measurement, a Razor flop takes about 4,800 CPU-s a
        corner
      - medium
