@@ -360,7 +360,7 @@ schematic has not changed since. The second simulated the extracted netlists of 
 furl_clkdel_1 in 7 minutes of wall time, with other jobs on the other cores, and its log holds the layout
 figures above. The same command on the 64-site and the 63-site layouts, run earlier that day with other
 ``--out`` folders, gave their figures quoted under "Results". The last two ran on 2026-12-20 side by side, with the 59-site layout
-unchanged, in about 9 minutes of wall time each, and their logs hold the figures of the section on the other
+unchanged, in about 7 minutes of wall time each, and their logs hold the figures of the section on the other
 two corners.
 
 The scratch transients used copies of the decks that signoff wrote for these commands, with the same netlists
