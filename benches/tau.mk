@@ -1,8 +1,6 @@
-# The tau bench (Furl architecture, section 7.3), as signoff runs it once a corner from the project's root, with
-# SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST (furl_rzdfxtp_1) set; furl_clkdel_1 and dfxtp_1 come from
-# make's build/extracted, which signoff extract wrote. Each flop, latch and data edge is bisected in a ngspice
-# run of its own, so that no other flop's steps move its time steps, and the second method runs once a cell;
-# each run has a folder of its own under SIGNOFF_DIR. benches/tau_fit.py then prints the figures.
+# Run by signoff once a corner, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set. Each flop, latch and
+# data edge is bisected in a ngspice run of its own, because in a shared transient the other flops' steps move
+# its time points and stop its bisection about 0.1 ps short of the metastable offset.
 
 ifeq ($(SIGNOFF_DIR),)
 $(error SIGNOFF_DIR is not set: signoff runs this file at each corner)

@@ -1,22 +1,6 @@
-"""Regeneration time constants of the master and slave latches of furl_rzdfxtp_1 and dfxtp_1, from the runs that
-benches/tau.mk leaves in $SIGNOFF_DIR (or the folder named on the command line): LATCH_CELL_EDGE/points.txt of
-each bisection, and ic_CELL/points.txt, high.txt and low.txt of the second method.
-
-The first method replays each bisection from the ends that its steps recorded, so that every data offset is
-known to double precision although ngspice's echo prints six digits. tau is the slope of CLK to Q against
--ln|offset - metastable offset| over the early ends whose CLK to Q lies between LOW times the first capture's
-and HIGH times the deepest one's, which leaves out the runs that end at the solver's floor. The larger of a
-latch's two data edges counts.
-
-The second method takes the last run of the .ic bisection that ended high and the last that ended low, and fits
-tau as the inverse slope of ln(d) against time, where d is the difference between the two runs' node
-differences, over the samples where d grows from IC_LOW to IC_HIGH.
-
-It prints every tau with its metastable offset and point count, each latch's tau and its ratio to dfxtp_1's,
-the second method's tau and its ratio to the first's, and the margin of the Furl architecture, section 3, in
-time constants at PERIOD with half of it high: t_high / tau_master + (T - t_high - setup) / tau_slave, where
-setup is the later of the cell's two master metastable offsets before CLK. A missing or garbled file, a case
-that leaves too few points in a window, or a tau below LEAST_TAU fails with a non-zero exit."""
+"""Regeneration time constants from the runs that benches/tau.mk leaves in $SIGNOFF_DIR (or the folder named on
+the command line); doc/tau.rst gives the method. A missing or garbled file, a window with too few points or a
+tau below LEAST_TAU fails with a non-zero exit."""
 import math
 import os
 import sys
