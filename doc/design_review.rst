@@ -202,7 +202,8 @@ Severity is one of three levels:
        T_min assumes
      - high
      - the detector bench prints t_det, the target is 0.4 ns at tt, and t_high is at least t_det
-     - pending ``review:R22``, ``bench:detector``
+     - the Razor flop check prints t_det on the 59-site layout, 905, 1113 and 477 ps at tt, ss_100C_1v60 and
+       ff_n40C_1v95, all over the target (doc/rzdfxtp_check.rst); pending ``review:R22``, ``bench:detector``
    * - review R23. For D at t_high less its setup to CLK_DEL, the shadow is still settling when CLK_DEL rises,
        so ERROR_L falls later than the characterised CLK_DEL -> ERROR_L arc
      - high
@@ -215,7 +216,8 @@ Severity is one of three levels:
      - t_high + d_clkdel at least CLK to main_q settled plus the comparator and the detector's clearing, at a
        normal and at a restore edge, at the slowest corner the block states, and a restore-edge row in the
        targets
-     - pending ``review:R24``, ``review:M2``, ``check:error_budget``
+     - the row rz_restore_ratio of benches/rz_compare.sp holds the restore edge at the five corners, and misses;
+       pending ``review:R24``, ``review:M2``, ``furl:spec:rz_restore_ratio``, ``check:error_budget``
    * - fourth review, M4. The master's tau is about three times dfxtp_1's at tt and ss_100C_1v60, because while
        CLK is high its loop also drives main_q and everything on it through the open slave gate
      - medium
