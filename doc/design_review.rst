@@ -78,7 +78,7 @@ Severity is one of three levels:
      - the detector's output node is labelled and judged in a case where the XOR alone does not flag
      - the detector case of the Razor flop check judges the labelled node, and on the 59-site extracted
        layout passes at tt by 53 ps (the 63-site layout missed by 43 ps) and at ff_n40C_1v95, and fails at
-       ss_100C_1v60; pending ``review:R9``, ``bench:detector``, ``fault:detector_cut``
+       ss_100C_1v60, sf_025C_1v80 and fs_025C_1v80; pending ``review:R9``, ``bench:detector``, ``fault:detector_cut``
    * - review R10. With a new ngspice process for each measurement, a Razor flop takes about 4,800 CPU-s a
        corner
      - medium
@@ -202,8 +202,8 @@ Severity is one of three levels:
        T_min assumes
      - high
      - the detector bench prints t_det, the target is 0.4 ns at tt, and t_high is at least t_det
-     - the Razor flop check prints t_det on the 59-site layout, 905, 1113 and 477 ps at tt, ss_100C_1v60 and
-       ff_n40C_1v95, all over the target (doc/rzdfxtp_check.rst); pending ``review:R22``, ``bench:detector``
+     - the Razor flop check prints t_det on the 59-site layout, 477 to 1115 ps over the five corners (905 ps
+       at tt), all over the target (doc/rzdfxtp_check.rst); pending ``review:R22``, ``bench:detector``
    * - review R23. For D at t_high less its setup to CLK_DEL, the shadow is still settling when CLK_DEL rises,
        so ERROR_L falls later than the characterised CLK_DEL -> ERROR_L arc
      - high

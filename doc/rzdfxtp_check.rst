@@ -271,49 +271,72 @@ does not sit at one level but climbs through the window. On the schematic the sa
 rising 320 ps before main_q leaves. A hang a little shorter, or another corner, may well miss, so the detector
 bench of the Furl architecture, section 7.2, which judges it over the corners, stays pending.
 
-At ss_100C_1v60 and ff_n40C_1v95
---------------------------------
+At the other four corners
+------------------------
 
-The same bench on the 59-site layout at the two other corners of the Razor flop check (runs below):
+The same bench on the 59-site layout at the other corners (runs below):
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 24 24
+   :widths: 32 17 17 17 17
 
    * - printed figure
      - ss_100C_1v60
      - ff_n40C_1v95
+     - sf_025C_1v80
+     - fs_025C_1v80
    * - early CLK to Q (``early_clk_to_q_ps``), result
      - 1254.3 ps, pass
      - 413.0 ps, pass
+     - 612.4 ps, pass
+     - 675.9 ps, pass
    * - late D to ERROR_L fall (``late_d_to_error_ps``), result
      - 1274.0 ps, pass
      - 520.6 ps, pass
+     - 832.2 ps, pass
+     - 726.1 ps, pass
    * - restore CLK to Q (``restore_clk_to_q_ps``), result
      - 813.2 ps, pass
      - 301.1 ps, pass
+     - 458.4 ps, pass
+     - 469.5 ps, pass
    * - detector thresholds (``detect_lo_threshold``, ``detect_hi_threshold``)
      - 0.616, 0.760 V
      - 0.679, 0.922 V
+     - 0.555, 0.754 V
+     - 0.757, 0.951 V
    * - main_q 1 ns after the edge (``detector_level``)
      - 0.660 V
      - 0.811 V
+     - 0.684 V
+     - 0.816 V
    * - time between the thresholds (``detector_hang_ps``)
      - 576.7 ps
      - 1175.7 ps
+     - 839.4 ps
+     - 997.7 ps
    * - main_q entering to detect rising (``detector_delay_ps``), t_det
      - 1113.1 ps
      - 476.8 ps
+     - 865.0 ps
+     - 1114.5 ps
    * - detector result
-     - **0**, detect rises after main_q has left the band
+     - **0**
      - **1**
+     - **0**
+     - **0**
    * - held-level delays at 0.70, 0.75, 0.77, 0.80 V
      - 2952, 1537, 1232, 920 ps
      - 2470, 736, 555, 395 ps
+     - 575, 395, 351, 304 ps
+     - none, none, none, 2635 ps
 
-At ss_100C_1v60 the hang's level lies 44 mV above the low threshold, and detect needs 1.1 ns to rise, twice
-the time that main_q spends in the band, so the detector case fails there. t_det misses the Furl architecture's
-0.4 ns at all three corners: 905.3 ps at tt, 1113.1 ps at ss_100C_1v60 and 476.8 ps at ff_n40C_1v95.
+The early, late and restore cases pass at every corner. The detector case fails at ss_100C_1v60, sf_025C_1v80
+and fs_025C_1v80, each time because detect rises after main_q has left the band. t_det misses the Furl
+architecture's 0.4 ns at all five corners, from 476.8 ps at ff_n40C_1v95 to 1114.5 ps at fs_025C_1v80 (905.3 ps
+at tt). At fs_025C_1v80 the low threshold is 0.757 V, and detect did not rise within the 6 ns transient at the
+held levels 0.70, 0.75 and 0.77 V. signoff voided that run, since its held-level measure found nothing, so the
+fs figures above are the ones its log holds.
 
 What the runs showed besides the pass marks
 -------------------------------------------
@@ -352,6 +375,8 @@ project's ``signoff/furl.toml`` and adds the ``rzdfxtp_check`` bench::
    signoff sim signoff/rzdfxtp_check.toml rzdfxtp_check --corner tt_025C_1v80 --out build/signoff/rz59
    signoff sim signoff/rzdfxtp_check.toml rzdfxtp_check --corner ss_100C_1v60 --out build/signoff/rzcheck_ss_100C_1v60
    signoff sim signoff/rzdfxtp_check.toml rzdfxtp_check --corner ff_n40C_1v95 --out build/signoff/rzcheck_ff_n40C_1v95
+   signoff sim signoff/rzdfxtp_check.toml rzdfxtp_check --corner sf_025C_1v80 --out build/signoff/rzcheck_sf_025C_1v80
+   signoff sim signoff/rzdfxtp_check.toml rzdfxtp_check --corner fs_025C_1v80 --out build/signoff/rzcheck_fs_025C_1v80
 
 The first simulated the schematics of furl_rzdfxtp_1 and furl_clkdel_1 in 12 minutes of wall time, with a
 clean-clone run of ``.ci/run`` beside it for part of that time. It was run again with ``--out
@@ -359,9 +384,9 @@ build/signoff/rz_sch``, printed the same summary line, and its log holds the sch
 schematic has not changed since. The second simulated the extracted netlists of the 59-site layout and of
 furl_clkdel_1 in 7 minutes of wall time, with other jobs on the other cores, and its log holds the layout
 figures above. The same command on the 64-site and the 63-site layouts, run earlier that day with other
-``--out`` folders, gave their figures quoted under "Results". The last two ran on 2026-12-20 side by side, with the 59-site layout
+``--out`` folders, gave their figures quoted under "Results". The last four ran on 2026-12-20 two at a time, with the 59-site layout
 unchanged, in about 7 minutes of wall time each, and their logs hold the figures of the section on the other
-two corners.
+four corners.
 
 The scratch transients used copies of the decks that signoff wrote for these commands, with the same netlists
 and sources and their control blocks replaced, and were run with ``ngspice -b``. On each netlist one repeated
@@ -375,8 +400,7 @@ the bench.
 Not checked
 -----------
 
-- tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 on the layout, the schematic at tt only, with no scaled supply,
-  no sf or fs corner and no mismatch.
+- The five corners on the layout and the schematic at tt only, with no scaled supply and no mismatch.
 - The extracted netlist carries capacitance only, without wiring resistance.
 - One period and one offset each for the early and late cases. The window's edges, the short-path case (D just
   after CLK_DEL's rise plus hold) and the second period of the Furl architecture, section 7.1, are not measured.

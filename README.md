@@ -70,9 +70,9 @@ The Razor flip-flop check on schematic and layout (in doc/) runs the early, late
 in ngspice on the schematic and on the extracted layout, with CLK_DEL from a furl_clkdel_1. On the 59-site
 layout at tt all four pass, the detector by 53 ps, and CLK to Q is 669.4 ps for Q rising and 454.8 ps at the
 restore edge (Q falling), against 713.9 and 475.8 ps on the 64-site layout (run of 2026-12-20, named there).
-At ss_100C_1v60 the early, late and restore cases pass and the detector case fails, since detect rises 1.11 ns
-after main_q enters the band and main_q leaves it after 0.58 ns. At ff_n40C_1v95 all four pass. t_det is 905,
-1113 and 477 ps at tt, ss_100C_1v60 and ff_n40C_1v95, against the Furl architecture's 0.4 ns.
+At the other four corners the early, late and restore cases pass, and the detector case passes at ff_n40C_1v95
+only. At ss_100C_1v60, sf_025C_1v80 and fs_025C_1v80 detect rises after main_q has left the band. t_det runs from
+477 ps (ff_n40C_1v95) to 1115 ps (fs_025C_1v80), against the Furl architecture's 0.4 ns.
 
 Furl draws no nfet narrower than 0.42 um. The kit's rules allow 0.36 um under areaid.standardc, but the kit's
 ngspice models have no sky130_fd_pr__nfet_01v8 bin under 0.42 um ("could not find a valid modelname"), so
