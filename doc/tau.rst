@@ -172,10 +172,10 @@ ss_100C_1v60), which makes a third source for them.
 The runs
 --------
 
-The five corners ran side by side in 3 minutes 14 seconds of wall time (the first deck written to the last
-file in the run folders), ten ngspice runs at a time on the
-8-core development machine. Each corner's folders are under ``build/signoff/furl.sim.tau/spec/tau/CORNER/``
-with each run's deck, log and points, and ``benches/tau_fit.py FOLDER`` prints that corner's figures again.
+The five corners ran side by side in 3 minutes 14 seconds of wall time (the first deck written to the last file
+in the run folders), ten ngspice runs at a time on the 8-core development machine. Each corner's folders are
+under ``build/signoff/furl.sim.tau/spec/tau/CORNER/`` with each run's deck, log and points, and
+``benches/tau_fit.py FOLDER`` prints that corner's figures again.
 
 Not checked
 -----------
