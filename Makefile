@@ -56,8 +56,14 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl $(FURL_PY) | $(PYTHON_READY)
 update-views: lef
 	cp $(LEF) lef/
 
+# OpenROAD's runs of the routed block and the tap grids are the blocks stage; the rest of pytest follows.
+BLOCK_TESTS := tests/test_routed_block.py tests/test_placement.py
+
 test: all venv
-	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; rc=$$?; \
+	@start=$$(date +%s); $(PYTHON) -m pytest -q $(BLOCK_TESTS); rc=$$?; \
+	  echo "stage blocks (routed block, tap grids): $$(( $$(date +%s) - start )) s"; \
+	  echo "routed block, each cell (build/routed/summary.txt):"; cat build/routed/summary.txt; exit $$rc
+	@start=$$(date +%s); $(PYTHON) -m pytest -q tests $(BLOCK_TESTS:%=--ignore=%); rc=$$?; \
 	  echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$rc
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); $(SIGNOFF) run $$config; rc=$$?; \

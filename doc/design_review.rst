@@ -1,13 +1,15 @@
 Design review table
 ===================
 
-The four reviews in the Design review of the Furl plan made 35 findings: R1 to R15 in the first, five cases
-in the second, R16 to R19 in the third, and M1 to M6 with R20 to R24 in the fourth. 18 of them are rated high,
-16 medium and one low. The plan was corrected for each of them, and the fix column gives the correction in
+The five reviews in the Design review of the Furl plan made 42 findings: R1 to R15 in the first, five cases
+in the second, R16 to R19 in the third, M1 to M6 with R20 to R24 in the fourth, and M7, M8 with R25 to R29 in
+the fifth. 20 of them are rated high, 21 medium and one low. The plan was corrected for each of them, and the fix column gives the correction in
 short. Figures in the case column are the review's own, from the probes and measurements that it names.
 
 A finding is covered by a test or a run that fails when the fault comes back. R6, R13, M1, M5 and the second
-review's case 4 are covered today, and R5, R9 and R14 in part. The parts that carry the other fixes are not built yet. Until then the rows
+review's case 4 are covered today, and R5, R9 and R14 in part. M7, M8 and R28 are covered by the routed block
+and the placement test, which furl_rzdfxtp_1 fails as listed misses. The parts that carry the other fixes are
+not built yet. Until then the rows
 of ``signoff/pending`` named in the last column stand for each open finding, and the table changes as each
 part lands.
 
@@ -241,3 +243,57 @@ Severity is one of three levels:
        that count the clock pins' charge times vdd
      - the rows rz_clk_pin_ratio and rz_energy_*_ratio of benches/rz_compare.sp, which count the clock pins'
        charge and miss; pending ``review:M6``, ``furl:spec:rz_clk_pin_ratio``
+   * - fifth review, M7. An 8-bit accumulator of eight furl_rzdfxtp_1 on the sky130hd platform stops OpenROAD's
+       detailed router at DRT-0073, no access point for CLK, because the compactor routes every net that spans
+       columns on six met1 tracks over the li1 pins
+     - medium
+     - the generator routes like the kit's, with li1 and poly in both directions, met1 at most two tracks and
+       every pin reachable, and a routed block judges every cell
+     - tests/test_routed_block.py, the synthesised block, in which furl_clkdel_1 and furl_errcmb4_1 route with
+       no violation and furl_rzdfxtp_1 stops at DRT-0073 on CLK, CLK_DEL, D and RESTORE; pending
+       ``routed:block:furl_rzdfxtp_1``
+   * - fifth review, M8. The kit's own OpenLane tap grid (FP_TAPCELL_DIST 13, decap_3 endcaps) leaves no gap
+       wider than 55 sites, so the 59-site flop cannot be placed in an OpenLane block
+     - medium
+     - every Furl cell at most 55 sites wide, the Razor family budgeted as a whole
+     - tests/test_placement.py on both tap grids: the widest gaps are 55 sites (OpenLane) and 59 (platform) in
+       the inner rows, every cell is held to both, and copies one site past each gap fail. furl_rzdfxtp_1 at
+       59 sites misses the OpenLane grid; pending ``taps:openlane:furl_rzdfxtp_1``
+   * - review R25. The kit's flops use 0.53 to 0.57 um of width per gate column, and the pace circuit with a
+       buffered CLK and folded devices comes to 55 to 72 sites, so it may not fit the width at all
+     - medium
+     - devices up to the kit's one-finger widths, and the generator judged on the flop redrawn with its main
+       path at dfxtp_1's widths and CLK buffered, within 55 sites
+     - pending ``review:R25``; the width study waits for the generator that routes like the kit's
+   * - review R26. 59 sites is the size of a gap, not a budget: the kit adds 1, 3 and 4 sites for dfxtp_2,
+       dfxtp_4 and dfrtp_1, so with furl_rzdfxtp_1 at the limit no variant fits
+     - medium
+     - the Razor family budgeted within 55 sites, furl_rzdfxtp_1 aiming at 48
+     - the placement test holds every committed abstract to both tap grids, so each variant is judged once
+       drawn; pending ``review:R26``, ``taps:openlane:furl_rzdfxtp_1``
+   * - review R27. The platform's fastroute.tcl routes clock nets on met3 to met5, so CLK and CLK_DEL need a
+       via2 landing at the pin, while a test block without an SDC routes CLK on met1 and passes
+     - high
+     - access points counted for the whole stack at the clock pins, and the routed block read with an SDC whose
+       clocks route on met3 and above
+     - the routed block reads an SDC with CLK and the generated CLK_DEL clocks and the platform's
+       fastroute.tcl, but the global router kept the clock nets on the signal layers (in the fixed placement
+       of furl_clkdel_1, 24 of 70 clock nets on met1 alone), so no run yet lands on a clock pin through via2;
+       pending ``review:R27``
+   * - review R28. OpenROAD computes pin access per orientation and per offset against the track grid, and a
+       met4 strap crosses a 55-site cell at a place that moves from gap to gap, so one routed block meets few
+       of the cases that can stop a user's block
+     - high
+     - a fixed placement of every cell in four orientations at 17 offsets, with kit cells abutting and a met4
+       strap over each pin in turn, and the access points reported per cell and orientation
+     - tests/test_routed_block.py, the fixed placement and the access-point run, in which OpenROAD gave every
+       pin the same access points at all 17 offsets; furl_clkdel_1 and furl_errcmb4_1 route clean, and
+       furl_rzdfxtp_1 stops at DRT-0073 in every orientation. No pin of any Furl cell, nor of the kit's
+       dfxtp_1, has two access points 0.46 um apart in x; pending ``routed:fixed:furl_rzdfxtp_1``,
+       ``routed:access:furl_rzdfxtp_1``, ``routed:access:furl_clkdel_1``, ``routed:access:furl_errcmb4_1``
+   * - review R29. signoff extracts capacitance only, while the Razor flop's clock and main_q runs on li1 and
+       poly carry several kilohms, so CLK to Q, tau and clock skew look better than they are
+     - medium
+     - clock nets and main_q kept short or on met1 tracks, and an R and C extraction of each Razor layout run
+       once through the kit comparison and the tau bench
+     - pending ``review:R29``; the comparison waits for the pace issue

@@ -1,17 +1,30 @@
 set platform $::env(FLOW_HOME)/platforms/sky130hd
 set cases [file join [file dirname [file normalize [info script]]] cases]
-set lef_dir [file join [file dirname [file dirname [file normalize [info script]]]] lef]
 
 read_lef $platform/lef/sky130_fd_sc_hd.tlef
 read_lef $platform/lef/sky130_fd_sc_hd_merged.lef
-read_lef $::env(PLACEMENT_FLOP_LEF)
-read_lef $lef_dir/furl_clkdel_1.lef
+foreach lef [split $::env(PLACEMENT_LEFS) \n] {
+  read_lef $lef
+}
 read_verilog $cases/placement.v
 link_design razor_stage
 
 # seven rows of 240 sites, about a third full
 initialize_floorplan -site unithd -die_area {0 0 121.44 29.92} -core_area {5.52 5.44 115.92 24.48}
-source $platform/tapcell.tcl
+switch $::env(PLACEMENT_TAPS) {
+  platform {
+    source $platform/tapcell.tcl
+  }
+  openlane {
+    tapcell \
+      -distance $::env(FP_TAPCELL_DIST) \
+      -tapcell_master $::env(FP_WELLTAP_CELL) \
+      -endcap_master $::env(FP_ENDCAP_CELL)
+  }
+  default {
+    error "no tap grid $::env(PLACEMENT_TAPS)"
+  }
+}
 
 # The ports are not placed, and global_placement stops on unplaced ports unless it skips them.
 global_placement -skip_io

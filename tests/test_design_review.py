@@ -6,12 +6,14 @@ import docutils.nodes
 import docutils.utils
 import pytest
 
+from conftest import pending_keys
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TABLE = os.path.join(ROOT, "doc", "design_review.rst")
 PENDING = os.path.join(ROOT, "signoff", "pending")
 
-CASES = ([f"review R{n}" for n in range(1, 25)] + [f"second review, case {n}" for n in range(1, 6)]
-         + [f"fourth review, M{n}" for n in range(1, 7)])
+CASES = ([f"review R{n}" for n in range(1, 30)] + [f"second review, case {n}" for n in range(1, 6)]
+         + [f"fourth review, M{n}" for n in range(1, 7)] + [f"fifth review, M{n}" for n in (7, 8)])
 COLUMNS = ["case", "severity", "fix", "covered by"]
 
 
@@ -30,11 +32,6 @@ def read_table(path):
             for row in tables[0].findall(docutils.nodes.row)]
 
 
-def pending_keys(path):
-    with open(path) as f:
-        return {line.split()[0] for line in f if line.strip() and not line.startswith("#")}
-
-
 def test_a_garbled_table_fails(tmp_path):
     garbled = tmp_path / "garbled.rst"
     garbled.write_text(".. list-table::\n   :header-rows: 1\n\n   * - case\n     - severity\n   * - only one\n")
@@ -46,7 +43,7 @@ def test_every_finding_has_one_row_of_four_columns():
     header, *rows = read_table(TABLE)
     assert header == COLUMNS
     assert all(len(row) == len(COLUMNS) for row in rows)
-    names = [re.match(r"(review R\d+|second review, case \d|fourth review, M\d)\. ", row[0]) for row in rows]
+    names = [re.match(r"(review R\d+|second review, case \d|(?:fourth|fifth) review, M\d)\. ", row[0]) for row in rows]
     assert all(names), [row[0][:30] for row, name in zip(rows, names) if not name]
     assert sorted(name.group(1) for name in names) == sorted(CASES)
 
@@ -60,7 +57,7 @@ def test_covered_by_names_only_rows_that_are_pending():
     _, *rows = read_table(TABLE)
     keys = pending_keys(PENDING)
     for row in rows:
-        for key in re.findall(r"\b((?:review|case2|bench|check|fault|block|cell|view):[\w.]+)", row[3]):
+        for key in re.findall(r"\b((?:review|case2|bench|check|fault|block|cell|view|routed|taps):[\w.]+(?::[\w.]+)*)", row[3]):
             assert key in keys, f"{row[0][:20]}: {key} is not a row of signoff/pending"
 
 

@@ -9,9 +9,11 @@ OpenROAD and times in OpenSTA.
 The scheme is the one of "Razor: A Low-Power Pipeline Based on Circuit-Level Timing Speculation" (sections 2
 and 2.1). The plan is the Furl architecture, and its known faults are in the Design review of the Furl plan.
 
-Three cells are drawn today, and all three pass every drawn check and meet their area goals. The Razor
-flip-flop furl_rzdfxtp_1 is 59 sites wide, so it fits in a gap between the taps of an OpenROAD block on the
-kit's rows. The other Razor flip-flops, the synchronisers, Liberty and the blocks are still to come, and
+Three cells are drawn today, and all three pass every drawn check and meet their area goals. No Furl cell may be
+wider than 55 sites, the widest gap between taps that the kit's own OpenLane set-up leaves (see In a block).
+furl_clkdel_1 and furl_errcmb4_1 place on both tap grids and route clean in a block. The Razor flip-flop
+furl_rzdfxtp_1 is 59 sites wide and OpenROAD's router cannot reach four of its pins, so it is not yet usable in a
+block. The other Razor flip-flops, the synchronisers, Liberty and the blocks are still to come, and
 `signoff/pending` lists them.
 
 ## Cells
@@ -20,7 +22,7 @@ kit's rows. The other Razor flip-flops, the synchronisers, Liberty and the block
 |---|---|---|---|---|---|
 | furl_clkdel_1 | 0.1 | CLK_DEL = !CLK, the Razor flops' local delayed clock | 3 | 3.75 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass |
 | furl_errcmb4_1 | 0.1 | ERROR_L = E0_L & E1_L & E2_L & E3_L (active-low OR of errors) | 7 | 8.76 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass |
-| furl_rzdfxtp_1 | 0.1 | Razor flip-flop, drive 1 | 59 | 73.82 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass; places between the platform's taps |
+| furl_rzdfxtp_1 | 0.1 | Razor flip-flop, drive 1 | 59 | 73.82 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass; places on the platform's tap grid only, and the router reaches Q and ERROR_L only |
 | furl_rzdfxtp_2 | 0.1 | Razor flip-flop, drive 2 | | | not built |
 | furl_sync2_1 | 0.1 | two-stage synchroniser | | | not built |
 | furl_rzdfrtp_1 | 0.2 | Razor flip-flop with asynchronous reset | | | not built |
@@ -58,13 +60,9 @@ output drives ERROR_L. The detector is a strong-nfet and a strong-pfet inverter 
 main_q, shadow, detect, detect_lo and detect_hi are labelled on li1 without a pin, so the extracted netlist
 keeps their names for probes.
 
-The layout is 59 sites (27.14 um) wide, the widest that fits between the taps of a block on the sky130hd
-platform of OpenROAD-flow-scripts, whose `tapcell -distance 14` leaves gaps of at most 59 sites in a row. Its
-middle lies within the 15 um of the latch-up rules LU.2 and LU.3 from the taps that signoff places beside it.
-The placement test (`tests/test_placement.py`) runs OpenROAD on the platform's rows and tap script with eight
-furl_rzdfxtp_1 and a furl_clkdel_1 among kit cells, reads the widest gap from that run, and places the
-committed abstract. A copy of the abstract widened to one site past the widest gap fails there, as it must.
-The Furl architecture's aim of 48 sites for the Razor flops is not reached.
+The layout is 59 sites (27.14 um) wide, over the 55-site limit (see In a block). Its middle lies within the
+15 um of the latch-up rules LU.2 and LU.3 from the taps that signoff places beside it. The Furl architecture's
+aim of 48 sites for the Razor flops is not reached.
 
 The Razor flip-flop check on schematic and layout (in doc/) runs the early, late, restore and detector cases
 in ngspice on the schematic and on the extracted layout, with CLK_DEL from a furl_clkdel_1. On the 59-site
@@ -77,6 +75,87 @@ only. At ss_100C_1v60, sf_025C_1v80 and fs_025C_1v80 detect rises after main_q h
 Furl draws no nfet narrower than 0.42 um. The kit's rules allow 0.36 um under areaid.standardc, but the kit's
 ngspice models have no sky130_fd_pr__nfet_01v8 bin under 0.42 um ("could not find a valid modelname"), so
 Furl's PCells refuse a narrower FET.
+
+## In a block
+
+A cell is worth using only when a block can place it and route to it. Two tests ask that of every committed
+abstract, with OpenROAD 26Q2 on the sky130hd platform of OpenROAD-flow-scripts. Both run in `make test`, in the
+blocks stage, which also prints each cell's result (build/routed/summary.txt).
+
+### Width
+
+No Furl cell may be wider than 55 sites (25.3 um). A cell cannot straddle a tap, so its width is bounded by the
+widest free span between taps. Most shuttle teams build with OpenLane, and the kit's own OpenLane set-up under
+`$PDK_ROOT/sky130A/libs.tech/openlane` (FP_TAPCELL_DIST 13, sky130_fd_sc_hd__tapvpwrvgnd_1 taps,
+sky130_fd_sc_hd__decap_3 endcaps) leaves at most 55 sites in the inner rows and 27 in the first and last rows.
+The platform's own `tapcell -distance 14` leaves 59 and 29, so the OpenLane grid sets the limit.
+
+The placement test (`tests/test_placement.py`) runs OpenROAD's tapcell with each grid on seven rows of 240 sites,
+reads the widest gaps from that run, holds every committed abstract to them, and places eight furl_rzdfxtp_1,
+two furl_errcmb4_1 and a furl_clkdel_1 among kit cells. A copy of the flop's abstract one site wider than each
+grid's widest gap (60 sites on the platform's grid, 56 on OpenLane's) must fail placement, and a 55-site copy must
+place on OpenLane's grid.
+
+| cell | sites | platform grid, gap 59 | OpenLane grid, gap 55 |
+|---|---|---|---|
+| furl_clkdel_1 | 3 | places | places |
+| furl_errcmb4_1 | 7 | places | places |
+| furl_rzdfxtp_1 | 59 | places | fails at DPL-0036 (pending `taps:openlane:furl_rzdfxtp_1`) |
+
+### The routed block
+
+`tests/test_routed_block.py` routes in two parts, each with the platform's tracks, PDN and `fastroute.tcl`:
+
+- a block synthesised by Yosys onto the kit's tt Liberty: an eight-bit Razor accumulator
+  (`tests/cases/routed_block.v`) whose sum is held in eight furl_rzdfxtp_1 on two furl_clkdel_1, with their
+  errors combined by two furl_errcmb4_1. It is floorplanned at 30% utilisation with the platform's taps and PDN,
+  placed at the platform's PLACE_DENSITY of 0.60, and routed globally and in detail, with an SDC
+  (`tests/cases/routed_block.sdc`) that declares CLK and the generated clock at each furl_clkdel_1's output;
+- a fixed placement of each cell in a run of its own (`tests/routed/fixed.tcl`): the cell in the orientations
+  N, FN, FS and S at each of the 17 offsets of the 0.46 um site against met1's 0.34 um track pitch, a kit driver
+  abutting on its left for each data input and a kit load abutting on its right for each output, and one more
+  instance for each pin with a met4 strap of the PDN over that pin. The clock inputs are driven from the end of
+  the row, so that their nets leave the cell.
+
+A cell passes a part when the detailed router finishes with no violation on it. OpenROAD's pin access stops a
+whole run at a pin with no access point (DRT-0073). The test then reports the pin, leaves it unconnected on every
+instance of that cell and runs pin access again, so the other cells are still judged in the same block. A copy of
+furl_clkdel_1's abstract with a met1 obstruction over CLK (the deliberate test bug
+`tests/cases/furl_clkdel_1_met1_over_pin.patch`) must fail, and fails at DRT-0073 on CLK. An unreadable abstract,
+an OpenROAD error, a crash or a time-out fails the test.
+
+| cell | synthesised block | fixed placement |
+|---|---|---|
+| furl_clkdel_1 | no violation | no violation |
+| furl_errcmb4_1 | no violation | no violation |
+| furl_rzdfxtp_1 | DRT-0073 on CLK, CLK_DEL, D and RESTORE | DRT-0073 on CLK, CLK_DEL, D and RESTORE in every orientation |
+
+The flop's four input pins lie under the compactor's met1 tracks. With them unconnected, both runs route the
+rest with no violation, Q and ERROR_L included. The flop's results stand on `signoff/pending` as listed misses
+(`routed:block:furl_rzdfxtp_1`, `routed:fixed:furl_rzdfxtp_1`).
+
+### Access points
+
+A third run places one instance of each cell, and of the kit's dfxtp_1 for comparison, in each orientation at
+each offset, and reports the access points that OpenROAD's pin access finds on each pin. The Furl architecture
+asks for at least two on every pin, at least 0.46 um apart in x. OpenROAD gave every pin the same points at all
+17 offsets of an orientation, and the same figures in all four orientations:
+
+| cell | access points on each pin, and their spread in x |
+|---|---|
+| furl_clkdel_1 | CLK 5 over 0.14 um, CLK_DEL 6 at one x |
+| furl_errcmb4_1 | E0_L 4 at one x, E1_L 6 over 0.07 um, E2_L 6 over 0.05 um, E3_L 8 over 0.03 um, ERROR_L 6 at one x |
+| furl_rzdfxtp_1 | none on CLK, CLK_DEL, D and RESTORE, ERROR_L 3 over 0.03 um, Q 4 over 0.035 um |
+| sky130_fd_sc_hd__dfxtp_1 (kit) | CLK 7 over 0.18 um, D 5 over 0.11 um, Q 3 at one x |
+
+No Furl pin meets the 0.46 um spread, and neither does any pin of the kit's own flop, whose pins are, like
+Furl's, vertical li1 strips narrower than a met2 pitch. Each cell's row stands on `signoff/pending`
+(`routed:access:CELL`).
+
+The platform's `fastroute.tcl` asks for clock nets on met3 to met5, but the global router did not keep these
+runs' clock nets there. In the block the guides of CLK lie on met1 and met2, and in the fixed placement of
+furl_clkdel_1 24 of its 70 clock nets were routed on met1 alone. No run yet makes the router land on CLK or
+CLK_DEL through via2 (review R27, pending).
 
 ## Against the kit
 
@@ -160,9 +239,9 @@ pending (`bench:tau`).
 
 ## Set-up and the two commands
 
-Furl needs the sky130A kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (the placement test
-reads its sky130hd platform) and, on PATH, `signoff`, Magic, Netgen, ngspice, KLayout, OpenROAD, GNU make and
-Python 3.11. Then two commands do everything:
+Furl needs the sky130A kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (the placement test and
+the routed block read its sky130hd platform) and, on PATH, `signoff`, Magic, Netgen, ngspice, KLayout, OpenROAD,
+Yosys, GNU make, patch and Python 3.11. Then two commands do everything:
 
     make          # every view from source into build/: venv, layouts, extracted netlists, LEF
     make test     # pytest, then signoff run on each configuration, then signoff/pending
@@ -184,7 +263,8 @@ the routed block, the area goals of the cells not drawn yet) is on `signoff/pend
 
 `signoff/pending` is the one list of what is not met or not built yet. Keys of the form furl:CHECK:ITEM are
 signoff's own items. Every other key names a part of the specification that is not built or not covered yet,
-by its kind (cell, view, check, bench, fault, block, review finding or second review case). A row whose cause
+by its kind (cell, view, check, bench, fault, block, review finding or second review case), or names a listed
+miss of the routed block (routed:PART:CELL) or of a tap grid (taps:GRID:CELL). A row whose cause
 is signoff itself has a reason that starts with 'tool:' and names the check of ours that stands in. A row under
 which nothing fails is removed.
 
