@@ -1,5 +1,3 @@
-"""The routed block: OpenROAD runs that judge whether a block can place, reach and route every Furl cell."""
-
 import os
 import re
 import shutil
@@ -74,21 +72,30 @@ def run_tool(command, folder, env, timeout=TIMEOUT):
                           f"{(run.stdout + run.stderr)[-600:]}")
 
 
-def read_report(path, patterns):
-    """{kind: [groups, ...]} of a report whose every line matches one of PATTERNS, ending in 'end'."""
-    if not os.path.isfile(path):
-        raise RoutedError(f"no report {os.path.basename(path)}")
-    with open(path) as f:
-        lines = f.read().splitlines()
+def parse_report(text, name, patterns):
+    """{kind: [groups, ...]} of report NAME, whose every line matches one of PATTERNS and which ends in 'end'."""
+    lines = text.splitlines()
     if not lines or lines[-1] != "end":
-        raise RoutedError(f"{os.path.basename(path)} does not end with its end line")
+        raise RoutedError(f"{name} does not end with its end line")
     found = defaultdict(list)
     for n, line in enumerate(lines[:-1], 1):
         kind = line.split(" ", 1)[0]
         match = re.fullmatch(patterns[kind], line) if kind in patterns else None
         if not match:
-            raise RoutedError(f"{os.path.basename(path)} line {n} not understood: {line!r}")
+            raise RoutedError(f"{name} line {n} not understood: {line!r}")
         found[kind].append(match.groups())
+    return found
+
+
+def read_report(path, patterns, once=()):
+    """parse_report of the file at PATH, with exactly one line of each kind in ONCE."""
+    if not os.path.isfile(path):
+        raise RoutedError(f"no report {os.path.basename(path)}")
+    with open(path) as f:
+        found = parse_report(f.read(), os.path.basename(path), patterns)
+    for kind in once:
+        if len(found[kind]) != 1:
+            raise RoutedError(f"{os.path.basename(path)} has {len(found[kind])} {kind} lines")
     return found
 
 
@@ -129,10 +136,7 @@ class Routed:
     """One routed run as its report and violation file read."""
 
     def __init__(self, folder):
-        found = read_report(os.path.join(folder, "routed.rpt"), ROUTE_LINES)
-        for kind in ("dbu", "detailed_route"):
-            if len(found[kind]) != 1:
-                raise RoutedError(f"the report has {len(found[kind])} {kind} lines")
+        found = read_report(os.path.join(folder, "routed.rpt"), ROUTE_LINES, once=("dbu", "detailed_route"))
         self.dbu = int(found["dbu"][0][0])
         outcome = found["detailed_route"][0][0]
         self.finished = outcome.startswith("pass")
@@ -140,6 +144,10 @@ class Routed:
         self.instances = [(master, name, orient, tuple(map(int, box)))
                           for master, name, orient, *box in found["cell"]]
         self.stopped = [(master, inst, pin, code) for master, inst, pin, code in found["stopped"]]
+        judged = {master for master, *_ in self.instances}
+        for master, inst, pin, _ in self.stopped:
+            if master not in judged:
+                raise RoutedError(f"pin access stopped on {inst}/{pin} of {master}, a cell the run does not judge")
         self.straps = dict(found["strap"])
         self.clocks = {net: layers.split() for net, layers in found["clock"]}
         self.violations = read_violations(os.path.join(folder, "drc.rpt"), self.dbu) if self.finished else []
@@ -176,11 +184,9 @@ class Access:
     """The access points of one pin-access run: one instance of each cell in one orientation and offset."""
 
     def __init__(self, folder):
-        found = read_report(os.path.join(folder, "access.rpt"), ACCESS_LINES)
+        found = read_report(os.path.join(folder, "access.rpt"), ACCESS_LINES, once=("dbu",))
         if not found["pin"]:
             raise RoutedError("the access report lists no pin")
-        if len(found["dbu"]) != 1:
-            raise RoutedError(f"the access report has {len(found['dbu'])} dbu lines")
         self.dbu = int(found["dbu"][0][0])
         self.points = {tuple(pin): [] for pin in found["pin"]}
         for master, pin, x, y, _ in found["access"]:

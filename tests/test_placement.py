@@ -106,16 +106,7 @@ class Placement:
     """A parsed report: the site, the rows by y, the instances and the two placement verdicts."""
 
     def __init__(self, text):
-        lines = text.splitlines()
-        if not lines or lines[-1] != "end":
-            raise PlacementError("the report does not end with its end line")
-        found = {key: [] for key in LINES}
-        for n, line in enumerate(lines[:-1], 1):
-            key = line.split(" ", 1)[0]
-            match = re.fullmatch(LINES[key], line) if key in LINES else None
-            if not match:
-                raise PlacementError(f"report line {n} not understood: {line!r}")
-            found[key].append(match.groups())
+        found = routed.parse_report(text, "the report", LINES)
         for key in ("site", "detailed_placement", "check_placement"):
             if len(found[key]) != 1:
                 raise PlacementError(f"the report has {len(found[key])} {key} lines")

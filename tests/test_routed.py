@@ -53,6 +53,12 @@ def test_a_stopped_pin_and_a_stopped_router_are_faults(tmp_path):
     assert write_run(tmp_path / "failed", failed).faults("furl_clkdel_1") == ["detailed_route fail DRT-0218"]
 
 
+def test_a_stopped_kit_cell_fails_the_run(tmp_path):
+    report = REPORT.format(count=0).replace("strap", "stopped sky130_fd_sc_hd__inv_1 load A DRT-0073\nstrap")
+    with pytest.raises(RoutedError, match="load/A of sky130_fd_sc_hd__inv_1"):
+        write_run(tmp_path, report)
+
+
 def test_a_run_without_the_cell_cannot_judge_it(tmp_path):
     with pytest.raises(RoutedError, match="holds no furl_errcmb4_1"):
         write_run(tmp_path).faults("furl_errcmb4_1")

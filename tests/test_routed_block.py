@@ -86,9 +86,13 @@ def write_summary(results):
         variants = routed.offset_variants(access, cell)
         lines.append(f"{cell} access: distinct point sets over the 17 offsets, by orientation: "
                      + ", ".join(f"{orient} {count}" for orient, count in sorted(variants.items())))
-    for run in ("block", f"fixed {CELLS[0]}"):
-        for net, layers in sorted(results[run].clocks.items())[:4]:
-            lines.append(f"clock net {net} in {run.split()[0]}: guides on {' '.join(layers) or 'no layer'}")
+    for run in ["block"] + [f"fixed {cell}" for cell in CELLS]:
+        layers = results[run].clocks.values()
+        if layers:
+            upper = sum(bool({"met3", "met4", "met5"} & set(used)) for used in layers)
+            lower = sum(set(used) == {"met1"} for used in layers)
+            lines.append(f"clock nets in {run}: {len(layers)}, {upper} with guides on met3 or above, "
+                         f"{lower} on met1 alone")
     os.makedirs(BUILD, exist_ok=True)
     with open(os.path.join(BUILD, "summary.txt"), "w") as f:
         f.write("\n".join(lines) + "\n")

@@ -1,11 +1,7 @@
 set platform $::env(FLOW_HOME)/platforms/sky130hd
 source [file join [file dirname [info script]] route.tcl]
 
-read_lef $platform/lef/sky130_fd_sc_hd.tlef
-read_lef $platform/lef/sky130_fd_sc_hd_merged.lef
-foreach lef $::env(FURL_LEF) {
-  read_lef $lef
-}
+read_abstracts
 
 # NETLIST
 # One instance of each cell, each signal pin on a net of its own: pin access skips a pin with no net.

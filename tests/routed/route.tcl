@@ -1,4 +1,11 @@
-# Procedures shared by the routed-block runs: pin access, routing and the report that the test reads.
+proc read_abstracts {} {
+  set platform $::env(FLOW_HOME)/platforms/sky130hd
+  read_lef $platform/lef/sky130_fd_sc_hd.tlef
+  read_lef $platform/lef/sky130_fd_sc_hd_merged.lef
+  foreach lef $::env(FURL_LEF) {
+    read_lef $lef
+  }
+}
 
 # PIN ACCESS
 # OpenROAD's pin access stops at the first pin of each instance class that has no access point (DRT-0073),

@@ -80,7 +80,9 @@ Furl's PCells refuse a narrower FET.
 
 A cell is worth using only when a block can place it and route to it. Two tests ask that of every committed
 abstract, with OpenROAD 26Q2 on the sky130hd platform of OpenROAD-flow-scripts. Both run in `make test`, in the
-blocks stage, which also prints each cell's result (build/routed/summary.txt).
+blocks stage, which also prints each cell's result (build/routed/summary.txt). The figures in this section are
+from the blocks stage of `.ci/run` on a clean clone at commit 54005ee on 2026-12-20, and the gaps from the
+placement test's own OpenROAD runs on the same day.
 
 ### Width
 
@@ -364,24 +366,23 @@ slave's feedback pfet (0.42 um each). That is 2.74 um x 0.15 um = 0.411 um2, the
 ## Budget
 
 The times below were measured by `.ci/run` on a clean clone with an empty HOME, on the 8-core development
-machine on 2026-12-20, at the commit that added the Razor flop check's other corners to the README (commit
-86f0fed). The layout row is make's stage time less the set-up it prints, and includes signoff's extraction of
-dfxtp_1 for the tau bench. Timed alone on the same clone, furl_rzdfxtp_1's generator took 0.3 s, since it
-replays the committed choices and runs no solver, and its extraction 1.7 s. pytest builds furl_rzdfxtp_1 again
-and runs the placement test, which took 5.3 s alone with all of its OpenROAD runs. The signoff row holds the
-drawn checks, logic and three benches for the three cells: the kit comparison, rz_compare and the tau bench,
-whose five corners run side by side, two ngspice runs at a time each. signoff's spec check, which runs the
-three benches, took 227 s of the 229 s. The budgets are the Furl architecture's section 10, for the 8-core CI
-machine. Stages not built yet show no figure. The Razor flip-flop check and `order.py` are not part of CI. The
-check's run on the extracted layout took 7 minutes at each corner, and `order.py solve` about 3.5 minutes on
-one core.
+machine on 2026-12-20, at the commit that added the routed block (commit 54005ee). The layout row is make's
+stage time less the set-up it prints, and includes signoff's extraction of dfxtp_1 for the tau bench. The blocks
+stage runs the routed block and the placement test: Yosys, the synthesised block, a fixed placement for each
+cell, the planted abstract and 68 pin-access runs, side by side on the machine's cores, then the placement test's
+runs on both tap grids. The signoff row holds the drawn checks, logic and three benches for the three cells: the
+kit comparison, rz_compare and the tau bench, whose five corners run side by side, two ngspice runs at a time
+each. signoff's spec check, which runs the three benches, took 132 s of the 133 s. The budgets are the Furl
+architecture's section 10, for the 8-core CI machine. Stages not built yet show no figure. The Razor flip-flop
+check and `order.py` are not part of CI. The check's run on the extracted layout took 7 minutes at each corner,
+and `order.py solve` about 3.5 minutes on one core.
 
 | stage | budget | measured |
 |---|---|---|
-| set-up (venv, pip) | 2 min | 30 s |
-| layouts, extraction, LEF (three cells and dfxtp_1) | 2 min | 10 s |
+| set-up (venv, pip) | 2 min | 19 s |
+| layouts, extraction, LEF (three cells and dfxtp_1) | 2 min | 5 s |
 | characterisation, four corners | 16 min | not built |
-| blocks (OpenROAD-flow-scripts) | 8 min | not built |
-| pytest | 4 min | 16 s |
-| signoff run signoff/furl.toml (three cells) | 20 min | 3.8 min, the three benches' five corners beside the other checks |
+| blocks (OpenROAD-flow-scripts): the routed block and the placement test, OpenROAD on the platform's scripts | 8 min | 98 s; blocks/slice and ks16 not built |
+| pytest | 4 min | 10 s |
+| signoff run signoff/furl.toml (three cells) | 20 min | 2.2 min, the three benches' five corners beside the other checks |
 | signoff run signoff/ks16.toml | 10 min | not built |
