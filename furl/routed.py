@@ -99,12 +99,18 @@ def read_report(path, patterns, once=()):
     return found
 
 
+# the lines that both kinds of report hold
+COMMON_LINES = {
+    "dbu": r"dbu (\d+)",
+    "stopped": r"stopped (\S+) (\S+) (\S+) (DRT-\d+)",
+}
+
+
 # ROUTING
 
 ROUTE_LINES = {
-    "dbu": r"dbu (\d+)",
+    **COMMON_LINES,
     "cell": r"cell (\S+) (\S+) (R0|MY|MX|R180) (-?\d+) (-?\d+) (-?\d+) (-?\d+)",
-    "stopped": r"stopped (\S+) (\S+) (\S+) (DRT-\d+)",
     "strap": r"strap (\S+) (over|beside)",
     "clock": r"clock (\S+)((?: (?:li1|met[1-5]))*)",
     "detailed_route": r"detailed_route (pass \d+|fail .*)",
@@ -143,7 +149,7 @@ class Routed:
         self.outcome = outcome
         self.instances = [(master, name, orient, tuple(map(int, box)))
                           for master, name, orient, *box in found["cell"]]
-        self.stopped = [(master, inst, pin, code) for master, inst, pin, code in found["stopped"]]
+        self.stopped = list(found["stopped"])
         judged = {master for master, *_ in self.instances}
         for master, inst, pin, _ in self.stopped:
             if master not in judged:
@@ -155,6 +161,12 @@ class Routed:
             raise RoutedError(f"detailed_route counts {outcome.split()[1]} violations and its file "
                               f"{len(self.violations)}")
 
+    def violations_on(self, boxes):
+        """The violations that meet any of BOXES, each as a line of text."""
+        return [f"{kind} on {layer} at ({x0 / self.dbu:.3f}, {y0 / self.dbu:.3f}) um"
+                for kind, layer, (x0, y0, x1, y1) in self.violations
+                if any(x0 <= bx1 and bx0 <= x1 and y0 <= by1 and by0 <= y1 for bx0, by0, bx1, by1 in boxes)]
+
     def faults(self, cell):
         """What stops CELL in this run, [] when it routes clean; a run without CELL cannot judge it."""
         boxes = [box for master, _, _, box in self.instances if master == cell]
@@ -164,18 +176,20 @@ class Routed:
                   for master, inst, pin, code in self.stopped if master == cell]
         if not self.finished:
             faults.append(f"detailed_route {self.outcome}")
-        for kind, layer, (x0, y0, x1, y1) in self.violations:
-            if any(x0 <= bx1 and bx0 <= x1 and y0 <= by1 and by0 <= y1 for bx0, by0, bx1, by1 in boxes):
-                faults.append(f"{kind} on {layer} at ({x0 / self.dbu:.3f}, {y0 / self.dbu:.3f}) um")
-        return faults
+        return faults + self.violations_on(boxes)
+
+    def elsewhere(self):
+        """The violations that meet no cell the run judges."""
+        judged = self.violations_on([box for *_, box in self.instances])
+        everywhere = self.violations_on([(-2**62, -2**62, 2**62, 2**62)])
+        return [line for line in everywhere if line not in judged]
 
 
 # ACCESS POINTS
 
 ACCESS_LINES = {
-    "dbu": r"dbu (\d+)",
+    **COMMON_LINES,
     "pin": r"pin (\S+) (\S+)",
-    "stopped": r"stopped (\S+) (\S+) (\S+) (DRT-\d+)",
     "access": r"access (\S+) (\S+) (-?\d+) (-?\d+) (li1|met[1-5])",
 }
 

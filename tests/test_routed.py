@@ -37,6 +37,14 @@ def test_a_clean_run_has_no_fault(tmp_path):
     assert run.straps == {"CLK": "over"} and run.clocks == {"CLK": ["met1", "met3"]}
 
 
+def test_a_violation_away_from_the_cells_is_found(tmp_path):
+    far = VIOLATION.format(x0=3.0, y0=3.0, x1=3.1, y1=3.1)
+    near = VIOLATION.format(x0=2.0, y0=3.0, x1=2.1, y1=3.1)
+    assert write_run(tmp_path / "far", REPORT.format(count=1), far).elsewhere() == [
+        "Short on met1 at (3.000, 3.000) um"]
+    assert write_run(tmp_path / "near", REPORT.format(count=1), near).elsewhere() == []
+
+
 @pytest.mark.parametrize("x0, faulted", [(2.38, True), (2.381, False), (4.0, False), (4.999, False), (5.0, True)],
                          ids=["touching", "just past", "between", "just before", "touching the second"])
 def test_a_violation_counts_where_it_meets_an_instance(tmp_path, x0, faulted):

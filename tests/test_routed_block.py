@@ -134,6 +134,12 @@ def test_the_fixed_placement_holds_every_offset(runs):
         assert offsets == {orient: set(range(routed.OFFSETS)) for orient in routed.ORIENTS}, cell
 
 
+def test_no_run_leaves_a_violation_away_from_the_cells(runs):
+    for name, run in runs.items():
+        if not name.startswith("access "):
+            assert run.elsewhere() == [], name
+
+
 def test_the_block_holds_every_cell(runs):
     masters = {master for master, *_ in runs["block"].instances}
     assert masters == set(CELLS)
