@@ -166,11 +166,12 @@ Severity is one of three levels:
        row, so the 64-site Razor flop cannot be placed in a block
      - medium
      - every Furl cell at most 59 sites wide, the Razor flops aiming at 48, so that a block keeps the
-       platform's own tap script
-     - tests/test_placement.py, an OpenROAD placement of eight furl_rzdfxtp_1 and a furl_clkdel_1 among kit
-       cells on the sky130hd platform's own tap script. The committed flop, 59 sites since its tracks and pads
-       are chosen by CP-SAT, places; a copy of the abstract widened to one site past the widest tap gap fails,
-       as it must. The 48 sites that the Razor flops aim at are not reached
+       platform's own tap script (55 sites since the fifth review, M8)
+     - tests/test_placement.py, an OpenROAD placement of eight furl_rzdfxtp_1, two furl_errcmb4_1 and a
+       furl_clkdel_1 among kit cells on the sky130hd platform's own tap script, and on the kit's OpenLane grid
+       for M8. The committed flop, 59 sites since its tracks and pads are chosen by CP-SAT, places on the
+       platform's grid; a copy of the abstract widened to one site past the widest tap gap fails, as it must.
+       The 48 sites that the Razor flops aim at are not reached
    * - fourth review, M2. The main flop's CLK to Q is up to 2.3 times dfxtp_1's and its energy 2.9 times at
        tt, because the master's minimum inverter drives main_q, which also carries the detector, the comparator
        and the slave
