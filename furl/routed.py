@@ -261,6 +261,7 @@ def common_env(lefs, settings):
 
 def route_block(folder, rtl, top, sdc, lefs, models, cells, settings, threads=2, timeout=TIMEOUT):
     """The block of RTL synthesised by Yosys onto the kit's tt Liberty, then placed and routed by OpenROAD."""
+    # Yosys's abc hangs under a long TMPDIR, so it gets a short one.
     env = dict(common_env(lefs, settings), BLOCK_RTL=os.path.abspath(rtl), BLOCK_TOP=top,
                BLOCK_SDC=os.path.abspath(sdc), BLOCK_NETLIST="block.v", FURL_CELLS=" ".join(cells),
                FURL_VERILOG=" ".join(os.path.abspath(model) for model in models), TMPDIR="/tmp")

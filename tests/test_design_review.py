@@ -43,7 +43,8 @@ def test_every_finding_has_one_row_of_four_columns():
     header, *rows = read_table(TABLE)
     assert header == COLUMNS
     assert all(len(row) == len(COLUMNS) for row in rows)
-    names = [re.match(r"(review R\d+|second review, case \d|(?:fourth|fifth) review, M\d)\. ", row[0]) for row in rows]
+    names = [re.match(r"(review R\d+|second review, case \d|(?:fourth|fifth) review, M\d)\. ", row[0])
+             for row in rows]
     assert all(names), [row[0][:30] for row, name in zip(rows, names) if not name]
     assert sorted(name.group(1) for name in names) == sorted(CASES)
 
@@ -57,7 +58,8 @@ def test_covered_by_names_only_rows_that_are_pending():
     _, *rows = read_table(TABLE)
     keys = pending_keys(PENDING)
     for row in rows:
-        for key in re.findall(r"\b((?:review|case2|bench|check|fault|block|cell|view|routed|taps):[\w.]+(?::[\w.]+)*)", row[3]):
+        kinds = "review|case2|bench|check|fault|block|cell|view|routed|taps"
+        for key in re.findall(rf"\b((?:{kinds}):[\w.]+(?::[\w.]+)*)", row[3]):
             assert key in keys, f"{row[0][:20]}: {key} is not a row of signoff/pending"
 
 

@@ -35,7 +35,8 @@ set um [expr {1.0 / [$db getDbuPerMicron]}]
 set margin [expr {17 * $site_width}]
 initialize_floorplan -site $::env(PLACE_SITE) \
     -die_area [list 0 0 [expr {($width + 2 * $margin) * $um}] [expr {(4 * 2720) * $um}]] \
-    -core_area [list [expr {$margin * $um}] [expr {2720 * $um}] [expr {($width + $margin) * $um}] [expr {3 * 2720 * $um}]]
+    -core_area [list [expr {$margin * $um}] [expr {2720 * $um}] \
+                     [expr {($width + $margin) * $um}] [expr {3 * 2720 * $um}]]
 source $platform/make_tracks.tcl
 
 set block [ord::get_db_block]

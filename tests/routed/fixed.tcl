@@ -20,7 +20,7 @@ set load sky130_fd_sc_hd__inv_1
 # Each instance of the cell has a kit driver abutting for every data input, in a run to its left, and a kit
 # load for every output, in a run to its right, each pin on a net of its own. A kit inverter takes the left
 # place where the cell has no data input. The clock inputs are driven from the right end of the row, so that
-# their nets leave the group and the global router gives them the platform's clock layers.
+# their nets leave the group and are routed across the row, as a clock net to a flop is.
 set data_inputs {}
 set clock_inputs {}
 set outputs {}
