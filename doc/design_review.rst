@@ -251,8 +251,11 @@ Severity is one of three levels:
      - the generator routes like the kit's, with li1 and poly in both directions, met1 at most two tracks and
        every pin reachable, and a routed block judges every cell
      - tests/test_routed_block.py, the synthesised block, in which furl_clkdel_1 and furl_errcmb4_1 route with
-       no violation and furl_rzdfxtp_1 stops at DRT-0073 on CLK, CLK_DEL, D and RESTORE; pending
-       ``routed:block:furl_rzdfxtp_1``
+       no violation and furl_rzdfxtp_1 stops at DRT-0073 on CLK, D and RESTORE (CLK_DEL is reached at one of
+       its pads, each pad of a pin being part of its port), and ``width.py 0``, which finds the compactor's
+       wires on all 6 met1 tracks at the widest x. A router on li1 and met1 tried on 2026-12-20 did not route
+       the flop (Layout generators, routing on li1); pending ``routed:block:furl_rzdfxtp_1``,
+       ``layout:met1_tracks:furl_rzdfxtp_1``
    * - fifth review, M8. The kit's own OpenLane tap grid (FP_TAPCELL_DIST 13, decap_3 endcaps) leaves no gap
        wider than 55 sites, so the 59-site flop cannot be placed in an OpenLane block
      - medium
@@ -265,7 +268,9 @@ Severity is one of three levels:
      - medium
      - devices up to the kit's one-finger widths, and the generator judged on the flop redrawn with its main
        path at dfxtp_1's widths and CLK buffered, within 55 sites
-     - pending ``review:R25``; the width study waits for the generator that routes like the kit's
+     - pending ``review:R25``; the width study is not drawn, because the compactor caps FETs at 0.42 um (n)
+       and 0.64 um (p) for its two pad rows, and the router on li1 and met1 tried on 2026-12-20 did not route
+       even the drawn circuit (Layout generators, routing on li1)
    * - review R26. 59 sites is the size of a gap, not a budget: the kit adds 1, 3 and 4 sites for dfxtp_2,
        dfxtp_4 and dfrtp_1, so with furl_rzdfxtp_1 at the limit no variant fits
      - medium
@@ -289,7 +294,8 @@ Severity is one of three levels:
        strap over each pin in turn, and the access points reported per cell and orientation
      - tests/test_routed_block.py, the fixed placement and the access-point run, in which OpenROAD gave every
        pin the same access points at all 17 offsets; furl_clkdel_1 and furl_errcmb4_1 route clean, and
-       furl_rzdfxtp_1 stops at DRT-0073 in every orientation. No pin of any Furl cell, nor of the kit's
+       furl_rzdfxtp_1 stops at DRT-0073 on CLK, D and RESTORE in every orientation. The strap goes over the
+       largest piece of a pin whose port has several. No pin of any Furl cell, nor of the kit's
        dfxtp_1, has two access points 0.46 um apart in x; pending ``routed:fixed:furl_rzdfxtp_1``,
        ``routed:access:furl_rzdfxtp_1``, ``routed:access:furl_clkdel_1``, ``routed:access:furl_errcmb4_1``
    * - review R29. signoff extracts capacitance only, while the Razor flop's clock and main_q runs on li1 and

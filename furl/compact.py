@@ -487,6 +487,17 @@ class CompactCell:
         return 0.0
 
     # PINS
+    def li1_all(self, net, gate):
+        """Every li1 box of NET on a gate's pad (gate true) or on a contact column, left to right."""
+        out = []
+        for i, col in enumerate(self.columns):
+            if col.is_gate != gate:
+                continue
+            for layer, x0, x1, y0, y1, n in self._shapes(i, self.offsets):
+                if layer == "li1" and n == net:
+                    out.append((R.snap(col.x + x0), R.snap(y0), R.snap(col.x + x1), R.snap(y1)))
+        return out
+
     def li1(self, net, gate):
         """NET's leftmost li1 on a gate's pad (gate true) or on a contact column, for a pin or label."""
         for i, col in enumerate(self.columns):
@@ -507,3 +518,15 @@ def _band(row, w):
     if row == "n":
         return T.NDIFF_Y[0], R.snap(T.NDIFF_Y[0] + w)
     return R.snap(T.PDIFF_Y[1] - w), T.PDIFF_Y[1]
+
+
+def least_pitch(a, b):
+    """Centre to centre of two neighbouring columns by the rules of their gates and contacts alone."""
+    def length(col):
+        return max(g.l for g in (col.n, col.p) if isinstance(g, G))
+    if a.is_gate and b.is_gate:
+        shared_row = any(isinstance(getattr(a, r), G) and isinstance(getattr(b, r), G) for r in ("n", "p"))
+        return (length(a) + length(b)) / 2 + R.POLY_SPACE if shared_row else 0.0
+    if a.is_gate or b.is_gate:
+        return length(a if a.is_gate else b) / 2 + R.LICON_SPACE_SC_GATE + R.LICON / 2
+    return BREAK

@@ -189,10 +189,41 @@ def test_the_drawn_choices_belong_to_the_drawn_order(tmp_path):
         furl_rzdfxtp_1.build(path=str(other))
 
 
+@pytest.mark.parametrize("change", ["a width", "a net", "no columns"])
+def test_choices_saved_for_other_columns_are_refused_in_the_same_order(tmp_path, change):
+    # a change that keeps the chains' names and order keeps the wires, so the order alone would replay stale pads
+    with open(furl_rzdfxtp_1.CHOICES) as f:
+        saved = json.load(f)
+    if change == "a width":
+        gate = next(col for col in saved["columns"] if isinstance(col[0], list))
+        gate[0][1] = 0.5
+    elif change == "a net":
+        contact = next(col for col in saved["columns"] if col[0] == "master")
+        contact[0] = "master_n"
+    else:
+        del saved["columns"]
+    other = tmp_path / "choices.json"
+    other.write_text(json.dumps(saved))
+    with pytest.raises(pcells.RuleError, match="other columns"):
+        furl_rzdfxtp_1.build(path=str(other))
+
+
+@pytest.mark.parametrize("spans", [{"a": (0, 1), "b": (1, 2), "c": (4, 4)}, {"a": (4, 4), "b": (2, 3), "c": (3, 4)}])
+def test_the_tracks_in_use_are_counted_at_the_busiest_x(spans):
+    # two wires meet at one x, the third is alone, with the busy x first or last
+    from types import SimpleNamespace
+    c = SimpleNamespace(columns=[None] * 5, track={"a": 0, "b": 3, "c": 5}, span=spans)
+    assert width.tracks_in_use(c) == 2
+    c.track["c"] = 3
+    assert width.tracks_in_use(c) == 2
+    c.span = {"a": (0, 4)}
+    assert width.tracks_in_use(SimpleNamespace(columns=[None] * 5, track={"a": 0}, span=c.span)) == 1
+
+
 def test_the_least_pitch_of_two_columns_follows_their_rules():
     gate, contact = compact.Column(*both("A")), compact.Column("Y", "Y")
     n_gate, p_gate = compact.Column(G("A", 0.42), PASS), compact.Column(PASS, G("B", 0.42))
-    assert width.least_pitch(gate, contact) == pytest.approx(0.21)
-    assert width.least_pitch(contact, compact.Column("Z", "Z")) == pytest.approx(0.52)
-    assert width.least_pitch(gate, compact.Column(*both("B", l=0.3))) == pytest.approx(0.435)
-    assert width.least_pitch(n_gate, p_gate) == 0.0
+    assert compact.least_pitch(gate, contact) == pytest.approx(0.21)
+    assert compact.least_pitch(contact, compact.Column("Z", "Z")) == pytest.approx(0.52)
+    assert compact.least_pitch(gate, compact.Column(*both("B", l=0.3))) == pytest.approx(0.435)
+    assert compact.least_pitch(n_gate, p_gate) == 0.0

@@ -58,7 +58,7 @@ def test_covered_by_names_only_rows_that_are_pending():
     _, *rows = read_table(TABLE)
     keys = pending_keys(PENDING)
     for row in rows:
-        kinds = "review|case2|bench|check|fault|block|cell|view|routed|taps"
+        kinds = "review|case2|bench|check|fault|block|cell|view|routed|taps|layout"
         for key in re.findall(rf"\b((?:{kinds}):[\w.]+(?::[\w.]+)*)", row[3]):
             assert key in keys, f"{row[0][:20]}: {key} is not a row of signoff/pending"
 

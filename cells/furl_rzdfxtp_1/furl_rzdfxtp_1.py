@@ -108,7 +108,7 @@ def form_of(name):
 
 
 # order, mirroring, split pairs and forms of the chains, from the anneal, rank and single moves of order.py
-# beside this (README, where the width went)
+# beside this (Layout generators, where the width went)
 ORDER = [("error_rail", True, False), ("detect_gate", True, True), ("detect_hi_inv", True, False),
          ("inv_n", False, True), ("inv_n_finger", False, True), ("inv_p_finger", False, True),
          ("inv_p", False, True), ("shadow_nx_inv", False, False), ("compare_vgnd", False, True),
@@ -136,12 +136,25 @@ def columns(order=ORDER):
     return out
 
 
+def plain(chain_columns):
+    """CHAIN_COLUMNS as JSON keeps them: a gate as [signal, width, length], a net or PASS as itself."""
+    return [[[g.signal, g.w, g.l] if isinstance(g, G) else g for g in col] for col in chain_columns]
+
+
 def choices(order=ORDER, path=CHOICES):
-    """The met1 tracks and pads that `order.py solve` chose for ORDER and wrote to PATH."""
+    """The met1 tracks and pads that `order.py solve` chose for ORDER and wrote to PATH. Tracks and pads
+    belong to the columns they were chosen for, so saved choices whose columns differ from ORDER's in any
+    place are refused, not only those of another order."""
     with open(path) as f:
         saved = json.load(f)
     if [list(item) for item in saved["order"]] != [list(item) for item in order]:
         raise pcells.RuleError(f"{path} holds the choices of another order: run order.py solve")
+    drawn = plain(columns(order))
+    if saved.get("columns") != drawn:
+        changed = next((i for i, (a, b) in enumerate(zip(saved.get("columns") or [], drawn)) if a != b),
+                       min(len(saved.get("columns") or []), len(drawn)))
+        raise pcells.RuleError(f"{path} holds choices for other columns (column {changed} differs): "
+                               "run order.py solve")
     return saved["tracks"], {(i, key): value for i, key, value in saved["pads"]}
 
 
@@ -155,9 +168,11 @@ def build(order=ORDER, path=CHOICES):
 
     # PINS
     for net in ("CLK", "CLK_DEL", "D", "RESTORE"):
-        rc.pin(net, cell.li1(net, gate=True))
+        for box in cell.li1_all(net, gate=True):
+            rc.pin(net, box)
     for net in ("Q", "ERROR_L"):
-        rc.pin(net, cell.li1(net, gate=False))
+        for box in cell.li1_all(net, gate=False):
+            rc.pin(net, box)
 
     # probed inner nodes: main output, shadow, the detector's two inverters and its output
     for net in ("main_q", "shadow", "detect_lo", "detect_hi"):

@@ -17,7 +17,6 @@ from concurrent.futures import ProcessPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import furl_rzdfxtp_1 as cell
-import width
 from furl import compact, solve, template as T
 
 ROUTE_STEPS = 3000          # track assignments that the compactor's router tries for one order
@@ -38,7 +37,7 @@ def estimate(order, wire_cost=0.005):
     that a wire spans, and more where more wires cross a column than there are tracks."""
     c = compact.CompactCell(T.RowCell("trial", 1, pad_rows=2), cell.columns(order))
     cols = c.columns
-    pitch = sum(width.least_pitch(a, b) for a, b in zip(cols, cols[1:]))
+    pitch = sum(compact.least_pitch(a, b) for a, b in zip(cols, cols[1:]))
     spans = {}
     for t in c._terminals():
         spans.setdefault(t.net, set()).add(t.column)
@@ -148,6 +147,7 @@ def solve_drawn(path=cell.CHOICES):
     pads = sorted([i, key, value] for (i, key), value in pads.items())
     lines = [f'"generated_by": "cells/furl_rzdfxtp_1/order.py solve; do not edit"', f'"width_um": {right}',
              '"order": [\n' + ",\n".join(json.dumps(list(item)) for item in cell.ORDER) + "]",
+             '"columns": [\n' + ",\n".join(json.dumps(col) for col in cell.plain(cell.columns())) + "]",
              '"tracks": ' + json.dumps(dict(sorted(tracks.items()))),
              '"pads": [\n' + ",\n".join(json.dumps(item) for item in pads) + "]"]
     with open(path, "w") as f:

@@ -6,7 +6,8 @@ from unittest import mock
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import furl_rzdfxtp_1 as cell
-from furl import compact, rules as R, template as T
+import order
+from furl import compact, template as T
 
 # (what is left out, patches of the compactor that leave it out); each is a bound, not a drawable cell
 RELAXED = [
@@ -29,30 +30,26 @@ def placed():
 def bound(workers):
     """The drawn order's width with its tracks and pads chosen again by CP-SAT, as order.py solve does, under
     the compactor's rules as patched at the time of the call."""
-    import order
     return order.placed_width(cell.ORDER, order.SOLVE_CONFLICTS, workers)[0]
 
 
-def least_pitch(a, b):
-    """Centre to centre of two neighbouring columns by the rules of their gates and contacts alone."""
-    def length(col):
-        return max(g.l for g in (col.n, col.p) if isinstance(g, compact.G))
-    if a.is_gate and b.is_gate:
-        shared_row = any(isinstance(getattr(a, r), compact.G) and isinstance(getattr(b, r), compact.G)
-                         for r in ("n", "p"))
-        return (length(a) + length(b)) / 2 + R.POLY_SPACE if shared_row else 0.0
-    if a.is_gate or b.is_gate:
-        return length(a if a.is_gate else b) / 2 + R.LICON_SPACE_SC_GATE + R.LICON / 2
-    return compact.BREAK
+def tracks_in_use(c):
+    """The most met1 tracks that the wires of C, a routed and placed compact cell, take at one x."""
+    return max(len({c.track[net] for net, (a, b) in c.span.items() if a <= i <= b})
+               for i in range(len(c.columns)))
 
 
 def main(workers):
     c = placed()
     cols = c.columns
-    pitch = [least_pitch(a, b) for a, b in zip(cols, cols[1:])]
+    pitch = [compact.least_pitch(a, b) for a, b in zip(cols, cols[1:])]
     breaks = sum(1 for a, b in zip(cols, cols[1:]) if not a.is_gate and not b.is_gate)
     rows = {"columns": len(cols), "gate_columns": sum(col.is_gate for col in cols), "diffusion_breaks": breaks,
-            "least_pitch_sum_um": round(sum(pitch), 3), "drawn_um": c.right, "sites": c.sites()}
+            "least_pitch_sum_um": round(sum(pitch), 3), "drawn_um": c.right, "sites": c.sites(),
+            "met1_tracks_at_widest_x": tracks_in_use(c)}
+    if workers == 0:
+        print(json.dumps(rows, indent=1))
+        return
     for name, patch in RELAXED:
         with mock.patch.multiple(compact, **patch):
             rows[f"without {name}_um"] = bound(workers)

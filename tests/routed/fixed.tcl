@@ -203,10 +203,20 @@ foreach swire [concat [[$block findNet VDD] getSWires] [[$block findNet VSS] get
 }
 set straps [lsort -integer -index 0 -unique $straps]
 set row_x0 [[[lindex $rows 0] getBBox] xMin]
+# a pin may be several pieces of li1; the strap goes over the largest
+proc pin_boxes {master pin} {
+  set boxes {}
+  foreach mpin [[$master findMTerm $pin] getMPins] {
+    foreach box [$mpin getGeometry] {
+      lappend boxes [list [$box xMin] [$box xMax] [expr {([$box xMax] - [$box xMin]) * ([$box yMax] - [$box yMin])}]]
+    }
+  }
+  return [lsort -integer -decreasing -index 2 $boxes]
+}
 set row_index $first_strap_row
 foreach pin $strap_pins {
-  set box [[$master findMTerm $pin] getBBox]
-  set pin_x [expr {([$box xMin] + [$box xMax]) / 2}]
+  lassign [lindex [pin_boxes $master $pin] 0] box_x0 box_x1
+  set pin_x [expr {($box_x0 + $box_x1) / 2}]
   set placed 0
   foreach strap $straps {
     set strap_x [expr {([lindex $strap 0] + [lindex $strap 1]) / 2}]
@@ -227,11 +237,14 @@ check_placement
 # ROUTING
 set report [open routed.rpt w]
 foreach pin $strap_pins {
-  set box [[[$block findInst strap_$pin] findITerm $pin] getBBox]
+  set x0 [lindex [[$block findInst strap_$pin] getLocation] 0]
   set covered 0
-  foreach strap $straps {
-    if {[lindex $strap 0] <= [$box xMin] && [$box xMax] <= [lindex $strap 1]} {
-      set covered 1
+  foreach box [pin_boxes $master $pin] {
+    lassign $box box_x0 box_x1
+    foreach strap $straps {
+      if {[lindex $strap 0] <= $x0 + $box_x0 && $x0 + $box_x1 <= [lindex $strap 1]} {
+        set covered 1
+      }
     }
   }
   puts $report "strap $pin [expr {$covered ? "over" : "beside"}]"

@@ -1,0 +1,207 @@
+Layout generators
+=================
+
+Each cell has a folder ``cells/NAME/`` with the hand-written schematic ``NAME.cdl``, the layout generator
+``NAME.py`` and the Verilog model ``NAME.v``.
+
+Generators are short Python on klayout.db over Furl's PCells in ``furl/pcells.py`` (fingered FET rows with
+contacted diffusion, poly contacts, li1 and poly straps, rail stubs) and the row template in
+``furl/template.py``. The template draws the outline on whole unithd sites, 0.48 um met1 rails on li1 with an
+mcon a site, and the nwell, nsdm, psdm, hvtp and npc edges at the heights of the kit's hd cells, so that a Furl
+cell abuts any hd cell in every flip.
+
+Rule values live in ``furl/rules.py``, each named after the kit's rule, and a PCell refuses a size that breaks
+one. Layer names are the kit's (``furl/layers.py``).
+
+The compactor
+-------------
+
+furl_rzdfxtp_1 is too large for hand-placed PCells, so its generator lists chains of columns for
+``furl/compact.py``. A chain is a run of columns that share diffusion, such as an inverter, a clocked inverter
+or one finger of a wide device, and the chains are laid side by side. A column is a gate (shared by the two
+rows or on one row only) or a contact column, and VGND and VPWR contacts join the rails. A shared gate may
+have two lengths, its poly stepping at its pad, as in the detector's two inverters, whose long device is on
+one row. A row may also be empty in a column, so that one row's diffusion ends while the other's goes on.
+
+Two contact columns that meet are drawn as one where each row has one net or none, so chains that end and
+begin on the same nets share a contact, and an n diffusion that ends may share its contact column with a p
+diffusion that begins. Poly contacts sit in two rows between the diffusions (the template's ``pad_rows=2``
+raises its psdm edge and widens its npc band for them). An n-only and a p-only gate may share an x, and either
+may take its pad in the other's row, its poly then crossing the channel. Every net between columns gets one of
+six met1 tracks 0.34 um apart, and each contact strap or pad reaches its track in li1.
+
+Tracks and pads
+---------------
+
+The tracks, the pad rows and the pads' offsets from their gates (up to 0.2 um, in 0.025 um steps) are chosen
+together by CP-SAT of OR-Tools (``furl/solve.py``). Its model holds the compactor's own shapes and spacing rules
+between columns, and it minimises the width. At the sites found, a second solve keeps main_q and slave_n
+short, the two nets between the slave's gate and Q, because CLK to Q grows with their capacitance.
+
+``cells/furl_rzdfxtp_1/order.py solve`` runs it for the drawn order, on one worker with a fixed seed and a count
+of conflicts, and writes ``choices.json`` beside the generator. The generator replays those choices through the
+compactor, which places each column as far left as its neighbours' shapes let it, so a build runs no solver.
+``choices.json`` also keeps the columns that it was solved for, and a build refuses a file whose order or
+columns differ from the generator's in any place, since a change that keeps the chains' names and order (a
+device's width, a net) keeps the wires and would replay stale pads.
+
+Columns keep licon.11a, the kit's 0.05 um from a diffusion contact to a gate inside areaid.standardc, where
+every Furl device is. The PCells of the two other cells keep licon.11's 0.055 um.
+
+The order search
+----------------
+
+The order of the chains, the mirroring of each, the order of the n and the p gate of each split pair, and the
+form of three chains that may end on a rail or on their output, come from ``order.py``:
+
+- ``order.py anneal`` anneals on a quick estimate (each column at its least pitch, a cost for each column that
+  a wire spans, and more where more wires cross than there are tracks).
+- ``order.py rank`` places each of a list of orders by CP-SAT.
+- ``order.py moves`` does so for every single move of an order (a chain mirrored, its split pairs swapped, its
+  other form, or two neighbours swapped).
+
+Where the width went
+--------------------
+
+The 63-site layout drew 96 columns with one met1 track for each net chosen first by a search and the pads
+placed after, column by column, by a beam search. The table gives each change since, with the width it
+measured. A width from CP-SAT is that of the last column plus its diffusion and the side keep-out. All runs
+were on 2026-12-20, on this machine. The rows from the second to the eighth were measured with short scripts
+over ``furl/solve.py`` and the compactor that were not kept; ``order.py rank`` and ``order.py moves`` place an
+order the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 10 8 46
+
+   * - change
+     - width um
+     - sites
+     - how it was measured
+   * - the 63-site layout
+     - 28.855
+     - 63
+     - its generator at commit 402bec9
+   * - the same order, tracks and pads chosen by CP-SAT
+     - 28.805
+     - 63
+     - ``furl/solve.py`` on that order with 8 workers, proven optimal, pads in the rows of that layout and
+       offsets of 0, 0.125 and 0.2 um
+   * - another order: the narrowest of 32 anneals
+     - 27.69
+     - 61
+     - anneals of seeds 0 to 15 at wire costs of 0.003 and 0.006 um, 20,000 steps each, ranked by CP-SAT at
+       3,000 conflicts a run, the narrowest placed again with 8 workers
+   * - the detector's inverters as shared gates of two lengths
+     - 27.44
+     - 60
+     - CP-SAT on that order with 8 workers, proven optimal
+   * - pads in either row, offsets in 0.025 um steps
+     - 27.305
+     - 60
+     - CP-SAT with 8 workers
+   * - four single moves: select_in's split pair swapped, compare and error in their other forms, master_fb's
+       pair swapped
+     - 27.2
+     - 60
+     - ``order.py moves`` on that order (83 moves at 20,000 conflicts each), then the improving moves together
+   * - licon.11a in place of licon.11
+     - 27.08
+     - 59
+     - CP-SAT with 8 workers
+   * - a track between the n and the p wire of one contact column
+     - 27.22
+     - 60
+     - CP-SAT with 8 workers; signoff's DRC had found ct.2 and m1.2 broken where such wires took tracks side
+       by side in one column
+   * - detect_gate mirrored
+     - 26.83
+     - 59
+     - ``order.py moves`` on that order (83 moves at 20,000 conflicts each)
+   * - main_q and slave_n kept short within 59 sites
+     - 27.12
+     - 59
+     - ``order.py solve``, as the generator draws it
+
+No device was made narrower for the width. n FETs stay at 0.42 um and p FETs at 0.64 um or less to leave room
+for the two pad rows. On the extracted netlists, measured as the wiring capacitance that Magic puts on each
+net, main_q carries 4.56 fF and slave_n 3.13 fF, where the 63-site layout had 4.97 and 3.25 fF.
+
+``cells/furl_rzdfxtp_1/width.py`` prints where the width of the drawn layout goes (``width.py 6``, run on
+2026-12-20). Its 91 columns (50 of them gates, and 6 diffusion breaks of 0.52 um) would need 20.76 um if each
+stood at the least pitch that its gate and contact rules allow, and the drawn columns span 27.12 um. The rest
+is spacing between shapes in the channel between the diffusions. Solved again by CP-SAT with one rule left out
+between columns, the same order would take 24.16 um without li.3, 25.015 um without poly.2 and 26.24 um
+without m1.2 and ct.2. These are bounds from the model with a rule left out, not drawable cells.
+
+``width.py 0`` prints the same figures of the drawn layout without the three solves, and the most met1 tracks
+that its wires take at one x: 6 of the 6 (run on 2026-12-20), where the Furl architecture, section 4, allows
+two.
+
+li1 still holds the most. Each pad needs 0.34 um of li1 to a strap or pad beside it in its row, and the straps
+of the contact columns that join n and p diffusion cross both pad rows. The 48 sites that the Furl
+architecture aims at would take a layout that routes most nets in li1 across the channel, as the kit's
+flip-flops do, which this compactor does not.
+
+Routing on li1
+--------------
+
+The Furl architecture, section 4, asks for a generator that routes as the kit's cells do: nets on li1 and poly
+in both directions, met1 at most two tracks, and every pin reachable by OpenROAD's router. On 2026-12-20 we
+tried it on furl_rzdfxtp_1's drawn order with a router by negotiated congestion on li1 and met1. It does not
+draw the flop yet, so its code stays off main, on the branch ``li1-router`` (commit 65a3a7b), with the scripts
+that made the figures below.
+
+The router works on a board of the columns placed bare, with their gate and contact rules and room for one
+poly contact each, stretched by a factor. Each gate's poly contact takes one of three rows in the channel
+(0.93, 1.23 and 1.525 um for the drawn widths), li1 runs along seven rows and met1 along the six tracks, and
+each input and output pin is a li1 bar over two of the platform's li1 tracks with met1 kept clear around it.
+The routed columns are then compacted. No stretch routed within 150 rounds (``li1.py STRETCH 150``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - stretch of the bare placement
+     - pieces of wire still sharing room
+     - width after compaction, um
+     - sites
+   * - 1.0
+     - 363
+     - 29.935
+     - 66
+   * - 1.5
+     - 256
+     - 30.93
+     - 68
+   * - 2.0
+     - 112
+     - 32.375
+     - 71
+
+A wider board does not help much because the shortage is across the row, not along it. With the poly contacts
+of 0.42 um n FETs and 0.64 um p FETs in the channel, their li1 leaves room for one more li1 row between the p
+contacts and the highest pad row, and none between the pad rows. The drawn order has up to six nets crossing
+one x, so most nets need met1 whatever the width.
+
+The same branch also asks CP-SAT, on the compactor, to keep met1 clear over one pad of each input pin, so that
+OpenROAD's via can land on it (``pins.py drawn PINS 1``: the track over the pad free within one column either
+side, and no wire landing on the tracks beside it there). D alone still fits 27.13 um (59 sites). RESTORE
+alone finds no choice, because all six tracks cross its only pad in select_in, and so neither do the four
+inputs together. Moved to each of the other places in the order, mirrored or not and with its split pairs
+swapped or not (108 orders, ``pins.py move RESTORE 1 select_in 8``), select_in keeps RESTORE's pad clear in 5
+orders, the narrowest at 28.03 um (61 sites), past the platform's 59-site gap.
+
+LEF abstracts
+-------------
+
+``furl/lef.py`` writes each LEF abstract from the layout's labels and the schematic's pin directions. A pin's
+port is every li1 shape that carries one of its labels, and furl_rzdfxtp_1 labels each pad and contact strap
+of an input or output, so a pin whose pieces join only through met1 offers the router all of them. As in the
+kit's LEF, an input's ANTENNAGATEAREA counts every gate on the pin's net and an output's ANTENNADIFFAREA every
+source and drain on it, traced through poly, li1, mcon and met1 with KLayout's LayoutToNetlist. A test holds
+each figure to the gate or diffusion area on the same net in the extracted netlist.
+
+For CLK of furl_rzdfxtp_1 the schematic has six gates of 0.15 um length on the net: the clk_n inverter's nfet
+(0.42 um) and pfet (0.64 um), the master's input pfet, the master's feedback nfet, the slave's
+transmission-gate nfet and the slave's feedback pfet (0.42 um each). That is 2.74 um x 0.15 um = 0.411 um2,
+the figure in the LEF.

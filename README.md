@@ -12,7 +12,7 @@ and 2.1). The plan is the Furl architecture, and its known faults are in the Des
 Three cells are drawn today, and all three pass every drawn check and meet their area goals. No Furl cell may be
 wider than 55 sites, the widest gap between taps that the kit's own OpenLane set-up leaves (see In a block).
 furl_clkdel_1 and furl_errcmb4_1 place on both tap grids and route clean in a block. The Razor flip-flop
-furl_rzdfxtp_1 is 59 sites wide and OpenROAD's router cannot reach four of its pins, so it is not yet usable in a
+furl_rzdfxtp_1 is 59 sites wide and OpenROAD's router cannot reach three of its pins, so it is not yet usable in a
 block. The other Razor flip-flops, the synchronisers, Liberty and the blocks are still to come, and
 `signoff/pending` lists them.
 
@@ -22,7 +22,7 @@ block. The other Razor flip-flops, the synchronisers, Liberty and the blocks are
 |---|---|---|---|---|---|
 | furl_clkdel_1 | 0.1 | CLK_DEL = !CLK, the Razor flops' local delayed clock | 3 | 3.75 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass |
 | furl_errcmb4_1 | 0.1 | ERROR_L = E0_L & E1_L & E2_L & E3_L (active-low OR of errors) | 7 | 8.76 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass |
-| furl_rzdfxtp_1 | 0.1 | Razor flip-flop, drive 1 | 59 | 73.82 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass; places on the platform's tap grid only, and the router reaches Q and ERROR_L only |
+| furl_rzdfxtp_1 | 0.1 | Razor flip-flop, drive 1 | 59 | 73.82 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass; places on the platform's tap grid only, and the router reaches CLK_DEL, Q and ERROR_L only |
 | furl_rzdfxtp_2 | 0.1 | Razor flip-flop, drive 2 | | | not built |
 | furl_sync2_1 | 0.1 | two-stage synchroniser | | | not built |
 | furl_rzdfrtp_1 | 0.2 | Razor flip-flop with asynchronous reset | | | not built |
@@ -75,6 +75,38 @@ only. At ss_100C_1v60, sf_025C_1v80 and fs_025C_1v80 detect rises after main_q h
 Furl draws no nfet narrower than 0.42 um. The kit's rules allow 0.36 um under areaid.standardc, but the kit's
 ngspice models have no sky130_fd_pr__nfet_01v8 bin under 0.42 um ("could not find a valid modelname"), so
 Furl's PCells refuse a narrower FET.
+
+## Using Furl in a design
+
+Each drawn cell has three views today:
+
+| view | where | made by |
+|---|---|---|
+| LEF abstract | `lef/NAME.lef` | committed, and rebuilt by `make` into build/lef/ |
+| GDS | `build/gds/NAME.gds` | `make`, not committed |
+| Verilog model | `cells/NAME/NAME.v` | hand-written, logic only, supplies under `USE_POWER_PINS` |
+
+There is no Liberty yet (`view:liberty` on `signoff/pending`), so a design that uses Furl cells cannot be
+timed yet. Until then a synthesis script can read the models as black boxes and keep the cells instantiated by
+name, as the routed block's does (`tests/routed/synth.tcl`).
+
+Every cell must fit between the tap cells of the design's rows, within the 55-site limit of In a block.
+furl_clkdel_1 (3 sites) and furl_errcmb4_1 (7 sites) place on both tap grids and route clean. furl_rzdfxtp_1
+(59 sites) places on the platform's grid of OpenROAD-flow-scripts only, and the router cannot reach CLK, D
+and RESTORE, so it cannot be used in a design yet.
+
+In OpenROAD-flow-scripts a design's `config.mk` adds extra views with `ADDITIONAL_LEFS` and `ADDITIONAL_GDS`,
+and will add Liberty with `ADDITIONAL_LIBS` once it exists. After `make` in the Furl checkout:
+
+    export FURL = /path/to/furl
+    export ADDITIONAL_LEFS = $(FURL)/lef/furl_clkdel_1.lef $(FURL)/lef/furl_errcmb4_1.lef
+    export ADDITIONAL_GDS = $(FURL)/build/gds/furl_clkdel_1.gds $(FURL)/build/gds/furl_errcmb4_1.gds
+
+Furl's own tests run OpenROAD with their own scripts on the sky130hd platform, not through a design's
+`config.mk`, so no test runs this fragment.
+
+OpenLane takes extra LEF and GDS files in its design configuration. A cell must also fit the tap grid of the
+kit's own OpenLane set-up, whose 55-site gaps set the limit above.
 
 ## In a block
 
@@ -130,10 +162,11 @@ an OpenROAD error, a crash or a time-out fails the test.
 |---|---|---|
 | furl_clkdel_1 | no violation | no violation |
 | furl_errcmb4_1 | no violation | no violation |
-| furl_rzdfxtp_1 | DRT-0073 on CLK, CLK_DEL, D and RESTORE | DRT-0073 on CLK, CLK_DEL, D and RESTORE in every orientation |
+| furl_rzdfxtp_1 | DRT-0073 on CLK, D and RESTORE | DRT-0073 on CLK, D and RESTORE in every orientation |
 
-The flop's four input pins lie under the compactor's met1 tracks. With them unconnected, both runs route the
-rest with no violation, Q and ERROR_L included. The flop's results stand on `signoff/pending` as listed misses
+Every pad of CLK, D and RESTORE lies under the compactor's met1 tracks. CLK_DEL is reached at one of its four
+pads, since each pad of a pin is part of its port. With the three unconnected, both runs route the rest with no
+violation, CLK_DEL, Q and ERROR_L included. The flop's results stand on `signoff/pending` as listed misses
 (`routed:block:furl_rzdfxtp_1`, `routed:fixed:furl_rzdfxtp_1`).
 
 ### Access points
@@ -147,7 +180,7 @@ asks for at least two on every pin, at least 0.46 um apart in x. OpenROAD gave e
 |---|---|
 | furl_clkdel_1 | CLK 5 over 0.14 um, CLK_DEL 6 at one x |
 | furl_errcmb4_1 | E0_L 4 at one x, E1_L 6 over 0.07 um, E2_L 6 over 0.05 um, E3_L 8 over 0.03 um, ERROR_L 6 at one x |
-| furl_rzdfxtp_1 | none on CLK, CLK_DEL, D and RESTORE, ERROR_L 3 over 0.03 um, Q 4 over 0.035 um |
+| furl_rzdfxtp_1 | none on CLK, D and RESTORE, CLK_DEL 2 over 0.045 um, ERROR_L 3 over 0.03 um, Q 4 over 0.035 um |
 | sky130_fd_sc_hd__dfxtp_1 (kit) | CLK 7 over 0.18 um, D 5 over 0.11 um, Q 3 at one x |
 
 No Furl pin meets the 0.46 um spread, and neither does any pin of the kit's own flop, whose pins are, like
@@ -266,7 +299,8 @@ the routed block, the area goals of the cells not drawn yet) is on `signoff/pend
 `signoff/pending` is the one list of what is not met or not built yet. Keys of the form furl:CHECK:ITEM are
 signoff's own items. Every other key names a part of the specification that is not built or not covered yet,
 by its kind (cell, view, check, bench, fault, block, review finding or second review case), or names a listed
-miss of the routed block (routed:PART:CELL) or of a tap grid (taps:GRID:CELL). A row whose cause
+miss of the routed block (routed:PART:CELL) or of a tap grid (taps:GRID:CELL), or a layout target of the Furl
+architecture, section 4, not met yet (layout:TARGET:CELL). A row whose cause
 is signoff itself has a reason that starts with 'tool:' and names the check of ours that stands in. A row under
 which nothing fails is removed.
 
@@ -275,93 +309,9 @@ its fix and the test or run that covers it, or the pending row that says it is n
 
 ## Layout
 
-Each cell has a folder `cells/NAME/` with the hand-written schematic `NAME.cdl`, the layout generator `NAME.py`
-and the Verilog model `NAME.v`.
-
-Generators are short Python on klayout.db over Furl's PCells in `furl/pcells.py` (fingered FET rows with
-contacted diffusion, poly contacts, li1 and poly straps, rail stubs) and the row template in
-`furl/template.py`. The template draws the outline on whole unithd sites, 0.48 um met1 rails on li1 with an mcon
-a site, and the nwell, nsdm, psdm, hvtp and npc edges at the heights of the kit's hd cells, so that a Furl cell
-abuts any hd cell in every flip.
-
-furl_rzdfxtp_1 is too large for hand-placed PCells, so its generator lists chains of columns for
-`furl/compact.py`. A chain is a run of columns that share diffusion, such as an inverter, a clocked inverter
-or one finger of a wide device, and the chains are laid side by side. A column is a gate (shared by the two
-rows or on one row only) or a contact column, and VGND and VPWR contacts join the rails. A shared gate may
-have two lengths, its poly stepping at its pad, as in the detector's two inverters, whose long device is on
-one row. A row may also be empty in a column, so that one row's diffusion ends while the other's goes on. Two
-contact columns that meet are drawn as one where each row has one net or none, so chains that end and begin on
-the same nets share a contact, and an n diffusion that ends may share its contact column with a p diffusion
-that begins. Poly contacts sit in two rows between the diffusions (the template's `pad_rows=2` raises its psdm
-edge and widens its npc band for them). An n-only and a p-only gate may share an x, and either may take its
-pad in the other's row, its poly then crossing the channel. Every net between columns gets one of six met1
-tracks 0.34 um apart, and each contact strap or pad reaches its track in li1.
-
-The tracks, the pad rows and the pads' offsets from their gates (up to 0.2 um, in 0.025 um steps) are chosen
-together by CP-SAT of OR-Tools (`furl/solve.py`). Its model holds the compactor's own shapes and spacing rules
-between columns, and it minimises the width. At the sites found, a second solve keeps main_q and slave_n
-short, the two nets between the slave's gate and Q, because CLK to Q grows with their capacitance.
-`cells/furl_rzdfxtp_1/order.py solve` runs it for the drawn order, on one worker with a fixed seed and a count
-of conflicts, and writes `choices.json` beside the generator. The generator replays those choices through the
-compactor, which places each column as far left as its neighbours' shapes let it, so a build runs no solver. A
-choices file written for another order fails the build. Columns keep licon.11a, the kit's 0.05 um from a
-diffusion contact to a gate inside areaid.standardc, where every Furl device is. The PCells of the two other
-cells keep licon.11's 0.055 um.
-
-The order of the chains, the mirroring of each, the order of the n and the p gate of each split pair, and the
-form of three chains that may end on a rail or on their output, come from `order.py`. `order.py anneal` anneals
-on a quick estimate (each column at its least pitch, a cost for each column that a wire spans, and more where
-more wires cross than there are tracks). `order.py rank` places each of a list of orders by CP-SAT, and
-`order.py moves` does so for every single move of an order (a chain mirrored, its split pairs swapped, its
-other form, or two neighbours swapped).
-
-### Where the width went
-
-The 63-site layout drew 96 columns with one met1 track for each net chosen first by a search and the pads
-placed after, column by column, by a beam search. The table gives each change since, with the width it
-measured. A width from CP-SAT is that of the last column plus its diffusion and the side keep-out. All runs
-were on 2026-12-20, on this machine. The rows from the second to the eighth were measured with short scripts
-over `furl/solve.py` and the compactor that were not kept; `order.py rank` and `order.py moves` place an order
-the same way.
-
-| change | width um | sites | how it was measured |
-|---|---|---|---|
-| the 63-site layout | 28.855 | 63 | its generator at commit 402bec9 |
-| the same order, tracks and pads chosen by CP-SAT | 28.805 | 63 | furl/solve.py on that order with 8 workers, proven optimal, pads in the rows of that layout and offsets of 0, 0.125 and 0.2 um |
-| another order: the narrowest of 32 anneals | 27.69 | 61 | anneals of seeds 0 to 15 at wire costs of 0.003 and 0.006 um, 20,000 steps each, ranked by CP-SAT at 3,000 conflicts a run, the narrowest placed again with 8 workers |
-| the detector's inverters as shared gates of two lengths | 27.44 | 60 | CP-SAT on that order with 8 workers, proven optimal |
-| pads in either row, offsets in 0.025 um steps | 27.305 | 60 | CP-SAT with 8 workers |
-| four single moves: select_in's split pair swapped, compare and error in their other forms, master_fb's pair swapped | 27.2 | 60 | `order.py moves` on that order (83 moves at 20,000 conflicts each), then the improving moves together |
-| licon.11a in place of licon.11 | 27.08 | 59 | CP-SAT with 8 workers |
-| a track between the n and the p wire of one contact column | 27.22 | 60 | CP-SAT with 8 workers; signoff's DRC had found ct.2 and m1.2 broken where such wires took tracks side by side in one column |
-| detect_gate mirrored | 26.83 | 59 | `order.py moves` on that order (83 moves at 20,000 conflicts each) |
-| main_q and slave_n kept short within 59 sites | 27.12 | 59 | `order.py solve`, as the generator draws it |
-
-No device was made narrower for the width. n FETs stay at 0.42 um and p FETs at 0.64 um or less to leave room
-for the two pad rows. On the extracted netlists, measured as the wiring capacitance that Magic puts on each
-net, main_q carries 4.56 fF and slave_n 3.13 fF, where the 63-site layout had 4.97 and 3.25 fF.
-
-`cells/furl_rzdfxtp_1/width.py` prints where the width of the drawn layout goes (`width.py 6`, run on
-2026-12-20). Its 91 columns (50 of them gates, and 6 diffusion breaks of 0.52 um) would need 20.76 um if each
-stood at the least pitch that its gate and contact rules allow, and the drawn columns span 27.12 um. The rest
-is spacing between shapes in the channel between the diffusions. Solved again by CP-SAT with one rule left out
-between columns, the same order would take 24.16 um without li.3, 25.015 um without poly.2 and 26.24 um
-without m1.2 and ct.2. These are bounds from the model with a rule left out, not drawable cells. li1 still
-holds the most. Each pad needs 0.34 um of li1 to a strap or pad beside it in its row, and the straps of the
-contact columns that join n and p diffusion cross both pad rows. The 48 sites that the Furl architecture aims
-at would take a layout that routes most nets in li1 across the channel, as the kit's flip-flops do, which this
-compactor does not.
-
-Rule values live in `furl/rules.py`, each named after the kit's rule, and a PCell refuses a size that breaks
-one. Layer names are the kit's (`furl/layers.py`).
-
-`furl/lef.py` writes each LEF abstract from the layout's labels and the schematic's pin directions. As in the
-kit's LEF, an input's ANTENNAGATEAREA counts every gate on the pin's net and an output's ANTENNADIFFAREA every
-source and drain on it, traced through poly, li1, mcon and met1 with KLayout's LayoutToNetlist. A test holds
-each figure to the gate or diffusion area on the same net in the extracted netlist. For CLK of furl_rzdfxtp_1
-the schematic has six gates of 0.15 um length on the net: the clk_n inverter's nfet (0.42 um) and pfet
-(0.64 um), the master's input pfet, the master's feedback nfet, the slave's transmission-gate nfet and the
-slave's feedback pfet (0.42 um each). That is 2.74 um x 0.15 um = 0.411 um2, the figure in the LEF.
+Each cell's folder `cells/NAME/` holds the hand-written schematic `NAME.cdl`, the layout generator `NAME.py`
+and the Verilog model `NAME.v`. How the layouts are generated, and where furl_rzdfxtp_1's width goes, is
+described in Layout generators (in doc/).
 
 ## Budget
 
