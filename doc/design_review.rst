@@ -283,9 +283,9 @@ Severity is one of three levels:
      - access points counted for the whole stack at the clock pins, and the routed block read with an SDC whose
        clocks route on met3 and above
      - the routed block reads an SDC with CLK and the generated CLK_DEL clocks and the platform's
-       fastroute.tcl, but the global router kept the clock nets on the signal layers (in the fixed placement
-       of furl_clkdel_1, 24 of 70 clock nets on met1 alone), so no run yet lands on a clock pin through via2;
-       pending ``review:R27``
+       fastroute.tcl, but the global router kept some clock nets on the signal layers (in the fixed placement
+       of furl_clkdel_1, 24 of 70 clock nets on met1 alone), and no run yet checks a landing on a clock pin
+       through via2; pending ``review:R27``
    * - review R28. OpenROAD computes pin access per orientation and per offset against the track grid, and a
        met4 strap crosses a 55-site cell at a place that moves from gap to gap, so one routed block meets few
        of the cases that can stop a user's block

@@ -187,9 +187,9 @@ The same branch also asks CP-SAT, on the compactor, to keep met1 clear over one 
 OpenROAD's via can land on it (``pins.py drawn PINS 1``: the track over the pad free within one column either
 side, and no wire landing on the tracks beside it there). D alone still fits 27.13 um (59 sites). RESTORE
 alone finds no choice, because all six tracks cross its only pad in select_in, and so neither do the four
-inputs together. Moved to each of the other places in the order, mirrored or not and with its split pairs
-swapped or not (108 orders, ``pins.py move RESTORE 1 select_in 8``), select_in keeps RESTORE's pad clear in 5
-orders, the narrowest at 28.03 um (61 sites), past the platform's 59-site gap.
+inputs together. Placed at each of the 27 places in the order (its own among them), mirrored or not and with
+its split pairs swapped or not (108 orders, ``pins.py move RESTORE 1 select_in 8``), select_in keeps RESTORE's
+pad clear in 5 orders, the narrowest at 28.03 um (61 sites), past the platform's 59-site gap.
 
 LEF abstracts
 -------------

@@ -1,6 +1,7 @@
 import json
 import os
 import sys
+from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
@@ -210,14 +211,11 @@ def test_choices_saved_for_other_columns_are_refused_in_the_same_order(tmp_path,
 
 @pytest.mark.parametrize("spans", [{"a": (0, 1), "b": (1, 2), "c": (4, 4)}, {"a": (4, 4), "b": (2, 3), "c": (3, 4)}])
 def test_the_tracks_in_use_are_counted_at_the_busiest_x(spans):
-    # two wires meet at one x, the third is alone, with the busy x first or last
-    from types import SimpleNamespace
+    # two wires meet at one x and the third is alone, the busy x first or last; two wires on one track count once
     c = SimpleNamespace(columns=[None] * 5, track={"a": 0, "b": 3, "c": 5}, span=spans)
     assert width.tracks_in_use(c) == 2
-    c.track["c"] = 3
-    assert width.tracks_in_use(c) == 2
-    c.span = {"a": (0, 4)}
-    assert width.tracks_in_use(SimpleNamespace(columns=[None] * 5, track={"a": 0}, span=c.span)) == 1
+    c.track = {"a": 3, "b": 3, "c": 3}
+    assert width.tracks_in_use(c) == 1
 
 
 def test_the_least_pitch_of_two_columns_follows_their_rules():

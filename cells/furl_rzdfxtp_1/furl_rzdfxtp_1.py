@@ -149,10 +149,9 @@ def choices(order=ORDER, path=CHOICES):
         saved = json.load(f)
     if [list(item) for item in saved["order"]] != [list(item) for item in order]:
         raise pcells.RuleError(f"{path} holds the choices of another order: run order.py solve")
-    drawn = plain(columns(order))
-    if saved.get("columns") != drawn:
-        changed = next((i for i, (a, b) in enumerate(zip(saved.get("columns") or [], drawn)) if a != b),
-                       min(len(saved.get("columns") or []), len(drawn)))
+    kept, drawn = saved.get("columns") or [], plain(columns(order))
+    if kept != drawn:
+        changed = next((i for i, (a, b) in enumerate(zip(kept, drawn)) if a != b), min(len(kept), len(drawn)))
         raise pcells.RuleError(f"{path} holds choices for other columns (column {changed} differs): "
                                "run order.py solve")
     return saved["tracks"], {(i, key): value for i, key, value in saved["pads"]}

@@ -96,9 +96,9 @@ furl_clkdel_1 (3 sites) and furl_errcmb4_1 (7 sites) place on both tap grids and
 and RESTORE, so it cannot be used in a design yet.
 
 In OpenROAD-flow-scripts a design's `config.mk` adds extra views with `ADDITIONAL_LEFS` and `ADDITIONAL_GDS`,
-and will add Liberty with `ADDITIONAL_LIBS` once it exists. After `make` in the Furl checkout:
+and will add Liberty with `ADDITIONAL_LIBS` once it exists. After `make` in the Furl checkout, with `FURL` set
+to that checkout in the environment:
 
-    export FURL = /path/to/furl
     export ADDITIONAL_LEFS = $(FURL)/lef/furl_clkdel_1.lef $(FURL)/lef/furl_errcmb4_1.lef
     export ADDITIONAL_GDS = $(FURL)/build/gds/furl_clkdel_1.gds $(FURL)/build/gds/furl_errcmb4_1.gds
 
@@ -113,7 +113,7 @@ kit's own OpenLane set-up, whose 55-site gaps set the limit above.
 A cell is worth using only when a block can place it and route to it. Two tests ask that of every committed
 abstract, with OpenROAD 26Q2 on the sky130hd platform of OpenROAD-flow-scripts. Both run in `make test`, in the
 blocks stage, which also prints each cell's result (build/routed/summary.txt). The figures in this section are
-from the blocks stage of `.ci/run` on a clean clone at commit 54005ee on 2026-12-20, and the gaps from the
+from the blocks stage of `.ci/run` on a clean clone at commit 15e0395 on 2026-12-20, and the gaps from the
 placement test's own OpenROAD runs on the same day.
 
 ### Width
@@ -187,10 +187,10 @@ No Furl pin meets the 0.46 um spread, and neither does any pin of the kit's own 
 Furl's, vertical li1 strips narrower than a met2 pitch. Each cell's row stands on `signoff/pending`
 (`routed:access:CELL`).
 
-The platform's `fastroute.tcl` asks for clock nets on met3 to met5, but the global router did not keep these
-runs' clock nets there. In the block the guides of CLK lie on met1 and met2, and in the fixed placement of
-furl_clkdel_1 24 of its 70 clock nets were routed on met1 alone. No run yet makes the router land on CLK or
-CLK_DEL through via2 (review R27, pending).
+The platform's `fastroute.tcl` asks for clock nets on met3 to met5, but the global router did not keep all of
+these runs' clock nets there. In the block one of its three clock nets has no guide on met3 or above, and in the
+fixed placement of furl_clkdel_1 24 of its 70 clock nets were routed on met1 alone (build/routed/summary.txt).
+No run yet checks that the router lands on CLK or CLK_DEL through via2 (review R27, pending).
 
 ## Against the kit
 
@@ -316,8 +316,9 @@ described in Layout generators (in doc/).
 ## Budget
 
 The times below were measured by `.ci/run` on a clean clone with an empty HOME, on the 8-core development
-machine on 2026-12-20, at the commit that added the routed block (commit 54005ee). The layout row is make's
-stage time less the set-up it prints, and includes signoff's extraction of dfxtp_1 for the tau bench. The blocks
+machine on 2026-12-20, at commit 15e0395, where every pad of the flop's pins became part of their ports. The
+layout row is make's stage time less the set-up it prints, and includes signoff's extraction of dfxtp_1 for the
+tau bench. The blocks
 stage runs the routed block and the placement test: Yosys, the synthesised block, a fixed placement for each
 cell, the planted abstract and 68 pin-access runs, side by side on the machine's cores, then the placement test's
 runs on both tap grids. The signoff row holds the drawn checks, logic and three benches for the three cells: the
@@ -329,10 +330,10 @@ and `order.py solve` about 3.5 minutes on one core.
 
 | stage | budget | measured |
 |---|---|---|
-| set-up (venv, pip) | 2 min | 19 s |
+| set-up (venv, pip) | 2 min | 15 s |
 | layouts, extraction, LEF (three cells and dfxtp_1) | 2 min | 5 s |
 | characterisation, four corners | 16 min | not built |
-| blocks (OpenROAD-flow-scripts): the routed block and the placement test, OpenROAD on the platform's scripts | 8 min | 98 s; blocks/slice and ks16 not built |
-| pytest | 4 min | 10 s |
+| blocks (OpenROAD-flow-scripts): the routed block and the placement test, OpenROAD on the platform's scripts | 8 min | 130 s; blocks/slice and ks16 not built |
+| pytest | 4 min | 9 s |
 | signoff run signoff/furl.toml (three cells) | 20 min | 2.2 min, the three benches' five corners beside the other checks |
 | signoff run signoff/ks16.toml | 10 min | not built |
