@@ -1,11 +1,7 @@
-set platform $::env(FLOW_HOME)/platforms/sky130hd
+source [file join [file dirname [file normalize [info script]]] routed route.tcl]
 set cases [file join [file dirname [file normalize [info script]]] cases]
 
-read_lef $platform/lef/sky130_fd_sc_hd.tlef
-read_lef $platform/lef/sky130_fd_sc_hd_merged.lef
-foreach lef [split $::env(PLACEMENT_LEFS) \n] {
-  read_lef $lef
-}
+read_abstracts
 read_verilog $cases/placement.v
 link_design razor_stage
 

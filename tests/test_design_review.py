@@ -6,11 +6,10 @@ import docutils.nodes
 import docutils.utils
 import pytest
 
-from conftest import pending_keys
+from conftest import PENDING, pending_keys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TABLE = os.path.join(ROOT, "doc", "design_review.rst")
-PENDING = os.path.join(ROOT, "signoff", "pending")
 
 CASES = ([f"review R{n}" for n in range(1, 30)] + [f"second review, case {n}" for n in range(1, 6)]
          + [f"fourth review, M{n}" for n in range(1, 7)] + [f"fifth review, M{n}" for n in (7, 8)])

@@ -178,7 +178,7 @@ def run_placement(folder, grid="platform", lefs=None, openroad="openroad", scrip
     reads."""
     report = os.path.join(folder, "placement.rpt")
     variables, _ = tap_grid(grid)
-    env = dict(PLACEMENT_LEFS="\n".join(os.path.abspath(lef) for lef in lefs or abstracts()),
+    env = dict(FURL_LEF=" ".join(os.path.abspath(lef) for lef in lefs or abstracts()),
                PLACEMENT_REPORT=report, PLACEMENT_TAPS=grid, **variables)
     routed.openroad(script, folder, env, timeout=timeout, binary=openroad)
     if not os.path.exists(report):

@@ -1,4 +1,3 @@
-set platform $::env(FLOW_HOME)/platforms/sky130hd
 source [file join [file dirname [info script]] route.tcl]
 
 read_abstracts

@@ -1,5 +1,7 @@
+set platform $::env(FLOW_HOME)/platforms/sky130hd
+
 proc read_abstracts {} {
-  set platform $::env(FLOW_HOME)/platforms/sky130hd
+  global platform
   read_lef $platform/lef/sky130_fd_sc_hd.tlef
   read_lef $platform/lef/sky130_fd_sc_hd_merged.lef
   foreach lef $::env(FURL_LEF) {
@@ -59,8 +61,8 @@ proc clock_nets {} {
 
 # ROUTING
 proc route_and_report {report furl_masters} {
+  global platform
   set block [ord::get_db_block]
-  set platform $::env(FLOW_HOME)/platforms/sky130hd
   source $platform/fastroute.tcl
 
   access_or_disconnect $report
