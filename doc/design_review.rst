@@ -254,7 +254,10 @@ Severity is one of three levels:
        no violation and furl_rzdfxtp_1 stops at DRT-0073 on CLK, D and RESTORE (CLK_DEL is reached at one of
        its pads, each pad of a pin being part of its port), and ``width.py 0``, which finds the compactor's
        wires on all 6 met1 tracks at the widest x. A router on li1 and met1 tried on 2026-12-20 did not route
-       the flop (Layout generators, routing on li1); pending ``routed:block:furl_rzdfxtp_1``,
+       the flop (Layout generators, routing on li1). ``order.py cuts`` found no order of the chains with fewer
+       than 5 nets across one output's li1, so this circuit takes met1 for at least five nets at one x; with
+       each pin's met1 in its port CLK and D were reached, but the fixed placement congested (Layout
+       generators, what 55 sites asks); pending ``routed:block:furl_rzdfxtp_1``,
        ``layout:met1_tracks:furl_rzdfxtp_1``
    * - fifth review, M8. The kit's own OpenLane tap grid (FP_TAPCELL_DIST 13, decap_3 endcaps) leaves no gap
        wider than 55 sites, so the 59-site flop cannot be placed in an OpenLane block
@@ -262,15 +265,18 @@ Severity is one of three levels:
      - every Furl cell at most 55 sites wide, the Razor family budgeted as a whole
      - tests/test_placement.py on both tap grids: the widest gaps are 55 sites (OpenLane) and 59 (platform) in
        the inner rows, every cell is held to both, and copies one site past each gap fail. furl_rzdfxtp_1 at
-       59 sites misses the OpenLane grid; pending ``taps:openlane:furl_rzdfxtp_1``
+       59 sites misses the OpenLane grid. ``width.py kit`` puts the compactor's 0.352 um of width a gate beside
+       the kit's flip-flops' 0.297 to 0.329 um, at which the flop would take 50 to 55 sites; pending
+       ``taps:openlane:furl_rzdfxtp_1``
    * - review R25. The kit's flops use 0.53 to 0.57 um of width per gate column, and the pace circuit with a
        buffered CLK and folded devices comes to 55 to 72 sites, so it may not fit the width at all
      - medium
      - devices up to the kit's one-finger widths, and the generator judged on the flop redrawn with its main
        path at dfxtp_1's widths and CLK buffered, within 55 sites
-     - pending ``review:R25``; the width study is not drawn, because the compactor caps FETs at 0.42 um (n)
-       and 0.64 um (p) for its two pad rows, and the router on li1 and met1 tried on 2026-12-20 did not route
-       even the drawn circuit (Layout generators, routing on li1)
+     - ``cells/furl_rzdfxtp_1/pace_width.py``, the width study, draws the circuit at dfxtp_1's widths with CLK
+       buffered at 64 sites, its wider FETs as fingers of at most 0.42 um (n) and 0.64 um (p), the compactor's
+       caps for its two pad rows (Layout generators, the width study); pending ``review:R25``,
+       ``layout:pace_width:furl_rzdfxtp_1``
    * - review R26. 59 sites is the size of a gap, not a budget: the kit adds 1, 3 and 4 sites for dfxtp_2,
        dfxtp_4 and dfrtp_1, so with furl_rzdfxtp_1 at the limit no variant fits
      - medium

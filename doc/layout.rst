@@ -191,6 +191,102 @@ inputs together. Placed at each of the 27 places in the order (its own among the
 its split pairs swapped or not (108 orders, ``pins.py move RESTORE 1 select_in 8``), select_in keeps RESTORE's
 pad clear in 5 orders, the narrowest at 28.03 um (61 sites), past the platform's 59-site gap.
 
+What 55 sites asks of this circuit
+----------------------------------
+
+furl_rzdfxtp_1 has 73 FETs, drawn as 77 gates because four of them are two fingers each. ``width.py kit``
+(run on 2026-12-20) divides each cell's width (from its LEF) by its gates (poly over diffusion, in its GDS), for
+the drawn flop and for the kit's flip-flops and latch. A test holds the gate count of the kit's dfxtp_1 to the 24
+FETs of its schematic in the kit's CDL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width um
+     - gates
+     - um a gate
+   * - furl_rzdfxtp_1 (59 sites)
+     - 27.14
+     - 77
+     - 0.352
+   * - sky130_fd_sc_hd__dfxtp_1
+     - 7.36
+     - 24
+     - 0.307
+   * - sky130_fd_sc_hd__dfrtp_1
+     - 9.20
+     - 28
+     - 0.329
+   * - sky130_fd_sc_hd__sdfxtp_1
+     - 9.66
+     - 32
+     - 0.302
+   * - sky130_fd_sc_hd__dfbbp_1
+     - 11.96
+     - 40
+     - 0.299
+   * - sky130_fd_sc_hd__edfxtp_1
+     - 11.04
+     - 34
+     - 0.325
+   * - sky130_fd_sc_hd__sdfbbp_1
+     - 14.26
+     - 48
+     - 0.297
+   * - sky130_fd_sc_hd__dlxtp_1
+     - 5.52
+     - 18
+     - 0.307
+
+At the kit's figures the 77 gates would take 22.9 to 25.3 um, 50 to 55 sites. The limit of 55 sites (25.3 um)
+thus asks for at least the density of dfrtp_1, the least dense flip-flop here, and the aim of 48 sites (22.08 um)
+for 0.287 um a gate, denser than any of them. The compactor draws 15% more width a gate than dfxtp_1.
+
+The kit's flip-flops do it with two to four short met1 straps (counted in their GDS on 2026-12-20). This circuit
+needs more met1 than that, whatever the order. A cut is a contact column whose n and p diffusion hold one net, the
+output of an inverter, a gate or a transmission gate: its li1 joins the two diffusions across the channel, so no
+other net's li1 can pass it, and poly can pass it only between two neighbouring gates. Every net with terminals on
+both sides of a cut takes met1 there. ``order.py cuts SEED 40000`` anneals the order of the chains, with the moves
+of ``order.py anneal``, for the fewest nets across the busiest cut. From the drawn order, seeds 0 to 7 all ended at
+5 nets across the busiest cut and 6 across the busiest column, which are the drawn order's own figures (run on
+2026-12-20). Six further anneals of 80,000 moves from shuffled orders (seeds 11 to 16, from a script that was not
+kept) ended at 5 four times, and at 6 and 7, where shuffled orders start at 14 to 19. No run found an order with
+fewer than 5 nets across one cut, so the fewest met1 tracks found for any one-row drawing of these chains is five
+at one x, where section 4 allows two.
+
+Two ways round the pins were tried on 2026-12-20 and not kept:
+
+- Pins on their met1. The kit's LEF puts a pin's met1 into its port where the pin's net runs on a met1 strap
+  (dfrtp_1's RESET_B is met1 only). With the LEF writer patched to do so, OpenROAD's pin access reached CLK at 6
+  points spread over 5.06 um and D at 3 over 5.75 um, in every orientation. RESTORE, the one input with no met1
+  wire, still had none. The fixed placement then failed global routing with congestion (GRT-0116), and the
+  synthesised block did not finish detailed routing within the test's 900 s, where it takes about 100 s with the
+  committed abstracts.
+- RESTORE's chain at an end. With select_in last in the order (mirrored or not, split pairs swapped or not),
+  ``order.py rank 8`` placed the four orders at 28.07 to 28.14 um (62 sites). With select_in first, none routed.
+
+The width study
+---------------
+
+The Furl architecture, section 4, asks for the circuit with its main path at dfxtp_1's widths and CLK buffered by
+two inverters as dfxtp_1's, drawn by the same generator (review R25). ``cells/furl_rzdfxtp_1/pace_width.py``
+holds its chains: the master's forward inverter (dfxtp_1 0.64/0.75 um) as two fingers of 0.42/0.42 um, the
+slave's (0.65/1.0 um) as two of 0.42/0.5 um, the output driver as drawn (0.84/1.0 um, where dfxtp_1 has 0.65/1.0
+um), and a second clock inverter (0.42/0.64 um), whose output clk_p takes CLK's place at the latches' gates. The
+compactor cannot draw an n FET wider than 0.42 um or a p FET wider than 0.64 um in one finger, so the fingers add
+up to at least dfxtp_1's widths, and the n side of both forward inverters is wider than dfxtp_1's. That is 83
+gates against the drawn 77.
+
+``pace_width.py anneal SEED 20000`` for seeds 0 to 7 started from the drawn order with the second clock inverter
+beside the first and ended at 5 distinct orders, the start among them. ``pace_width.py place 8`` placed those and
+the 86 single moves of the start, 90 orders in all, by CP-SAT at 20,000 conflicts on one worker each (run on
+2026-12-20). 85 of them route. The narrowest is 29.0 um, 64 sites: the drawn order with clk_inv not mirrored.
+``pace_width.py draw`` draws it into a GDS of 64 sites, in which the kit's KLayout deck finds no violation. That
+deck's front-end checks are off as installed, and Magic's rules and LVS were not run on it. The study is nine sites
+over the limit of 55 and five over the drawn flop, so the circuit at the kit's pace cannot meet section 4 with this
+generator.
+
 LEF abstracts
 -------------
 

@@ -16,6 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "cells", "furl_rzdfxtp_1"))
 import furl_rzdfxtp_1
 import order
+import pace_width
 import width
 
 RAIL = ("VGND", "VPWR")
@@ -225,3 +226,115 @@ def test_the_least_pitch_of_two_columns_follows_their_rules():
     assert compact.least_pitch(contact, compact.Column("Z", "Z")) == pytest.approx(0.52)
     assert compact.least_pitch(gate, compact.Column(*both("B", l=0.3))) == pytest.approx(0.435)
     assert compact.least_pitch(n_gate, p_gate) == 0.0
+
+
+@pytest.mark.parametrize("spans, cuts", [
+    ({"a": (0, 4), "b": (1, 3), "c": (5, 7)}, {2: "x", 6: "y"}),
+    ({"a": (4, 8), "b": (5, 7), "c": (1, 3)}, {6: "x", 2: "y"}),
+])
+def test_the_busiest_cut_is_found_first_or_last(spans, cuts):
+    # two nets pass the busier cut and one the other, the busier first in the row or last
+    assert order.most_across(spans, cuts, 9) == (2, 2)
+
+
+@pytest.mark.parametrize("last, across", [(2, 0), (3, 1)])
+def test_a_net_is_across_a_cut_only_past_it(last, across):
+    # a net whose last terminal is on the cut itself does not pass it; one column further, it does
+    assert order.most_across({"a": (0, last)}, {2: "x"}, 5)[0] == across
+
+
+def test_a_cut_is_not_crossed_by_its_own_net():
+    assert order.most_across({"a": (0, 4)}, {2: "a"}, 5) == (0, 1)
+
+
+def test_the_drawn_order_has_as_many_nets_across_its_busiest_column_as_tracks_in_use():
+    # a second count of the same figure: the spans of the compactor's wires, against the tracks that it drew
+    assert order.crossings(furl_rzdfxtp_1.columns())[1] == width.tracks_in_use(width.placed()) == 6
+
+
+def test_crossings_of_columns_that_are_no_cell_fail():
+    with pytest.raises(pcells.RuleError, match="starts and ends with contact columns"):
+        order.crossings([both("A"), ("Y", "Y")])
+
+
+def gate_layout(path, poly_xs):
+    """A cell 'probe' with n and p diffusion across 3 um and poly at each (x0, x1, rows) of POLY_XS, in nm."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("probe")
+    diff, poly = layout.layer(*LAYERS["diff"]), layout.layer(*LAYERS["poly"])
+    rows = {"n": (235, 655), "p": (1825, 2465)}
+    for y0, y1 in rows.values():
+        top.shapes(diff).insert(db.Box(0, y0, 3000, y1))
+    for x0, x1, on in poly_xs:
+        for row in on:
+            y0, y1 = rows[row]
+            top.shapes(poly).insert(db.Box(x0, y0 - 130, x1, y1 + 130))
+    layout.write(str(path))
+    return str(path)
+
+
+@pytest.mark.parametrize("start, positions", [(1250, 3), (1255, 4)])
+def test_gates_and_their_positions_are_counted(tmp_path, start, positions):
+    # a shared gate; an n and a p gate that overlap in x; an n gate that starts where the p gate ends (one
+    # position with it), or 5 nm past it (a position of its own); a shared gate: seven gates
+    path = gate_layout(tmp_path / "probe.gds", [(300, 450, "np"), (1000, 1150, "n"), (1100, 1250, "p"),
+                                                 (start, start + 150, "n"), (2000, 2150, "np")])
+    assert width.gates(path, "probe") == (7, positions)
+
+
+def test_the_kit_flop_has_as_many_gates_as_its_schematic_has_fets():
+    # a second count: sky130_fd_sc_hd__dfxtp_1's FETs in the kit's CDL, against its gates in the kit's GDS
+    cdl = os.path.join(width.KIT, "cdl", "sky130_fd_sc_hd.cdl")
+    text = open(cdl).read()
+    body = text[text.index(".SUBCKT sky130_fd_sc_hd__dfxtp_1 "):]
+    body = body[:body.index(".ENDS")]
+    fets = sum(1 for line in body.splitlines() if line.startswith("M"))
+    assert fets == 24
+    assert width.gates(width.KIT_GDS, "sky130_fd_sc_hd__dfxtp_1")[0] == fets
+
+
+def test_gates_of_a_missing_layout_a_missing_cell_or_a_cell_without_gates_fail(tmp_path):
+    with pytest.raises(pcells.RuleError, match="no such layout"):
+        width.gates(str(tmp_path / "none.gds"), "probe")
+    path = gate_layout(tmp_path / "probe.gds", [])
+    with pytest.raises(pcells.RuleError, match="no cell other"):
+        width.gates(path, "other")
+    with pytest.raises(pcells.RuleError, match="has no gate"):
+        width.gates(path, "probe")
+
+
+def test_the_lef_width_is_read_from_its_size_and_a_missing_macro_fails():
+    lef = os.path.join(ROOT, "lef", "furl_rzdfxtp_1.lef")
+    assert width.lef_width(lef, "furl_rzdfxtp_1") == pytest.approx(furl_rzdfxtp_1.build().width)
+    with pytest.raises(pcells.RuleError, match="no SIZE for macro nokit_cell"):
+        width.lef_width(lef, "nokit_cell")
+
+
+def test_the_drawn_chains_count_as_many_gates_as_the_drawn_layout():
+    # the chains' gates, each form once, against poly over diffusion in the GDS that make builds
+    gds = os.path.join(ROOT, "build", "gds", "furl_rzdfxtp_1.gds")
+    assert pace_width.devices(furl_rzdfxtp_1.chains()) == width.gates(gds, "furl_rzdfxtp_1")[0] == 77
+
+
+def widths(chain, row, signal):
+    side = 0 if row == "n" else 1
+    return round(sum(col[side].w for col in chain if isinstance(col[side], G) and col[side].signal == signal), 3)
+
+
+def test_the_width_study_draws_at_least_dfxtp_1s_widths_with_six_gates_more():
+    # by hand: dfxtp_1's master forward inverter is 0.64/0.75 um and its slave's 0.65/1.0 um (the kit's CDL);
+    # the study's fingers add up to 0.84/0.84 and 0.84/1.0 um, and a second clock inverter takes CLK's place
+    parts = pace_width.pace_chains()
+    assert (widths(parts["master_inv"], "n", "master_n"), widths(parts["master_inv"], "p", "master_n")) == (0.84, 0.84)
+    assert (widths(parts["slave_inv"], "n", "main_q"), widths(parts["slave_inv"], "p", "main_q")) == (0.84, 1.0)
+    assert pace_width.devices(parts) == pace_width.devices(furl_rzdfxtp_1.chains()) + 6
+    latches = ("master_in", "master_fb", "slave_gate", "slave_fb")
+    assert not any(isinstance(g, G) and g.signal == "CLK" for name in latches for col in parts[name] for g in col)
+    assert [name for name, *_ in pace_width.START].count("clk_buf") == 1
+
+
+def test_the_width_study_refuses_an_order_that_does_not_route(tmp_path, monkeypatch):
+    monkeypatch.setattr(order, "placed_width", lambda trial, *args, **kw: (float("inf"), None))
+    with pytest.raises(compact.RouteError, match="does not route"):
+        pace_width.draw(pace_width.START, str(tmp_path / "study.gds"))

@@ -5,6 +5,7 @@
     order.py rank WORKERS FILE              place each order of JSON-lines FILE by CP-SAT, narrowest first
     order.py moves WORKERS FILE             every single move of FILE's first order, each placed by CP-SAT
     order.py solve                          tracks and pads for ORDER by CP-SAT; writes choices.json
+    order.py cuts SEED STEPS                anneal for the fewest nets across one cut; prints the order found
 
 An order is a list of (chain or form, mirrored, split pairs swapped)."""
 import json
@@ -51,6 +52,56 @@ def estimate(order, wire_cost=0.005):
                 crossing[k] += 1
     over = sum(max(0, n - TRACK_COUNT) for n in crossing)
     return pitch + CROWDING * over + wire_cost * length
+
+
+def most_across(spans, cuts, count):
+    """(most nets across one cut, most nets across one column) of COUNT columns. SPANS {net: (first, last
+    column of its terminals)}; CUTS {column: the net that the cut joins}. A net is across a column that lies
+    strictly between its first and last terminal, and is not counted across its own cut."""
+    cut = every = 0
+    for i in range(count):
+        across = [net for net, (a, b) in spans.items() if a < i < b]
+        every = max(every, len(across))
+        if i in cuts:
+            cut = max(cut, len([net for net in across if net != cuts[i]]))
+    return cut, every
+
+
+def crossings(columns):
+    """most_across of COLUMNS, a list of (n, p), drawn by the compactor. A cut is a contact column whose n and p
+    diffusion hold one signal net, joined by li1 across the channel, so that no other net's li1 passes it
+    there."""
+    c = compact.CompactCell(T.RowCell("trial", 1, pad_rows=2), columns)
+    sides = {}
+    for t in c._terminals():
+        sides.setdefault(t.net, set()).add(t.column)
+    spans = {net: (min(at), max(at)) for net, at in sides.items() if len(at) > 1}
+    cuts = {t.column: t.net for t in c._terminals() if t.kind == "full"}
+    return most_across(spans, cuts, len(c.columns))
+
+
+def cut_anneal(seed, steps, start=None):
+    """The order of fewest nets across one cut (then across one column) met in STEPS annealing moves from START
+    (default ORDER): a bound on the met1 tracks that any one-row drawing of these chains needs at its busiest
+    cut, since li1 joins each cut's two diffusions."""
+    rng = random.Random(seed)
+    order = [tuple(item) for item in (start or cell.ORDER)]
+
+    def cost(o):
+        cut, every = crossings(cell.columns(o))
+        return cut + every / 100, (cut, every)
+
+    here, figures = cost(order)
+    best = (here, figures, order)
+    for k in range(steps):
+        trial = move(rng, order)
+        w, f = cost(trial)
+        temperature = 1.0 * (1 - k / steps) + 0.01
+        if w <= here or rng.random() < math.exp(-(w - here) / temperature):
+            order, here, figures = trial, w, f
+            if here < best[0]:
+                best = (here, figures, order)
+    return best[1], best[2]
 
 
 def placed_width(order, conflicts=TRIAL_CONFLICTS, workers=1, any_row=True, short=()):
@@ -171,5 +222,9 @@ if __name__ == "__main__":
             print(json.dumps({"width_um": w, "order": order}), flush=True)
     elif sys.argv[1] == "solve":
         print(json.dumps({"width_um": solve_drawn()}))
+    elif sys.argv[1] == "cuts":
+        (cut, every), found = cut_anneal(int(sys.argv[2]), int(sys.argv[3]))
+        print(json.dumps({"seed": int(sys.argv[2]), "steps": int(sys.argv[3]), "drawn": crossings(cell.columns()),
+                          "nets_across_a_cut": cut, "nets_across_a_column": every, "order": found}))
     else:
         sys.exit(__doc__)
