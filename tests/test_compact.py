@@ -285,13 +285,18 @@ def test_gates_and_their_positions_are_counted(tmp_path, start, positions):
 
 def test_the_kit_flop_has_as_many_gates_as_its_schematic_has_fets():
     # a second count: sky130_fd_sc_hd__dfxtp_1's FETs in the kit's CDL, against its gates in the kit's GDS
-    cdl = os.path.join(width.KIT, "cdl", "sky130_fd_sc_hd.cdl")
-    text = open(cdl).read()
+    text = open(width.kit_file("cdl", "sky130_fd_sc_hd.cdl")).read()
     body = text[text.index(".SUBCKT sky130_fd_sc_hd__dfxtp_1 "):]
     body = body[:body.index(".ENDS")]
     fets = sum(1 for line in body.splitlines() if line.startswith("M"))
     assert fets == 24
-    assert width.gates(width.KIT_GDS, "sky130_fd_sc_hd__dfxtp_1")[0] == fets
+    assert width.gates(width.kit_file("gds", "sky130_fd_sc_hd.gds"), "sky130_fd_sc_hd__dfxtp_1")[0] == fets
+
+
+def test_the_kit_files_need_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(pcells.RuleError, match="PDK_ROOT is not set"):
+        width.kit_file("gds", "sky130_fd_sc_hd.gds")
 
 
 def test_gates_of_a_missing_layout_a_missing_cell_or_a_cell_without_gates_fail(tmp_path):
@@ -323,8 +328,8 @@ def widths(chain, row, signal):
 
 
 def test_the_width_study_draws_at_least_dfxtp_1s_widths_with_six_gates_more():
-    # by hand: dfxtp_1's master forward inverter is 0.64/0.75 um and its slave's 0.65/1.0 um (the kit's CDL);
-    # the study's fingers add up to 0.84/0.84 and 0.84/1.0 um, and a second clock inverter takes CLK's place
+    # dfxtp_1's master forward inverter is 0.64/0.75 um and its slave's 0.65/1.0 um (the kit's CDL), and the
+    # study's fingers add up to 0.84/0.84 and 0.84/1.0 um; a second clock inverter takes CLK's place
     parts = pace_width.pace_chains()
     assert (widths(parts["master_inv"], "n", "master_n"), widths(parts["master_inv"], "p", "master_n")) == (0.84, 0.84)
     assert (widths(parts["slave_inv"], "n", "main_q"), widths(parts["slave_inv"], "p", "main_q")) == (0.84, 1.0)

@@ -81,9 +81,9 @@ def crossings(columns):
 
 
 def cut_anneal(seed, steps, start=None):
-    """The order of fewest nets across one cut (then across one column) met in STEPS annealing moves from START
-    (default ORDER): a bound on the met1 tracks that any one-row drawing of these chains needs at its busiest
-    cut, since li1 joins each cut's two diffusions."""
+    """((nets across the busiest cut, across the busiest column), order) of the order with the fewest nets
+    across one cut, then across one column, met in STEPS annealing moves from START (default ORDER). Each net
+    across a cut takes met1 there in any one-row drawing, since li1 joins the cut's two diffusions."""
     rng = random.Random(seed)
     order = [tuple(item) for item in (start or cell.ORDER)]
 

@@ -12,7 +12,7 @@ from furl import compact, template as T
 from furl.compact import G
 
 USAGE = "usage: pace_width.py anneal SEED STEPS | place WORKERS FILE | draw FILE OUT.gds"
-DRAWN_CHAINS = cell.chains
+DRAWN_CHAINS = cell.chains  # kept, since the study patches cell.chains with its own
 
 
 def pace_chains():

@@ -13,9 +13,6 @@ import order
 from furl import compact, pcells, template as T
 from furl.layers import LAYERS
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd")
-KIT_GDS = os.path.join(KIT, "gds", "sky130_fd_sc_hd.gds")
-KIT_LEF = os.path.join(KIT, "lef", "sky130_fd_sc_hd.lef")
 # the kit's flip-flops and latch beside which furl_rzdfxtp_1's density is put
 KIT_FLOPS = ("dfxtp_1", "dfrtp_1", "sdfxtp_1", "dfbbp_1", "edfxtp_1", "sdfbbp_1", "dlxtp_1")
 
@@ -49,10 +46,18 @@ def tracks_in_use(c):
                for i in range(len(c.columns)))
 
 
+def kit_file(*parts):
+    """A file of the kit's sky130_fd_sc_hd under $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise pcells.RuleError("PDK_ROOT is not set")
+    return os.path.join(root, "sky130A", "libs.ref", "sky130_fd_sc_hd", *parts)
+
+
 def gates(path, name):
     """(gates, gate positions) of cell NAME in the layout at PATH. A gate is poly over diffusion, one a FET
-    finger; gates whose x ranges overlap, such as an n and a p gate on one poly or on poly that jogs by less
-    than its length, are one position."""
+    finger. Gates whose x ranges overlap or touch, such as an n and a p gate on one poly or on poly that jogs by
+    no more than its length, are one position."""
     if not os.path.isfile(path):
         raise pcells.RuleError(f"{path}: no such layout")
     layout = db.Layout()
@@ -115,10 +120,11 @@ def main(workers):
 
 if __name__ == "__main__":
     if sys.argv[1:2] == ["kit"]:
-        # the drawn flop's width per gate position beside the kit's flip-flops
+        # the drawn flop's width a gate and a gate position beside the kit's flip-flops
         rows = [density(os.path.join("build", "gds", f"{cell.NAME}.gds"), os.path.join("lef", f"{cell.NAME}.lef"),
                         cell.NAME)]
-        rows += [density(KIT_GDS, KIT_LEF, f"sky130_fd_sc_hd__{name}") for name in KIT_FLOPS]
+        gds, lef = kit_file("gds", "sky130_fd_sc_hd.gds"), kit_file("lef", "sky130_fd_sc_hd.lef")
+        rows += [density(gds, lef, f"sky130_fd_sc_hd__{name}") for name in KIT_FLOPS]
         print("\n".join(json.dumps(row) for row in rows))
     else:
         main(int(sys.argv[1]) if len(sys.argv) > 1 else 8)
