@@ -60,14 +60,14 @@ output drives ERROR_L. The detector is a strong-nfet and a strong-pfet inverter 
 main_q, shadow, detect, detect_lo and detect_hi are labelled on li1 without a pin, so the extracted netlist
 keeps their names for probes.
 
-The layout is 59 sites (27.14 um) wide, over the 55-site limit (see In a block). Its middle lies within the
-15 um of the latch-up rules LU.2 and LU.3 from the taps that signoff places beside it. The Furl architecture's
-aim of 48 sites for the Razor flops is not reached. Its 73 FETs are 77 gates, drawn at 0.352 um of width a gate,
-where the kit's flip-flops take 0.297 to 0.329 um; at the kit's figures the flop would be 50 to 55 sites. Its
-wires take all 6 met1 tracks at the widest x, where the architecture allows two, and no order of its chains
-found so far has fewer than 5 nets across one output's li1. The width study, this circuit with its main path at
-dfxtp_1's widths and CLK buffered by two inverters, is 64 sites with the same generator. Layout generators (in
-doc/) gives the runs behind these figures.
+The layout is 59 sites (27.14 um) wide, over the 55-site limit (see In a block). Its middle lies within the 15 um
+of the latch-up rules LU.2 and LU.3 from the taps that signoff places beside it. The Furl architecture's aim of
+48 sites for the Razor flops is not reached. Its 73 FETs are 77 gates, drawn at 0.352 um of width a gate, where
+the kit's flip-flops take 0.297 to 0.329 um, at which the flop would be 50 to 55 sites. Its wires take all 6 met1
+tracks at the widest x, where the architecture allows two, and no order of its chains found so far has fewer than
+5 nets across one output's li1. The width study, this circuit with its main path at dfxtp_1's widths and CLK
+buffered by two inverters, is 64 sites with the same generator. Layout generators (in doc/) gives the runs behind
+these figures.
 
 The Razor flip-flop check on schematic and layout (in doc/) runs the early, late, restore and detector cases
 in ngspice on the schematic and on the extracted layout, with CLK_DEL from a furl_clkdel_1. On the 59-site
