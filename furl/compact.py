@@ -496,17 +496,13 @@ class CompactCell:
             for layer, x0, x1, y0, y1, n in self._shapes(i, self.offsets):
                 if layer == "li1" and n == net:
                     out.append((R.snap(col.x + x0), R.snap(y0), R.snap(col.x + x1), R.snap(y1)))
+        if not out:
+            raise pcells.RuleError(f"net {net} has no li1 on a {'gate' if gate else 'contact'} column")
         return out
 
     def li1(self, net, gate):
         """NET's leftmost li1 on a gate's pad (gate true) or on a contact column, for a pin or label."""
-        for i, col in enumerate(self.columns):
-            if col.is_gate != gate:
-                continue
-            for layer, x0, x1, y0, y1, n in self._shapes(i, self.offsets):
-                if layer == "li1" and n == net:
-                    return (R.snap(col.x + x0), R.snap(y0), R.snap(col.x + x1), R.snap(y1))
-        raise pcells.RuleError(f"net {net} has no li1 on a {'gate' if gate else 'contact'} column")
+        return self.li1_all(net, gate)[0]
 
 
 def _joins(a, b):

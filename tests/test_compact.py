@@ -343,3 +343,12 @@ def test_the_width_study_refuses_an_order_that_does_not_route(tmp_path, monkeypa
     monkeypatch.setattr(order, "placed_width", lambda trial, *args, **kw: (float("inf"), None))
     with pytest.raises(compact.RouteError, match="does not route"):
         pace_width.draw(pace_width.START, str(tmp_path / "study.gds"))
+
+
+def test_a_pin_net_without_li1_fails_and_the_leftmost_box_comes_first():
+    _, cell = laid(CHAIN)
+    boxes = cell.li1_all("clk_n", gate=True)
+    assert len(boxes) == 2 and cell.li1("clk_n", gate=True) == boxes[0] == min(boxes)
+    for find in (cell.li1_all, cell.li1):
+        with pytest.raises(pcells.RuleError, match="net absent has no li1 on a gate column"):
+            find("absent", gate=True)

@@ -33,23 +33,26 @@ PAD_OFFSETS = tuple(round(-0.2 + 0.025 * k, 3) for k in range(17))
 MAIN_PATH = ("main_q", "slave_n")
 
 
+def wire_spans(c):
+    """{net: (first, last column of its terminals)} of the nets of compact cell C that span columns."""
+    at = {}
+    for t in c._terminals():
+        at.setdefault(t.net, set()).add(t.column)
+    return {net: (min(columns), max(columns)) for net, columns in at.items() if len(columns) > 1}
+
+
 def estimate(order, wire_cost=0.005):
     """Quick estimate of ORDER's width in um: the columns at their least pitch, WIRE_COST um for each column
     that a wire spans, and more where more wires cross a column than there are tracks."""
     c = compact.CompactCell(T.RowCell("trial", 1, pad_rows=2), cell.columns(order))
     cols = c.columns
     pitch = sum(compact.least_pitch(a, b) for a, b in zip(cols, cols[1:]))
-    spans = {}
-    for t in c._terminals():
-        spans.setdefault(t.net, set()).add(t.column)
     crossing = [0] * len(cols)
     length = 0
-    for columns in spans.values():
-        if len(columns) > 1:
-            a, b = min(columns), max(columns)
-            length += b - a
-            for k in range(a, b + 1):
-                crossing[k] += 1
+    for a, b in wire_spans(c).values():
+        length += b - a
+        for k in range(a, b + 1):
+            crossing[k] += 1
     over = sum(max(0, n - TRACK_COUNT) for n in crossing)
     return pitch + CROWDING * over + wire_cost * length
 
@@ -72,12 +75,8 @@ def crossings(columns):
     diffusion hold one signal net, joined by li1 across the channel, so that no other net's li1 passes it
     there."""
     c = compact.CompactCell(T.RowCell("trial", 1, pad_rows=2), columns)
-    sides = {}
-    for t in c._terminals():
-        sides.setdefault(t.net, set()).add(t.column)
-    spans = {net: (min(at), max(at)) for net, at in sides.items() if len(at) > 1}
     cuts = {t.column: t.net for t in c._terminals() if t.kind == "full"}
-    return most_across(spans, cuts, len(c.columns))
+    return most_across(wire_spans(c), cuts, len(c.columns))
 
 
 def cut_anneal(seed, steps, start=None):
