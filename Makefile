@@ -4,7 +4,7 @@ PYTHON   ?= $(VENV)/bin/python
 SIGNOFF  ?= signoff
 export PYTHONPATH := $(CURDIR)
 
-CELLS    := furl_clkdel_1 furl_errcmb4_1 furl_rzdfxtp_1
+CELLS    := furl_clkdel_1 furl_errcmb4_1 furl_rzdfxtp_1 furl_sync2_1
 CONFIGS  := signoff/furl.toml
 FURL_PY  := $(wildcard furl/*.py)
 

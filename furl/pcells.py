@@ -153,3 +153,83 @@ def rail_stub(cell, column_li, rail_y):
     if rail_y > y1:
         return li_strap(cell, x0, y0, x1, rail_y + half)
     return li_strap(cell, x0, rail_y - half, x1, y1)
+
+
+# DRAWN CELLS
+# Primitives for cells drawn from a floorplan: every shape at a position the generator computes from the rules.
+
+NDIFF_BOTTOM = 0.235        # n diffusion from here up, p diffusion down from PDIFF_TOP, as in the kit's hd cells,
+PDIFF_TOP = 2.485           # so that poly.8's endcap keeps half of poly.2 from the row's edges
+
+
+def diffusion(cell, kind, x0, x1, w):
+    """A diffusion box from x0 to x1, W wide, against the row's n or p edge. Boxes of one strip that differ in
+    width make the steps where a wide device meets a narrow one."""
+    w_min = R.NFET_W_MIN if kind == "n" else R.PFET_W_MIN
+    if w < w_min - EPS:
+        raise RuleError(f"diff/tap.2: {kind} diffusion {w:.3f} um is under {w_min} um")
+    if kind == "n":
+        return box(cell, "diff", x0, NDIFF_BOTTOM, x1, R.snap(NDIFF_BOTTOM + w))
+    if kind == "p":
+        return box(cell, "diff", x0, R.snap(PDIFF_TOP - w), x1, PDIFF_TOP)
+    raise RuleError(f"diffusion kind {kind!r} is neither 'n' nor 'p'")
+
+
+def gate(cell, x, y0, y1, l=R.POLY_W):
+    """A vertical poly strip of length L centred at x; a split gate is two strips at one x."""
+    if l < R.POLY_W - EPS:
+        raise RuleError(f"poly.1a: gate length {l:.3f} um is under {R.POLY_W} um")
+    return box(cell, "poly", R.snap(x - l / 2), y0, R.snap(x + l / 2), y1)
+
+
+def licon(cell, x, y):
+    """One licon centred at (x, y)."""
+    h = R.LICON / 2
+    return box(cell, "licon1", R.snap(x - h), R.snap(y - h), R.snap(x + h), R.snap(y + h))
+
+
+def diff_contact(cell, x, ys):
+    """Diffusion contacts at x, one licon centred at each of YS; the li1 over them is the net's own."""
+    for y in ys:
+        licon(cell, x, y)
+
+
+def poly_pad(cell, x, y, wide="x"):
+    """A poly contact at a chosen place: licon at (x, y) and its poly pad, 0.08 beyond it across WIDE ('x' or
+    'y', licon.8a) and 0.05 along the other (licon.8). The li1 over it is the net's own. Returns the pad."""
+    h = R.LICON / 2
+    ex, ey = ((R.POLY_ENC_LICON_DIR, R.POLY_ENC_LICON) if wide == "x" else
+              (R.POLY_ENC_LICON, R.POLY_ENC_LICON_DIR))
+    licon(cell, x, y)
+    return box(cell, "poly", R.snap(x - h - ex), R.snap(y - h - ey), R.snap(x + h + ex), R.snap(y + h + ey))
+
+
+def li_path(cell, points, w=R.LI_W):
+    """A li1 wire W wide through POINTS (x, y), each segment horizontal or vertical, with square ends that
+    reach half a width past each end point, so that jogs join."""
+    return _path(cell, "li1", points, w, R.LI_W, "li.1")
+
+
+def poly_path(cell, points, w=R.POLY_W):
+    """A poly wire W wide through POINTS, as li_path."""
+    return _path(cell, "poly", points, w, R.POLY_W, "poly.1a")
+
+
+def met1_path(cell, points, w):
+    """A met1 wire W wide through POINTS, as li_path."""
+    return _path(cell, "met1", points, w, R.MET1_W, "m1.1")
+
+
+def _path(cell, layer, points, w, w_min, rule):
+    if w < w_min - EPS:
+        raise RuleError(f"{rule}: {layer} wire {w:.3f} um is under {w_min} um")
+    if len(points) < 2:
+        raise RuleError(f"a {layer} wire needs two points at least, not {len(points)}")
+    h = w / 2
+    boxes = []
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        if abs(xa - xb) > EPS and abs(ya - yb) > EPS:
+            raise RuleError(f"{layer} segment ({xa}, {ya}) to ({xb}, {yb}) is neither horizontal nor vertical")
+        boxes.append(box(cell, layer, R.snap(min(xa, xb) - h), R.snap(min(ya, yb) - h),
+                         R.snap(max(xa, xb) + h), R.snap(max(ya, yb) + h)))
+    return boxes

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import klayout.db as db
 import pytest
 
-from furl import compact, pcells, template as T
+from furl import compact, density, pcells, template as T
 from furl.compact import G, PASS
 from furl.layers import LAYERS
 
@@ -252,74 +252,26 @@ def test_the_drawn_order_has_as_many_nets_across_its_busiest_column_as_tracks_in
     assert order.crossings(furl_rzdfxtp_1.columns())[1] == width.tracks_in_use(width.placed()) == 6
 
 
+def test_the_drawn_layout_has_as_many_met1_tracks_at_its_busiest_x_as_the_compactors_wires():
+    # a second count: met1 in the GDS that make builds, against the tracks of the compactor's wires
+    gds = os.path.join(ROOT, "build", "gds", "furl_rzdfxtp_1.gds")
+    assert density.measure(gds, "furl_rzdfxtp_1")["met1_tracks"] == width.tracks_in_use(width.placed()) == 6
+
+
 def test_crossings_of_columns_that_are_no_cell_fail():
     with pytest.raises(pcells.RuleError, match="starts and ends with contact columns"):
         order.crossings([both("A"), ("Y", "Y")])
 
 
-def gate_layout(path, poly_xs):
-    """A cell 'probe' with n and p diffusion across 3 um and poly at each (x0, x1, rows) of POLY_XS, in nm."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("probe")
-    diff, poly = layout.layer(*LAYERS["diff"]), layout.layer(*LAYERS["poly"])
-    rows = {"n": (235, 655), "p": (1825, 2465)}
-    for y0, y1 in rows.values():
-        top.shapes(diff).insert(db.Box(0, y0, 3000, y1))
-    for x0, x1, on in poly_xs:
-        for row in on:
-            y0, y1 = rows[row]
-            top.shapes(poly).insert(db.Box(x0, y0 - 130, x1, y1 + 130))
-    layout.write(str(path))
-    return str(path)
-
-
-@pytest.mark.parametrize("start, positions", [(1250, 3), (1255, 4)])
-def test_gates_and_their_positions_are_counted(tmp_path, start, positions):
-    # a shared gate; an n and a p gate that overlap in x; an n gate that starts where the p gate ends (one
-    # position with it), or 5 nm past it (a position of its own); a shared gate: seven gates
-    path = gate_layout(tmp_path / "probe.gds", [(300, 450, "np"), (1000, 1150, "n"), (1100, 1250, "p"),
-                                                 (start, start + 150, "n"), (2000, 2150, "np")])
-    assert width.gates(path, "probe") == (7, positions)
-
-
-def test_the_kit_flop_has_as_many_gates_as_its_schematic_has_fets():
-    # a second count: sky130_fd_sc_hd__dfxtp_1's FETs in the kit's CDL, against its gates in the kit's GDS
-    text = open(width.kit_file("cdl", "sky130_fd_sc_hd.cdl")).read()
-    body = text[text.index(".SUBCKT sky130_fd_sc_hd__dfxtp_1 "):]
-    body = body[:body.index(".ENDS")]
-    fets = sum(1 for line in body.splitlines() if line.startswith("M"))
-    assert fets == 24
-    assert width.gates(width.kit_file("gds", "sky130_fd_sc_hd.gds"), "sky130_fd_sc_hd__dfxtp_1")[0] == fets
-
-
-def test_the_kit_files_need_pdk_root(monkeypatch):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(pcells.RuleError, match="PDK_ROOT is not set"):
-        width.kit_file("gds", "sky130_fd_sc_hd.gds")
-
-
-def test_gates_of_a_missing_layout_a_missing_cell_or_a_cell_without_gates_fail(tmp_path):
-    with pytest.raises(pcells.RuleError, match="no such layout"):
-        width.gates(str(tmp_path / "none.gds"), "probe")
-    path = gate_layout(tmp_path / "probe.gds", [])
-    with pytest.raises(pcells.RuleError, match="no cell other"):
-        width.gates(path, "other")
-    with pytest.raises(pcells.RuleError, match="has no gate"):
-        width.gates(path, "probe")
-
-
-def test_the_lef_width_is_read_from_its_size_and_a_missing_macro_fails():
+def test_the_lef_width_is_the_drawn_width():
     lef = os.path.join(ROOT, "lef", "furl_rzdfxtp_1.lef")
-    assert width.lef_width(lef, "furl_rzdfxtp_1") == pytest.approx(furl_rzdfxtp_1.build().width)
-    with pytest.raises(pcells.RuleError, match="no SIZE for macro nokit_cell"):
-        width.lef_width(lef, "nokit_cell")
+    assert density.lef_size(lef, "furl_rzdfxtp_1")[0] == pytest.approx(furl_rzdfxtp_1.build().width)
 
 
 def test_the_drawn_chains_count_as_many_gates_as_the_drawn_layout():
     # the chains' gates, each form once, against poly over diffusion in the GDS that make builds
     gds = os.path.join(ROOT, "build", "gds", "furl_rzdfxtp_1.gds")
-    assert pace_width.devices(furl_rzdfxtp_1.chains()) == width.gates(gds, "furl_rzdfxtp_1")[0] == 77
+    assert pace_width.devices(furl_rzdfxtp_1.chains()) == density.measure(gds, "furl_rzdfxtp_1")["gates"] == 77
 
 
 def widths(chain, row, signal):

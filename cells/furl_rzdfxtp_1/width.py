@@ -1,20 +1,13 @@
 import json
 import os
-import re
 import sys
 from unittest import mock
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import klayout.db as db
-
 import furl_rzdfxtp_1 as cell
 import order
-from furl import compact, pcells, template as T
-from furl.layers import LAYERS
-
-# the kit's flip-flops and latch beside which furl_rzdfxtp_1's density is put
-KIT_FLOPS = ("dfxtp_1", "dfrtp_1", "sdfxtp_1", "dfbbp_1", "edfxtp_1", "sdfbbp_1", "dlxtp_1")
+from furl import compact, density, template as T
 
 # (what is left out, patches of the compactor that leave it out); each is a bound, not a drawable cell
 RELAXED = [
@@ -46,61 +39,6 @@ def tracks_in_use(c):
                for i in range(len(c.columns)))
 
 
-def kit_file(*parts):
-    """A file of the kit's sky130_fd_sc_hd under $PDK_ROOT."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise pcells.RuleError("PDK_ROOT is not set")
-    return os.path.join(root, "sky130A", "libs.ref", "sky130_fd_sc_hd", *parts)
-
-
-def gates(path, name):
-    """(gates, gate positions) of cell NAME in the layout at PATH. A gate is poly over diffusion, one a FET
-    finger. Gates whose x ranges overlap or touch, such as an n and a p gate on one poly or on poly that jogs by
-    no more than its length, are one position."""
-    if not os.path.isfile(path):
-        raise pcells.RuleError(f"{path}: no such layout")
-    layout = db.Layout()
-    layout.read(path)
-    top = layout.cell(name)
-    if top is None:
-        raise pcells.RuleError(f"{path}: no cell {name}")
-
-    def region(layer):
-        index = layout.find_layer(*LAYERS[layer])
-        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
-
-    ranges = sorted((g.bbox().left, g.bbox().right) for g in (region("poly") & region("diff")).each())
-    if not ranges:
-        raise pcells.RuleError(f"{path}: {name} has no gate")
-    positions, end = 0, None
-    for left, right in ranges:
-        if end is None or left > end:
-            positions += 1
-            end = right
-        else:
-            end = max(end, right)
-    return len(ranges), positions
-
-
-def lef_width(path, name):
-    """The width in um of macro NAME in the LEF at PATH, from its SIZE line."""
-    if not os.path.isfile(path):
-        raise pcells.RuleError(f"{path}: no such LEF")
-    m = re.search(rf"^MACRO {re.escape(name)}\n(?:(?!^END {re.escape(name)}$).)*?^\s*SIZE (\S+) BY \S+ ;",
-                  open(path).read(), re.M | re.S)
-    if not m:
-        raise pcells.RuleError(f"{path}: no SIZE for macro {name}")
-    return float(m.group(1))
-
-
-def density(gds, lef, name):
-    """Cell NAME's width (from LEF) per gate and per gate position (from GDS)."""
-    (count, positions), w = gates(gds, name), lef_width(lef, name)
-    return {"cell": name, "width_um": w, "gates": count, "um_per_gate": round(w / count, 3),
-            "gate_positions": positions, "um_per_position": round(w / positions, 3)}
-
-
 def main(workers):
     c = placed()
     cols = c.columns
@@ -120,11 +58,8 @@ def main(workers):
 
 if __name__ == "__main__":
     if sys.argv[1:2] == ["kit"]:
-        # the drawn flop's width a gate and a gate position beside the kit's flip-flops
-        rows = [density(os.path.join("build", "gds", f"{cell.NAME}.gds"), os.path.join("lef", f"{cell.NAME}.lef"),
-                        cell.NAME)]
-        gds, lef = kit_file("gds", "sky130_fd_sc_hd.gds"), kit_file("lef", "sky130_fd_sc_hd.lef")
-        rows += [density(gds, lef, f"sky130_fd_sc_hd__{name}") for name in KIT_FLOPS]
-        print("\n".join(json.dumps(row) for row in rows))
+        # the drawn flop beside the kit's flip-flops
+        gds = os.path.join(density.ROOT, "build", "gds", f"{cell.NAME}.gds")
+        print(density.table([density.measure(gds, cell.NAME)] + density.kit_rows()))
     else:
         main(int(sys.argv[1]) if len(sys.argv) > 1 else 8)

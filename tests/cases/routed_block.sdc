@@ -8,3 +8,8 @@ set_multicycle_path -setup 2 -end -rise_to [get_clocks CLK_DEL]
 
 set_input_delay 2.0 -clock CLK [get_ports a]
 set_output_delay 2.0 -clock CLK [get_ports {sum stall}]
+
+# the error toggle's own domain, reached only through furl_sync2_1
+create_clock -name CLK2 -period 13.0 -waveform {0 6.5} [get_ports CLK2]
+set_clock_groups -asynchronous -group {CLK CLK_DEL} -group CLK2
+set_output_delay 2.0 -clock CLK2 [get_ports error_toggle_sync]

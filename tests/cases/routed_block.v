@@ -1,9 +1,12 @@
-// An eight-bit Razor accumulator on kit logic, whose sum is held in Furl's Razor flops.
+// An eight-bit Razor accumulator on kit logic, whose sum is held in Furl's Razor flops, and its error count
+// carried into a second clock domain.
 module razor_accumulator (
     input  wire       CLK,
+    input  wire       CLK2,
     input  wire [7:0] a,
     output wire [7:0] sum,
-    output wire       stall
+    output wire       stall,
+    output wire       error_toggle_sync
 );
     wire [1:0] clk_del;
     wire [7:0] error_l;
@@ -39,4 +42,12 @@ module razor_accumulator (
                                  .ERROR_L(group_error_l[1]));
     assign restore = !(group_error_l[0] & group_error_l[1]);
     assign stall = restore;
+
+    // error toggle on CLK, carried into CLK2's domain as a level
+    reg error_toggle;
+    always @(posedge CLK)
+        if (restore)
+            error_toggle <= !error_toggle;
+
+    furl_sync2_1 error_sync (.CLK(CLK2), .D(error_toggle), .Q(error_toggle_sync));
 endmodule
