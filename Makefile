@@ -20,7 +20,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 PYTHON_READY := $(VENV)/installed
 endif
 
-.PHONY: all venv gds extracted lef update-views test clean
+.PHONY: all venv gds extracted lef update-views render test clean
 .SECONDEXPANSION:
 
 all: gds extracted lef
@@ -55,6 +55,14 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl $(FURL_PY) | $(PYTHON_READY)
 
 update-views: lef
 	cp $(LEF) lef/
+
+# each drawn cell above the kit's dfxtp_1 at one scale, for comparing the drawings
+KIT_GDS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+render: $(CELLS:%=build/render/%.png)
+
+build/render/%.png: build/gds/%.gds | $(PYTHON_READY)
+	@mkdir -p $(@D)
+	$(PYTHON) -m furl.render $@ $<:$* $(KIT_GDS):sky130_fd_sc_hd__dfxtp_1
 
 # OpenROAD's runs of the routed block and the tap grids are the blocks stage; the rest of pytest follows.
 BLOCK_TESTS := tests/test_routed_block.py tests/test_placement.py

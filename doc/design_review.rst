@@ -1,9 +1,9 @@
 Design review table
 ===================
 
-The five reviews in the Design review of the Furl plan made 42 findings: R1 to R15 in the first, five cases
-in the second, R16 to R19 in the third, M1 to M6 with R20 to R24 in the fourth, and M7, M8 with R25 to R29 in
-the fifth. 20 of them are rated high, 21 medium and one low. The plan was corrected for each of them, and the fix column gives the correction in
+The six reviews in the Design review of the Furl plan made 46 findings: R1 to R15 in the first, five cases
+in the second, R16 to R19 in the third, M1 to M6 with R20 to R24 in the fourth, M7, M8 with R25 to R29 in
+the fifth, and M9 with R30 to R32 in the sixth. 23 of them are rated high, 22 medium and one low. The plan was corrected for each of them, and the fix column gives the correction in
 short. Figures in the case column are the review's own, from the probes and measurements that it names.
 
 A finding is covered by a test or a run that fails when the fault comes back. R6, R13, M1, M5 and the second
@@ -67,7 +67,8 @@ Severity is one of three levels:
        better than dfxtp_1
      - high
      - tau measured at stage 1's output, a node labelled in the top cell, with the resolution margin beside it
-     - pending ``review:R7``, ``cell:furl_sync2_1``, ``bench:tau``
+     - furl_sync2_1 labels stage1_master, stage1_master_n, stage1_slave and stage1_slave_n on li1, and its
+       extracted netlist keeps the names; the tau bench's rows at stage 1, pending ``review:R7``, ``bench:tau``
    * - review R8. Icarus has no timing checks, so a definite Q inside the setup window fails the cross-check at
        every window edge
      - medium
@@ -161,7 +162,9 @@ Severity is one of three levels:
    * - review R19. A one-period error pulse holds no receiving edge in a slower second domain
      - high
      - a toggle flop carries the error as a level through furl_sync2_1, and the second domain counts both edges
-     - pending ``review:R19``
+     - the routed block (tests/cases/routed_block.v) carries its error toggle into a second clock domain through
+       furl_sync2_1 and routes clean; no bench counts the toggle's edges in a slower domain yet, pending
+       ``review:R19``
    * - fourth review, M1. The platform's ``tapcell -distance 14`` leaves free gaps of at most 59 sites in a
        row, so the 64-site Razor flop cannot be placed in a block
      - medium
@@ -310,3 +313,37 @@ Severity is one of three levels:
      - clock nets and main_q kept short or on met1 tracks, and an R and C extraction of each Razor layout run
        once through the kit comparison and the tau bench
      - pending ``review:R29``; the comparison waits for the pace issue
+   * - sixth review, M9. The column compactor cannot draw the Razor flop within 55 sites with its pins
+       reachable: its CP-SAT optimum is 59 sites at 0.352 um a device, no order found has fewer than five nets
+       across one output's li1, and pins put on their met1 fail global routing
+     - high
+     - cells drawn from a floorplan as the kit's are, with li1 and poly in both directions and no solver; the
+       restore-select latch moved to the block; the drawing proven first on furl_sync2_1
+     - furl_sync2_1, drawn by ``cells/furl_sync2_1/furl_sync2_1.py`` on the section of ``furl/section.py`` at 32
+       sites with two met1 tracks (``python -m furl.density furl``), passes signoff's drawn checks and routes
+       clean in both parts of tests/test_routed_block.py and on both grids of tests/test_placement.py. The Razor
+       flop is still the compactor's; pending ``layout:met1_tracks:furl_rzdfxtp_1``,
+       ``taps:openlane:furl_rzdfxtp_1``, ``routed:block:furl_rzdfxtp_1``
+   * - review R30. With the restore latch on CLK_DEL, ``set_multicycle_path -setup 2 -end -rise_to CLK_DEL``
+       also moves RESTORE's hold to CLK_DEL's rise a period late (-9.74 ns at ff), and its setup path starts at
+       the latch's gate and leaves out the error tree
+     - high
+     - the exception written ``-from [get_clocks CLK] -rise_to`` CLK_DEL, so that it covers only paths that CLK
+       launches
+     - the routed block's SDC (tests/cases/routed_block.sdc) is written in that form; the slice's STA test of
+       RESTORE's hold and of every RESTORE path through the latch's D is not built, pending ``review:R30``,
+       ``block:slice``
+   * - review R31. The Razor flop has 72 devices, not 68, so at the kit's density it takes 50 to 53 sites, and
+       its variants with 3 and 4 sites more pass 55
+     - medium
+     - the architecture states 72 devices (68 with two merges), and furl_rzdfxtp_1 is held to 51 sites, aiming
+       at 48
+     - the placement test holds every abstract to 55 sites; no test holds the Razor flop to 51 yet, and the flop
+       on the section is not drawn, pending ``review:R31``
+   * - review R32. The restore latch closes at CLK_DEL's fall, after the panic pair has sampled, so a hang that
+       resolves between the two leaves RESTORE at 0 while the enables and both samplers saw an error, and a word
+       is lost with no panic
+     - high
+     - the latch's D an endpoint of the error budget, the late sampler's instant after the latch's closing plus
+       its hold, and T_min counting the latch's D to Q
+     - pending ``review:R32``, ``check:error_budget``, ``case2:panic_flag``

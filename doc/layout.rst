@@ -13,6 +13,95 @@ cell abuts any hd cell in every flip.
 Rule values live in ``furl/rules.py``, each named after the kit's rule, and a PCell refuses a size that breaks
 one. Layer names are the kit's (``furl/layers.py``).
 
+Drawn cells
+-----------
+
+furl_sync2_1 is drawn as the kit draws its flip-flops. Its generator places every device, contact and wire at
+a position that the floorplan in its head comment gives, computed from the rules (a contact's reach to a gate, a
+pad's enclosure, li.3 between two wires), and runs no solver. ``furl/pcells.py`` has the primitives for it:
+stepped diffusion hung from the row's n and p edges, gates split into n and p halves, a poly contact at a
+chosen place with licon.8a across either side, and li1, poly and met1 paths with jogs. A drawn cell's psdm and
+npc are computed from its shapes (``RowCell.drawn_implants``): psdm over every p diffusion by psd.5a and along
+the top of the row, npc around every poly contact by licon.15, with gaps under their spacing filled and pieces
+near a side run out to it so that they merge with a neighbour's.
+
+The master-slave section
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``furl/section.py`` draws one master-slave stage as dfxtp_1's circuit has it: a transmission gate into the
+master, its forward inverter, a clocked hold pair as its feedback, then the same for the slave. It starts at its
+input column, which the cell shares with the device before it, and ends at its output column, so that two
+sections abut with one contact column between them. It is 5.645 um long. Both diffusions run unbroken from
+input to output, 0.42 um wide except under the forward inverters (n 0.65 um, p 0.75 um in the master and 1.0 um
+in the slave), where they step.
+
+Each latch's transmission gate and hold gate take the two clocks crossed. Both are split: the n half's contact
+sits in the low row (0.93 um), the p half's in the high row (1.745 um), 0.17 um to either side of the gate. The
+four clock contacts of a latch thus stand in four columns, each with its own li1 to an mcon on its clock's met1
+track (clk_p at 1.38 um, clk_n at 1.84 um). The middle two take the same clock and share one mcon. A jog of the
+poly between the two gates, as dfxtp_1 has, needs a low contact, the jog and a high contact stacked in one
+column. With the 0.42 um nfets that Furl draws, where dfxtp_1 has 0.36 um special_nfet_01v8, the sum of the
+rules for that stack (licon.14, two pads, the jog, poly.2 twice and licon.9 with psd.5a) is 0.025 um more than
+the channel.
+
+The storage nodes run in li1 only. master leaves its contacts along the n band, rises past the hold gate's
+contacts, crosses at 1.325 um to its forward inverter's gate and rises again to the p band. master_n runs from
+its contact column along the low row to the feedback gate, slave joins its contacts through one riser and runs
+at 1.165 um to its forward inverter's gate, and slave_n runs along the high row to the slave's feedback gate.
+met1 holds the two clock tracks and nothing else. The Razor flop will place this section with its restore
+multiplexer in the master's feedback.
+
+furl_sync2_1
+~~~~~~~~~~~~
+
+The cell is a clock buffer (n 0.55 um, p 0.84 um, so that it drives both stages' 16 clock gates), the input
+inverter, two sections and the output driver (0.65/1.0 um, as dfxtp_1's). Stage 2's transmission gate takes
+stage1_slave_n, the output of stage 1's slave inverter, in place of an output driver and an input inverter
+between the stages. stage1_master, stage1_master_n, stage1_slave and stage1_slave_n are labelled on li1 for the
+benches. The clk_n output loops in li1 round the CLK pin, whose contact sits left of its gate. The cell is 32
+sites (14.72 um), the locked area goal of two dfxtp_1, with 0.04 um to spare at the right edge.
+
+``python -m furl.density furl`` (run on 2026-12-21) measures the drawn cells beside the kit's dfxtp_1. Width a
+gate is the width over the count of poly-over-diffusion regions. Tracks are the met1 shapes off the rails over the
+busiest x. Crossings count the li1, poly and met1 shapes that run at least 0.25 um to both sides of the busiest
+x.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sites
+     - gates
+     - um a gate
+     - met1 tracks
+     - crossings (li1, poly, met1)
+   * - furl_sync2_1
+     - 32
+     - 40
+     - 0.368
+     - 2
+     - 4 (2, 0, 2)
+   * - sky130_fd_sc_hd__dfxtp_1
+     - 16
+     - 24
+     - 0.307
+     - 2
+     - 4 (1, 1, 2)
+
+furl_sync2_1 draws 20% more width a gate than dfxtp_1. Against dfxtp_1's floorplan, each latch's clock contacts
+take four columns where dfxtp_1's jog takes fewer, master needs a second riser past them, and the output driver
+stands after a diffusion break. The Furl architecture, section 4, counts five crossings for dfxtp_1, two of them li1. By the
+definition in ``furl/density.py``, one of those li1 shapes runs only 0.53 um along one row and passes 0.25 um
+to both sides of x for 0.025 um alone, so it is not counted. The plan's figure is met if a shape counts by its
+whole extent in x.
+
+signoff passes drc, abutment, lvs, pex, lef, original, logic and rebuilt for furl_sync2_1, and its area goal. In
+the blocks stage of ``make test`` (run on 2026-12-21) it routes clean in both parts of the routed block: the
+synthesised block's error toggle reaches the second clock domain through it, and the fixed placement holds it in
+four orientations at 17 offsets. OpenROAD finds 5 access points on CLK spread over 0.155 um, 3 on D over 0.23 um
+and 6 on Q at one x, short of the architecture's 0.46 um, as on every other Furl cell and on dfxtp_1
+(``routed:access:furl_sync2_1`` on ``signoff/pending``).
+
 The compactor
 -------------
 

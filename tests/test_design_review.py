@@ -11,8 +11,9 @@ from conftest import PENDING, pending_keys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TABLE = os.path.join(ROOT, "doc", "design_review.rst")
 
-CASES = ([f"review R{n}" for n in range(1, 30)] + [f"second review, case {n}" for n in range(1, 6)]
-         + [f"fourth review, M{n}" for n in range(1, 7)] + [f"fifth review, M{n}" for n in (7, 8)])
+CASES = ([f"review R{n}" for n in range(1, 33)] + [f"second review, case {n}" for n in range(1, 6)]
+         + [f"fourth review, M{n}" for n in range(1, 7)] + [f"fifth review, M{n}" for n in (7, 8)]
+         + ["sixth review, M9"])
 COLUMNS = ["case", "severity", "fix", "covered by"]
 
 
@@ -42,7 +43,7 @@ def test_every_finding_has_one_row_of_four_columns():
     header, *rows = read_table(TABLE)
     assert header == COLUMNS
     assert all(len(row) == len(COLUMNS) for row in rows)
-    names = [re.match(r"(review R\d+|second review, case \d|(?:fourth|fifth) review, M\d)\. ", row[0])
+    names = [re.match(r"(review R\d+|second review, case \d|(?:fourth|fifth|sixth) review, M\d)\. ", row[0])
              for row in rows]
     assert all(names), [row[0][:30] for row, name in zip(rows, names) if not name]
     assert sorted(name.group(1) for name in names) == sorted(CASES)

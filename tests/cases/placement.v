@@ -1,12 +1,15 @@
 // An eight-bit Razor stage: the AND of two words into furl_rzdfxtp_1 flops clocked through one furl_clkdel_1,
-// with their error flags combined by two furl_errcmb4_1.
-module razor_stage (CLK, restore, a, b, q, error_l);
+// with their error flags combined by two furl_errcmb4_1 and the first group's flag carried to CLK2 by a
+// furl_sync2_1.
+module razor_stage (CLK, CLK2, restore, a, b, q, error_l, error_sync);
   input CLK;
+  input CLK2;
   input restore;
   input [7:0] a;
   input [7:0] b;
   output [7:0] q;
   output [1:0] error_l;
+  output error_sync;
 
   wire clk_del;
   wire restore_q;
@@ -44,4 +47,5 @@ module razor_stage (CLK, restore, a, b, q, error_l);
 
   furl_errcmb4_1 error_low (.E0_L(flop_error_l[0]), .E1_L(flop_error_l[1]), .E2_L(flop_error_l[2]), .E3_L(flop_error_l[3]), .ERROR_L(error_l[0]));
   furl_errcmb4_1 error_high (.E0_L(flop_error_l[4]), .E1_L(flop_error_l[5]), .E2_L(flop_error_l[6]), .E3_L(flop_error_l[7]), .ERROR_L(error_l[1]));
+  furl_sync2_1 error_sync_0 (.CLK(CLK2), .D(error_l[0]), .Q(error_sync));
 endmodule

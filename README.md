@@ -9,12 +9,12 @@ OpenROAD and times in OpenSTA.
 The scheme is the one of "Razor: A Low-Power Pipeline Based on Circuit-Level Timing Speculation" (sections 2
 and 2.1). The plan is the Furl architecture, and its known faults are in the Design review of the Furl plan.
 
-Three cells are drawn today, and all three pass every drawn check and meet their area goals. No Furl cell may be
+Four cells are drawn today, and all four pass every drawn check and meet their area goals. No Furl cell may be
 wider than 55 sites, the widest gap between taps that the kit's own OpenLane set-up leaves (see In a block).
-furl_clkdel_1 and furl_errcmb4_1 place on both tap grids and route clean in a block. The Razor flip-flop
-furl_rzdfxtp_1 is 59 sites wide and OpenROAD's router cannot reach three of its pins, so it is not yet usable in a
-block. The other Razor flip-flops, the synchronisers, Liberty and the blocks are still to come, and
-`signoff/pending` lists them.
+furl_clkdel_1, furl_errcmb4_1 and the two-stage synchroniser furl_sync2_1 place on both tap grids and route clean
+in a block. The Razor flip-flop furl_rzdfxtp_1 is 59 sites wide and OpenROAD's router cannot reach three of its
+pins, so it is not yet usable in a block. The other Razor flip-flops, the other synchronisers, Liberty and the
+blocks are still to come, and `signoff/pending` lists them.
 
 ## Cells
 
@@ -24,7 +24,7 @@ block. The other Razor flip-flops, the synchronisers, Liberty and the blocks are
 | furl_errcmb4_1 | 0.1 | ERROR_L = E0_L & E1_L & E2_L & E3_L (active-low OR of errors) | 7 | 8.76 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass |
 | furl_rzdfxtp_1 | 0.1 | Razor flip-flop, drive 1 | 59 | 73.82 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass; places on the platform's tap grid only, and the router reaches CLK_DEL, Q and ERROR_L only |
 | furl_rzdfxtp_2 | 0.1 | Razor flip-flop, drive 2 | | | not built |
-| furl_sync2_1 | 0.1 | two-stage synchroniser | | | not built |
+| furl_sync2_1 | 0.1 | two-stage synchroniser, Q = D after two CLK rises | 32 | 40.04 | drawn, DRC, abutment, LVS, extraction, LEF, logic pass; routes clean in a block |
 | furl_rzdfrtp_1 | 0.2 | Razor flip-flop with asynchronous reset | | | not built |
 | furl_rzdfxtp_4 | 0.2 | Razor flip-flop, drive 4 | | | not built |
 | furl_sync3_1 | 0.2 | three-stage synchroniser | | | not built |
@@ -33,7 +33,8 @@ block. The other Razor flip-flops, the synchronisers, Liberty and the blocks are
 
 Areas are signoff's placement outlines, in whole sites of 0.46 x 2.72 um. furl_clkdel_1 and furl_errcmb4_1
 meet their locked area goals of 5.0 um2 (the kit's clkinv_2) and 8.76 um2 (the kit's and4_1), and
-furl_rzdfxtp_1 meets its goal of 80.0 um2 at 59 sites (73.82 um2).
+furl_rzdfxtp_1 meets its goal of 80.0 um2 at 59 sites (73.82 um2). furl_sync2_1 meets its goal of 40.04 um2, the
+area of two dfxtp_1, at 32 sites (40.038 um2).
 
 Every cell has VPWR VGND VPB VNB, named and ordered as the kit's. Cells are tapless, and the flow places the
 kit's sky130_fd_sc_hd__tapvpwrvgnd_1.
@@ -46,6 +47,19 @@ flops and their local wire, taken as 20 fF until furl_rzdfxtp_1's CLK_DEL pin is
 **furl_errcmb4_1** is a NAND4 and an inverter. The pull-ups are 0.74 um hvt devices, the pull-down stack has
 four 0.65 um devices with E0_L nearest the NAND node, and the output inverter is 0.74/0.65 um. Its fast edge is
 ERROR_L falling, the one that a Razor error sends through the tree.
+
+**furl_sync2_1** is two master-slave stages on one CLK, 40 devices. One clock buffer (n 0.55 um, p 0.84 um)
+makes clk_n and clk_p for both stages, as dfxtp_1's two clock inverters do for its one. Each stage has dfxtp_1's
+circuit at dfxtp_1's widths or wider: a transmission gate into the master, a forward inverter (0.65/0.75 um), a
+clocked hold pair as feedback, and the same for the slave (forward inverter 0.65/1.0 um). The nfets are 0.42 um
+where dfxtp_1 has 0.36 um special_nfet_01v8. Stage 2 takes stage 1's slave inverter output directly, and the
+output driver is dfxtp_1's (0.65/1.0 um). The nodes stage1_master, stage1_master_n, stage1_slave and
+stage1_slave_n are labelled on li1, so that benches probe stage 1 after extraction (review R7).
+
+The cell is drawn from a floorplan, as the kit's flip-flops are (Layout generators, drawn cells). It is 32
+sites (14.72 um) wide and draws 0.368 um of width a gate against dfxtp_1's 0.307 um, and its met1 holds two
+tracks at the busiest x, the two clock phases, as dfxtp_1's does (`python -m furl.density furl`, run on
+2026-12-21).
 
 **furl_rzdfxtp_1** holds 73 devices. The main flip-flop is a clocked-inverter master with the restore
 multiplexer in its feedback, and a transmission-gate slave fed by the master's own forward inverter. One
@@ -96,7 +110,8 @@ timed yet. Until then a synthesis script can read the models as black boxes and 
 name, as the routed block's does (`tests/routed/synth.tcl`).
 
 Every cell must fit between the tap cells of the design's rows, within the 55-site limit of In a block.
-furl_clkdel_1 (3 sites) and furl_errcmb4_1 (7 sites) place on both tap grids and route clean. furl_rzdfxtp_1
+furl_clkdel_1 (3 sites), furl_errcmb4_1 (7 sites) and furl_sync2_1 (32 sites) place on both tap grids and route
+clean. furl_rzdfxtp_1
 (59 sites) places on the platform's grid of OpenROAD-flow-scripts only, and the router cannot reach CLK, D
 and RESTORE, so it cannot be used in a design yet.
 
@@ -104,8 +119,10 @@ In OpenROAD-flow-scripts a design's `config.mk` adds extra views with `ADDITIONA
 and will add Liberty with `ADDITIONAL_LIBS` once it exists. After `make` in the Furl checkout, with `FURL` set
 to that checkout in the environment:
 
-    export ADDITIONAL_LEFS = $(FURL)/lef/furl_clkdel_1.lef $(FURL)/lef/furl_errcmb4_1.lef
-    export ADDITIONAL_GDS = $(FURL)/build/gds/furl_clkdel_1.gds $(FURL)/build/gds/furl_errcmb4_1.gds
+    export ADDITIONAL_LEFS = $(FURL)/lef/furl_clkdel_1.lef $(FURL)/lef/furl_errcmb4_1.lef \
+                             $(FURL)/lef/furl_sync2_1.lef
+    export ADDITIONAL_GDS = $(FURL)/build/gds/furl_clkdel_1.gds $(FURL)/build/gds/furl_errcmb4_1.gds \
+                            $(FURL)/build/gds/furl_sync2_1.gds
 
 Furl's own tests run OpenROAD with their own scripts on the sky130hd platform, not through a design's
 `config.mk`, so no test runs this fragment.
@@ -131,7 +148,7 @@ The platform's own `tapcell -distance 14` leaves 59 and 29, so the OpenLane grid
 
 The placement test (`tests/test_placement.py`) runs OpenROAD's tapcell with each grid on seven rows of 240 sites,
 reads the widest gaps from that run, holds every committed abstract to them, and places eight furl_rzdfxtp_1,
-two furl_errcmb4_1 and a furl_clkdel_1 among kit cells. A copy of the flop's abstract one site wider than each
+two furl_errcmb4_1, a furl_clkdel_1 and a furl_sync2_1 among kit cells. A copy of the flop's abstract one site wider than each
 grid's widest gap (60 sites on the platform's grid, 56 on OpenLane's) must fail placement, and a 55-site copy must
 place on OpenLane's grid.
 
@@ -139,6 +156,7 @@ place on OpenLane's grid.
 |---|---|---|---|
 | furl_clkdel_1 | 3 | places | places |
 | furl_errcmb4_1 | 7 | places | places |
+| furl_sync2_1 | 32 | places | places |
 | furl_rzdfxtp_1 | 59 | places | fails at DPL-0036 (pending `taps:openlane:furl_rzdfxtp_1`) |
 
 ### The routed block
@@ -147,9 +165,11 @@ place on OpenLane's grid.
 
 - a block synthesised by Yosys onto the kit's tt Liberty: an eight-bit Razor accumulator
   (`tests/cases/routed_block.v`) whose sum is held in eight furl_rzdfxtp_1 on two furl_clkdel_1, with their
-  errors combined by two furl_errcmb4_1. It is floorplanned at 30% utilisation with the platform's taps and PDN,
-  placed at the platform's PLACE_DENSITY of 0.60, and routed globally and in detail, with an SDC
-  (`tests/cases/routed_block.sdc`) that declares CLK and the generated clock at each furl_clkdel_1's output;
+  errors combined by two furl_errcmb4_1. A kit flop toggles on each error, and a furl_sync2_1 on a second clock,
+  CLK2, carries the toggle into that domain as a level. It is floorplanned at 30% utilisation with the platform's
+  taps and PDN, placed at the platform's PLACE_DENSITY of 0.60, and routed globally and in detail, with an SDC
+  (`tests/cases/routed_block.sdc`) that declares CLK, the generated clock at each furl_clkdel_1's output and CLK2,
+  asynchronous to both;
 - a fixed placement of each cell in a run of its own (`tests/routed/fixed.tcl`): the cell in the orientations
   N, FN, FS and S at each of the 17 offsets of the 0.46 um site against met1's 0.34 um track pitch, a kit driver
   abutting on its left for each data input and a kit load abutting on its right for each output, and one more
@@ -167,6 +187,7 @@ an OpenROAD error, a crash or a time-out fails the test.
 |---|---|---|
 | furl_clkdel_1 | no violation | no violation |
 | furl_errcmb4_1 | no violation | no violation |
+| furl_sync2_1 | no violation | no violation |
 | furl_rzdfxtp_1 | DRT-0073 on CLK, D and RESTORE | DRT-0073 on CLK, D and RESTORE in every orientation |
 
 Every pad of CLK, D and RESTORE lies under the compactor's met1 tracks. CLK_DEL is reached at one of its four
@@ -185,6 +206,7 @@ asks for at least two on every pin, at least 0.46 um apart in x. OpenROAD gave e
 |---|---|
 | furl_clkdel_1 | CLK 5 over 0.14 um, CLK_DEL 6 at one x |
 | furl_errcmb4_1 | E0_L 4 at one x, E1_L 6 over 0.07 um, E2_L 6 over 0.05 um, E3_L 8 over 0.03 um, ERROR_L 6 at one x |
+| furl_sync2_1 | CLK 5 over 0.155 um, D 3 over 0.23 um, Q 6 at one x |
 | furl_rzdfxtp_1 | none on CLK, D and RESTORE, CLK_DEL 2 over 0.045 um, ERROR_L 3 over 0.03 um, Q 4 over 0.035 um |
 | sky130_fd_sc_hd__dfxtp_1 (kit) | CLK 7 over 0.18 um, D 5 over 0.11 um, Q 3 at one x |
 
@@ -193,8 +215,9 @@ Furl's, vertical li1 strips narrower than a met2 pitch. Each cell's row stands o
 (`routed:access:CELL`).
 
 The platform's `fastroute.tcl` asks for clock nets on met3 to met5, but the global router did not keep all of
-these runs' clock nets there. In the block one of its three clock nets has no guide on met3 or above, and in the
-fixed placement of furl_clkdel_1 24 of its 70 clock nets were routed on met1 alone (build/routed/summary.txt).
+these runs' clock nets there. In the block one of its four clock nets (CLK) has no guide on met3 or above, and in
+the fixed placements of furl_clkdel_1 and furl_sync2_1 24 of 70 and 6 of 71 clock nets were routed on met1 alone
+(build/routed/summary.txt).
 No run yet checks that the router lands on CLK or CLK_DEL through via2 (review R27, pending).
 
 ## Against the kit
