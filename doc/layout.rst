@@ -54,7 +54,7 @@ multiplexer in the master's feedback.
 furl_sync2_1
 ~~~~~~~~~~~~
 
-The cell is a clock buffer (n 0.55 um, p 0.84 um, so that it drives both stages' 16 clock gates), the input
+The cell is a clock buffer (n 0.65 um, p 1.0 um, so that it drives both stages' 16 clock gates), the input
 inverter, two sections and the output driver (0.65/1.0 um, as dfxtp_1's). Stage 2's transmission gate takes
 stage1_slave_n, the output of stage 1's slave inverter, in place of an output driver and an input inverter
 between the stages. stage1_master, stage1_master_n, stage1_slave and stage1_slave_n are labelled on li1 for the

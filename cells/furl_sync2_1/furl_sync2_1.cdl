@@ -2,10 +2,10 @@
 .SUBCKT furl_sync2_1 CLK D VGND VNB VPB VPWR Q
 *.PININFO CLK:I D:I VGND:I VNB:I VPB:I VPWR:I Q:O
 * clock buffer for both stages: clk_n = !CLK, clk_p = !clk_n
-XMN0 clk_n CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMP0 clk_n CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-XMN1 clk_p clk_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMP1 clk_p clk_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XMN0 clk_n CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP0 clk_n CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMN1 clk_p clk_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP1 clk_p clk_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 * input inverter
 XMN2 d_n D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP2 d_n D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

@@ -7,7 +7,7 @@
 #   n  clk_n |CLK| VGND |clk_n| clk_p || VGND |D| d_n |  ....   |     ...    |  ....   |     ...    || VGND |s2_slave_n| Q
 #      0.26 0.47 0.68  1.04  1.25      1.77 1.98 2.19         7.815                   13.44         13.96   14.17   14.38
 #
-#   clock buffer: n 0.55, p 0.84. CLK's contact sits left of its gate and carries the CLK pin; clk_n's n and p
+#   clock buffer: n 0.65, p 1.0. CLK's contact sits left of its gate and carries the CLK pin; clk_n's n and p
 #   contacts join in a li1 loop around that pin, which also takes the contact of the second inverter's gate
 #   and the clk_n track. clk_p's contact column is a li1 strap with the clk_p track's first mcon.
 #   input inverter: n and p 0.42; D's contact sits left of its gate at the low row, over the VGND column.
@@ -49,9 +49,10 @@ CLOCK = dict(clk_n=0.26, clk=0.47, rail=0.68, second=1.04, clk_p=1.25)
 INPUT = dict(rail=1.77, d=1.98)
 FIRST = 2.19                        # section 1's input column
 OUTPUT = dict(rail=14.0, gate=14.21, q=14.42, pad=13.99)
-CLOCK_N_WIDTH, CLOCK_P_WIDTH = 0.55, 0.84
-LOOP = (0.695, 1.67)                # the clk_n loop's lower and upper rows (bottom edges)
-PIN_CLK = (0.085, 1.035, 0.41, 1.50)
+CLOCK_N_WIDTH, CLOCK_P_WIDTH = 0.65, 1.0
+LOOP = (0.615, 1.67)                # the clk_n loop's lower and upper rows (bottom edges)
+PAD_Y = 1.16                        # CLK's and clk_n's contacts: licon.14 over 0.65 um n, licon.9 under 1.0 um p
+PIN_CLK = (0.085, 0.955, 0.41, 1.50)
 PIN_D = (1.505, 0.78, 1.935, 1.18)
 
 
@@ -65,9 +66,14 @@ def clock_buffer(rc):
     gate(c, x["clk"], S.GATE_BOTTOM, S.GATE_TOP)
     gate(c, x["second"], S.GATE_BOTTOM, S.GATE_TOP)
 
-    # VGND's n contact sits low so that the clk_n loop passes over it
+    # VGND's n contact sits low, its li1 no higher than the licon, so that the clk_n loop passes over it
     p_ys = (1.955, 2.295)
-    S.rail_contact(c, x["rail"], n_ys=(0.36,), p_ys=(2.295,))
+    low = 0.36
+    diff_contact(c, x["rail"], (low,))
+    li(c, x["rail"] - S.LH - S.ENC, low - S.LH, x["rail"] + S.LH + S.ENC, low + S.LH)
+    strap(c, x["rail"], -0.085, low + S.LH)
+    diff_contact(c, x["rail"], (2.295,))
+    strap(c, x["rail"], 2.295 - S.LH - S.ENC, R.ROW_H + 0.085)
 
     # clk_n: both contacts and the loop round the CLK pin, with the second gate's contact and the clk_n track
     diff_contact(c, x["clk_n"], (S.N_LICON,))
@@ -78,7 +84,7 @@ def clock_buffer(rc):
     li(c, x["clk_n"] - S.HALF_LI, LOOP[0], loop_x + S.HALF_LI, LOOP[0] + R.LI_W)
     li(c, x["clk_n"] - S.HALF_LI, LOOP[1], loop_x + S.HALF_LI, LOOP[1] + R.LI_W)
     strap(c, loop_x, LOOP[0], S.CLK_N_Y + S.LH)
-    licon_y = 1.20
+    licon_y = PAD_Y
     S.licon(c, loop_x, licon_y)
     box(c, "poly", loop_x - S.LH - R.POLY_ENC_LICON, licon_y - S.LH - R.POLY_ENC_LICON_DIR,
         x["second"], licon_y + S.LH + R.POLY_ENC_LICON_DIR)

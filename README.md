@@ -48,7 +48,7 @@ flops and their local wire, taken as 20 fF until furl_rzdfxtp_1's CLK_DEL pin is
 four 0.65 um devices with E0_L nearest the NAND node, and the output inverter is 0.74/0.65 um. Its fast edge is
 ERROR_L falling, the one that a Razor error sends through the tree.
 
-**furl_sync2_1** is two master-slave stages on one CLK, 40 devices. One clock buffer (n 0.55 um, p 0.84 um)
+**furl_sync2_1** is two master-slave stages on one CLK, 40 devices. One clock buffer (n 0.65 um, p 1.0 um)
 makes clk_n and clk_p for both stages, as dfxtp_1's two clock inverters do for its one. Each stage has dfxtp_1's
 circuit at dfxtp_1's widths or wider: a transmission gate into the master, a forward inverter (0.65/0.75 um), a
 clocked hold pair as feedback, and the same for the slave (forward inverter 0.65/1.0 um). The nfets are 0.42 um
