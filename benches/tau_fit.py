@@ -1,6 +1,7 @@
 """Regeneration time constants from the runs that benches/tau.mk leaves in $SIGNOFF_DIR (or the folder named on
 the command line); doc/tau.rst gives the method. A missing or garbled file, a window with too few points or a
 tau below LEAST_TAU fails with a non-zero exit."""
+import argparse
 import math
 import os
 import sys
@@ -14,10 +15,20 @@ LEAST_TAU = 0.1e-12  # a fitted tau below 0.1 ps is no regeneration but a flat o
 IC_LOW = 1e-3   # the second method's window on the growing difference, in volts
 IC_HIGH = 30e-3
 PERIOD = 10e-9  # the bench's period for the margin, with half of it high
-CELLS = ("rz", "kit")
+FLOPS = ("rz", "sync2")  # furl_rzdfxtp_1 and stage 1 of furl_sync2_1, each measured beside dfxtp_1 ("kit")
+SECOND_METHOD = ("rz",)  # flops whose runs include the second method, for the flop and dfxtp_1
 LATCHES = ("master", "slave")
 EDGES = ("rise", "fall")
-CASES = tuple((latch, cell, edge) for latch in LATCHES for cell in CELLS for edge in EDGES)
+
+# The sync2 master is judged at stage1_master_n, which follows D while CLK is low, so its earliest capture moves
+# before CLK rises. Its first capture's delay is counted from D's mid-step instead, which lies clk after the
+# offset because D's step and CLK's rise take the same edge time.
+FOLLOWS_D = (("master", "sync2"),)
+
+
+def cases(flop):
+    """(latch, cell, edge) of the bench that measures FLOP, in print order."""
+    return tuple((latch, cell, edge) for latch in LATCHES for cell in (flop, "kit") for edge in EDGES)
 
 
 class FitError(Exception):
@@ -88,11 +99,15 @@ def replay(bracket, clk, ends):
     return points, (lo + hi) / 2 - clk
 
 
-def fit(points, meta):
-    """(tau, points in the window) of the early ends POINTS about the metastable offset META."""
+def fit(points, meta, first=None):
+    """(tau, points in the window) of the early ends POINTS about the metastable offset META. FIRST is the first
+    capture's delay, by default its CLK to Q."""
     if not points:
         raise FitError("no step of the bisection captured the new value")
-    first = min(points)[1]
+    if first is None:
+        first = min(points)[1]
+    if not first > 0:
+        raise FitError(f"the first capture's delay is {first * 1e12:.1f} ps, so the window has no start")
     deepest = max(t for _, t in points)
     window = [(o, t) for o, t in points if LOW * first <= t <= HIGH * deepest and o != meta]
     if len(window) < LEAST:
@@ -142,32 +157,41 @@ def fit_ic(high, low):
     return 1 / slope, len(keep)
 
 
-def figures(cases, ics):
-    """The bench's figures as (name, value) in print order, from CASES {(latch, cell, edge): points file text}
-    and ICS {cell: (points file text, high.txt text, low.txt text)}."""
+def figures(runs, ics, flop="rz"):
+    """The figures of the bench that measures FLOP as (name, value) in print order, from RUNS {(latch, cell, edge):
+    points file text} and ICS {cell: (points file text, high.txt text, low.txt text)}, which only a flop in
+    SECOND_METHOD reads."""
+    cells = (flop, "kit")
     out, tau, meta_of, high = [], {}, {}, {}
-    for latch, cell, edge in CASES:
+    for latch, cell, edge in cases(flop):
         name = f"{latch}_{cell}_{edge}"
-        got = read(cases[(latch, cell, edge)], f"{name}/points.txt")
+        got = read(runs[(latch, cell, edge)], f"{name}/points.txt")
         if latch == "slave":
             if "high" not in got:
                 raise FitError(f"{name}/points.txt lacks its high line")
             high[cell] = max(high.get(cell, 0.0), got["high"])
         points, meta = replay(got["bracket"], got["clk"], got["ends"])
-        t, count = fit(points, meta)
+        first = None
+        if (latch, cell) in FOLLOWS_D and points:
+            offset, clk_to_out = min(points)
+            first = clk_to_out - offset - got["clk"]
+        try:
+            t, count = fit(points, meta, first)
+        except FitError as e:
+            raise FitError(f"{name}: {e}") from None
         out += [(f"tau_{name}_ps", t * 1e12), (f"meta_{name}_ps", meta * 1e12), (f"fit_points_{name}", count)]
         tau[(cell, latch)] = max(tau.get((cell, latch), 0.0), t)
         meta_of[(latch, cell, edge)] = meta
     for latch in LATCHES:
-        out += [(f"tau_{cell}_{latch}_ps", tau[(cell, latch)] * 1e12) for cell in CELLS]
-        out.append((f"tau_{latch}_ratio", tau[("rz", latch)] / tau[("kit", latch)]))
+        out += [(f"tau_{cell}_{latch}_ps", tau[(cell, latch)] * 1e12) for cell in cells]
+        out.append((f"tau_{latch}_ratio", tau[(flop, latch)] / tau[("kit", latch)]))
     t_high = PERIOD / 2
-    for cell in CELLS:
+    for cell in cells:
         setup = max(-meta_of[("master", cell, edge)] for edge in EDGES)
         margin = t_high / tau[(cell, "master")] + (PERIOD - t_high - setup) / tau[(cell, "slave")]
         out += [(f"high_{cell}_ps", high[cell] * 1e12), (f"setup_{cell}_ps", setup * 1e12),
                 (f"margin_{cell}", margin)]
-    for cell in CELLS:
+    for cell in cells if flop in SECOND_METHOD else ():
         points, high_run, low_run = ics[cell]
         read_ic(points, f"ic_{cell}/points.txt")
         t, count = fit_ic(read_run(high_run, f"ic_{cell}/high.txt"), read_run(low_run, f"ic_{cell}/low.txt"))
@@ -176,20 +200,24 @@ def figures(cases, ics):
     return out
 
 
-def load(folder):
-    """(cases, ics) for figures() from the runs in FOLDER."""
+def load(folder, flop="rz"):
+    """(runs, ics) for figures() from the runs in FOLDER of the bench that measures FLOP."""
     def text(*path):
         with open(os.path.join(folder, *path)) as f:
             return f.read()
-    cases = {case: text("_".join(case), "points.txt") for case in CASES}
-    ics = {cell: tuple(text(f"ic_{cell}", name) for name in ("points.txt", "high.txt", "low.txt")) for cell in CELLS}
-    return cases, ics
+    runs = {case: text("_".join(case), "points.txt") for case in cases(flop)}
+    ics = {cell: tuple(text(f"ic_{cell}", name) for name in ("points.txt", "high.txt", "low.txt"))
+           for cell in ((flop, "kit") if flop in SECOND_METHOD else ())}
+    return runs, ics
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    parser = argparse.ArgumentParser(prog=argv[0])
+    parser.add_argument("--cell", choices=FLOPS, default="rz")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv[1:])
     try:
-        for name, value in figures(*load(folder)):
+        for name, value in figures(*load(args.folder, args.cell), args.cell):
             print(f"{name} = {value:.6g}")
     except (OSError, FitError) as e:
         print(f"tau_fit: {e}", file=sys.stderr)

@@ -5,6 +5,9 @@ Cdel clk_del 0 20f
 Cq q 0 5f
 Cerror error_l 0 5f
 
+* the bisection judges Q
+Eout out 0 q 0 1
+
 * settled: Q and both latches' nodes within 10% of their rails and in agreement, the master's only where it is
 * measured (slave = 0). A hanging or moving latch holds a node away from its rail. The transient's stop waits
 * on this node, which must not pass a latch whose Q has not moved yet.

@@ -67,8 +67,11 @@ Severity is one of three levels:
        better than dfxtp_1
      - high
      - tau measured at stage 1's output, a node labelled in the top cell, with the resolution margin beside it
-     - furl_sync2_1 labels stage1_master, stage1_master_n, stage1_slave and stage1_slave_n on li1, and its
-       extracted netlist keeps the names; the tau bench's rows at stage 1, pending ``review:R7``, ``bench:tau``
+     - the bench tau_sync2 (benches/tau.mk, benches/tau_sync2.sp) bisects furl_sync2_1 at stage 1's labelled
+       nodes, stage1_master_n for the master and stage1_slave_n for the slave, never at Q, beside dfxtp_1 at
+       the five corners, and prints the margin of the Furl architecture, section 3, for both. Stage 1's tau
+       misses dfxtp_1's in both latches, pending ``furl:spec:tau_sync2_master_ratio``,
+       ``furl:spec:tau_sync2_slave_ratio``
    * - review R8. Icarus has no timing checks, so a definite Q inside the setup window fails the cross-check at
        every window edge
      - medium
@@ -136,7 +139,8 @@ Severity is one of three levels:
      - both latches' taus measured, each counted for its own phase
      - the tau bench (benches/tau.mk) measures the slave of furl_rzdfxtp_1 and dfxtp_1 after a short high
        phase and prints the margin with each latch's tau, in signoff/furl.toml with the row tau_slave_ratio
-       at the five corners (doc/tau.rst); the synchronisers' margin waits for them, pending ``review:R7``
+       at the five corners (doc/tau.rst), and the bench tau_sync2 prints furl_sync2_1 stage 1's margin with
+       its master's and slave's tau beside dfxtp_1's (rows tau_sync2_margin and tau_sync2_margin_kit)
    * - second review, case 5. A hanging main flop lets ERROR_L change inside the endpoints' setup, so the Razor
        flops restore while the input registers load the next word
      - high

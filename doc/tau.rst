@@ -5,7 +5,8 @@ The Furl architecture, section 7.3, holds the tau of each latch of every sequent
 same latch of the kit's sky130_fd_sc_hd__dfxtp_1 at each corner, and section 3 counts a stage's resolution
 margin in each latch's own time constants. The tau bench measures the master and the slave of
 furl_rzdfxtp_1 (the 59-site layout) and of dfxtp_1, both extracted by signoff, for both data edges, at the five
-corners, with a second method for the master. Mismatch is not run yet (``bench:tau`` on ``signoff/pending``).
+corners, with a second method for the master. A second bench, ``tau_sync2``, measures stage 1 of furl_sync2_1
+beside dfxtp_1 in the same way. Mismatch is not run yet (``bench:tau`` on ``signoff/pending``).
 
 The bench
 ---------
@@ -52,6 +53,25 @@ differences of the last run that ended high and the last that ended low, over th
 
 **Margin.** The margin of section 3, t_high / tau_master + (T - t_high - setup) / tau_slave, is printed at
 T = 10 ns with t_high = 5 ns. setup is the later of the flop's two master metastable offsets before CLK.
+
+**furl_sync2_1.** The bench ``tau_sync2`` runs ``benches/tau.mk`` with the goal ``sync2``. It bisects stage 1's
+master and slave for both data edges (``benches/tau.sp`` with ``benches/tau_sync2.sp``) and dfxtp_1's four
+cases, and runs no second method. Q moves only after the next edge, so stage 1 is judged at its labelled nodes
+(review R7). Each flop's file drives the node ``out`` that the bisection judges. For dfxtp_1 and furl_rzdfxtp_1
+it is Q, and for stage 1 it is set as follows.
+
+- The master is judged at stage1_master_n with CLK high to the end. This node follows D while CLK is low, so
+  the earliest capture moves before CLK rises, and the window starts at 1.5 times that capture's delay from
+  D's mid-step instead.
+- The slave is judged at stage1_slave_n, stage 1's output, after the short high time.
+- The crossing is taken where the node has gone 80% of its swing. At tt both latches hang with the judged node
+  below vdd/2 (stage1_master_n at 0.78 V on the schematic), so a node falling towards the balance crossed
+  vdd/2 before the latch hung, and CLK to vdd/2 stopped growing.
+- D reaches the cell through 1 kOhm and 2 fF. Without them the master's falling edge at ff and fs on the
+  schematic read 9.1 and 16.9 ps against 25.1 and 37.7 ps for the rising edge. In those cases the end of D's
+  ramp lay within 3 ps of CLK's start, and CLK to out scattered by tens of ps from one step to the next.
+
+dfxtp_1's runs are the tau bench's own, and give the same figures.
 
 Results
 -------
@@ -169,6 +189,59 @@ The master figures lie within 2.7% of those that a four-flop, shared-transient v
 the same layout with a 2 ps step at the five corners (158.3 and 70.5 ps at tt, 476.5 and 165.4 ps at
 ss_100C_1v60), which makes a third source for them.
 
+.. list-table:: furl_sync2_1 stage 1 against dfxtp_1, and the margin at T = 10 ns
+   :header-rows: 1
+   :widths: 18 20 10 20 10 22
+
+   * - corner
+     - master, D rising / falling
+     - ratio
+     - slave, D rising / falling
+     - ratio
+     - margin, furl_sync2_1 / dfxtp_1
+   * - tt_025C_1v80
+     - 75.0 / 73.6 ps
+     - 1.07
+     - 66.8 / 74.3 ps
+     - 1.20
+     - 132.6 / 149.8
+   * - ss_100C_1v60
+     - 185.9 / 184.4 ps
+     - 1.13
+     - 176.1 / 182.9 ps
+     - 1.12
+     - 53.3 / 59.6
+   * - ff_n40C_1v95
+     - 38.4 / 37.5 ps
+     - 1.07
+     - 33.3 / 40.2 ps
+     - 1.31
+     - 252.7 / 298.7
+   * - sf_025C_1v80
+     - 84.2 / 82.4 ps
+     - 1.02
+     - 72.1 / 83.0 ps
+     - 1.20
+     - 117.8 / 130.5
+   * - fs_025C_1v80
+     - 61.0 / 58.8 ps
+     - 1.10
+     - 56.1 / 61.7 ps
+     - 1.00
+     - 161.7 / 170.2
+
+The stage 1 figures come from ``signoff sim signoff/furl.toml tau_sync2 --corner CORNER``, one corner at a
+time, on 2026-12-21 on the working tree over commit d618a66, with the 32-site layout of that commit. dfxtp_1's
+figures in the same runs equal those of the tables above. Stage 1 misses the target in both latches at every
+corner, by 2% (sf) to 13% (ss_100C_1v60) in the master and by 0.3% (fs) to 31% (ff) in the slave. Its margin at
+10 ns is 85% (ff) to 95% (fs) of dfxtp_1's. Stage 1's metastable offset lies 10 to 24 ps closer to CLK than
+dfxtp_1's (setup 106.2 against 124.0 ps at tt), which gives back a little of the margin.
+
+The same goal run on the CDL alone (``SIGNOFF_NETLIST`` set to the schematic) read 47.2 and 46.9 ps at tt, ratios
+of 0.67 and 0.75, and 0.63 to 0.82 over the five corners. The layout's parasitics add about 60% to stage 1's tau.
+The master was checked once by the second method at tt on the extracted netlist (``benches/tau_ic.sp`` with
+the .ic on stage1_master and stage1_master_n, run by hand), which gave 74.6 ps against the bisection's 75.0 ps.
+
 The runs
 --------
 
@@ -176,6 +249,11 @@ The five corners ran side by side in 3 minutes 14 seconds of wall time (the firs
 in the run folders), ten ngspice runs at a time on the 8-core development machine. Each corner's folders are
 under ``build/signoff/furl.sim.tau/spec/tau/CORNER/`` with each run's deck, log and points, and
 ``benches/tau_fit.py FOLDER`` prints that corner's figures again.
+
+``tau_sync2`` runs eight ngspice runs a corner, two at a time. The five corners took 56.7 s (tt), 59.6 s (ss),
+51.4 s (ff), 62.9 s (sf) and 53.1 s (fs) of wall time for the whole ``signoff sim`` command. Its folders are under
+``build/signoff/furl.sim.tau_sync2/spec/tau_sync2/CORNER/``, and ``benches/tau_fit.py --cell sync2 FOLDER``
+prints a corner's figures again.
 
 Not checked
 -----------
@@ -187,3 +265,9 @@ Not checked
   is printed at one period only.
 - The second method starts the master's second node at vdd/2 and bisects the first, so each run first settles
   onto the balance along the fast mode. Only the growth between 1 and 30 mV is fitted.
+- The 80% crossing and the RC on D serve furl_sync2_1 only. In the exponential part the crossing level moves
+  CLK to out by a constant, but the window's start moves with it.
+- The judged node can tilt the slope. On the schematic at tt with D rising, stage 1's master judged through the
+  open slave at stage1_slave_n read 43.0 ps against 47.1 ps at stage1_master_n, and the second method gave
+  47.0 ps.
+  dfxtp_1 and furl_rzdfxtp_1 are judged at Q.

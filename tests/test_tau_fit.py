@@ -14,25 +14,34 @@ CLK = 25e-12
 STEPS = 40
 PERIOD = 10e-9
 META = -40e-12
-HIGH = {"rz": 670e-12, "kit": 318e-12}
+HIGH = {"rz": 670e-12, "sync2": 165e-12, "kit": 318e-12}
+KIT_TAUS = {("master", "kit", "rise"): 68e-12, ("master", "kit", "fall"): 60e-12,
+            ("slave", "kit", "rise"): 50e-12, ("slave", "kit", "fall"): 55e-12}
 TAUS = {("master", "rz", "rise"): 190e-12, ("master", "rz", "fall"): 150e-12,
-        ("master", "kit", "rise"): 68e-12, ("master", "kit", "fall"): 60e-12,
-        ("slave", "rz", "rise"): 120e-12, ("slave", "rz", "fall"): 110e-12,
-        ("slave", "kit", "rise"): 50e-12, ("slave", "kit", "fall"): 55e-12}
+        ("slave", "rz", "rise"): 120e-12, ("slave", "rz", "fall"): 110e-12} | KIT_TAUS
+SYNC2_TAUS = {("master", "sync2", "rise"): 47e-12, ("master", "sync2", "fall"): 46e-12,
+              ("slave", "sync2", "rise"): 44e-12, ("slave", "sync2", "fall"): 47e-12} | KIT_TAUS
 IC_TAUS = {"rz": 180e-12, "kit": 70e-12}
+D_TO_OUT = 30e-12  # a node that follows D while CLK is low, from D's mid-step
 
 
-def bisection(tau, meta=META, t0=300e-12, floor=None, steps=STEPS):
+def bisection(tau, meta=META, t0=300e-12, floor=None, steps=STEPS, follows_d=False):
     """The ends of a bisection on a flop whose CLK to Q is t0 + tau * ln(10 ps / |offset - meta|) within 10 ps
     before META and t0 further off, and which misses after META, as the deck records them; FLOOR caps CLK to Q as
-    the solver's floor does."""
+    the solver's floor does. With FOLLOWS_D the output follows D's mid-step (CLK after the offset) by D_TO_OUT
+    further off, so that the earliest capture moves before CLK, and t0 is that delay 10 ps before META."""
     lo, hi = BRACKET
     ends = []
+    if follows_d:
+        t0 = meta - 10e-12 + CLK + D_TO_OUT
     for _ in range(steps):
         mid = (lo + hi) / 2
         offset = mid - CLK
         if offset < meta:
-            t = t0 + tau * max(0.0, math.log(10e-12 / abs(offset - meta)))
+            if follows_d and offset < meta - 10e-12:
+                t = mid + D_TO_OUT
+            else:
+                t = t0 + tau * max(0.0, math.log(10e-12 / abs(offset - meta)))
             ends.append(("early", min(t, floor) if floor else t))
             lo = mid
         else:
@@ -49,12 +58,12 @@ def ic_run(tau, sign, start=20e-6):
     return "\n".join([" time v(diff)"] + [f" {x:.10e} {sign * h:.10e}" for x, h in zip(t, half)]) + "\n"
 
 
-def case_file(tau, steps=STEPS, extra=0, floor=None, meta=META, high=None):
+def case_file(tau, steps=STEPS, extra=0, floor=None, meta=META, high=None, follows_d=False):
     """A bisection's points file of a flop whose tau is TAU."""
     lines = [f"steps {steps}", f"bracket {BRACKET[0]} {BRACKET[1]}", f"clk {CLK}"]
     if high is not None:
         lines.append(f"high {high}")
-    for k, (end, t) in enumerate(bisection(tau, meta, floor=floor, steps=steps + extra)):
+    for k, (end, t) in enumerate(bisection(tau, meta, floor=floor, steps=steps + extra, follows_d=follows_d)):
         lines.append(f"step {k} {end}" + (f" {t:.6g}" if end == "early" else ""))
     return "\n".join(lines + ["end"]) + "\n"
 
@@ -67,10 +76,16 @@ def ic_file(steps=20):
 def runs(taus=TAUS, metas=None, floor=None, ic_taus=IC_TAUS):
     """(cases, ics) for tau_fit.figures, every metastable offset at META unless METAS says otherwise."""
     cases = {case: case_file(tau, floor=floor, meta=(metas or {}).get(case, META),
-                             high=HIGH[case[1]] if case[0] == "slave" else None)
+                             high=HIGH[case[1]] if case[0] == "slave" else None,
+                             follows_d=case[:2] in tau_fit.FOLLOWS_D)
              for case, tau in taus.items()}
     ics = {cell: (ic_file(), ic_run(tau, 1), ic_run(tau, -1)) for cell, tau in ic_taus.items()}
     return cases, ics
+
+
+def sync2_runs(taus=SYNC2_TAUS, metas=None):
+    """(cases, ics) of the bench tau_sync2, which runs no second method."""
+    return runs(taus, metas, ic_taus={})
 
 
 def test_a_synthetic_exponential_gives_back_its_tau():
@@ -84,15 +99,81 @@ def test_a_synthetic_exponential_gives_back_its_tau():
     assert out["high_rz_ps"] == pytest.approx(670)
 
 
+@pytest.mark.parametrize("flop", tau_fit.FLOPS)
 @pytest.mark.parametrize("latch", tau_fit.LATCHES)
 @pytest.mark.parametrize("rise, fall", [(90e-12, 70e-12), (70e-12, 90e-12)])
-def test_a_latch_counts_the_larger_of_its_two_data_edges(latch, rise, fall):
-    taus = dict(TAUS)
-    taus.update({(latch, "rz", "rise"): rise, (latch, "rz", "fall"): fall,
+def test_a_latch_counts_the_larger_of_its_two_data_edges(flop, latch, rise, fall):
+    taus = dict(TAUS if flop == "rz" else SYNC2_TAUS)
+    taus.update({(latch, flop, "rise"): rise, (latch, flop, "fall"): fall,
                  (latch, "kit", "rise"): 60e-12, (latch, "kit", "fall"): 60e-12})
-    out = dict(tau_fit.figures(*runs(taus)))
-    assert out[f"tau_rz_{latch}_ps"] == pytest.approx(90, rel=0.01)
+    out = dict(tau_fit.figures(*runs(taus, ic_taus=IC_TAUS if flop == "rz" else {}), flop))
+    assert out[f"tau_{flop}_{latch}_ps"] == pytest.approx(90, rel=0.01)
     assert out[f"tau_{latch}_ratio"] == pytest.approx(1.5, rel=0.02)
+
+
+def test_the_sync2_bench_gives_back_its_taus_without_a_second_method():
+    out = dict(tau_fit.figures(*sync2_runs(), "sync2"))
+    for case, tau in SYNC2_TAUS.items():
+        assert out[f"tau_{'_'.join(case)}_ps"] == pytest.approx(tau * 1e12, rel=0.01)
+    assert out["tau_sync2_master_ps"] == pytest.approx(47, rel=0.01)
+    assert out["tau_master_ratio"] == pytest.approx(47 / 68, rel=0.02)
+    assert out["tau_slave_ratio"] == pytest.approx(47 / 55, rel=0.02)
+    assert out["high_sync2_ps"] == pytest.approx(165)
+    assert not [name for name in out if "ic" in name.split("_")]
+
+
+@pytest.mark.parametrize("rise, fall", [(-60e-12, -40e-12), (-40e-12, -60e-12)])
+def test_the_sync2_margin_matches_a_hand_calculation(rise, fall):
+    out = dict(tau_fit.figures(*sync2_runs(metas={("master", "sync2", "rise"): rise,
+                                                  ("master", "sync2", "fall"): fall}), "sync2"))
+    assert out["setup_sync2_ps"] == pytest.approx(60, abs=1e-6)
+    # 5 ns high over the master's 47 ps, then 10 - 5 - 0.06 ns over the slave's 47 ps
+    assert out["margin_sync2"] == pytest.approx(5000 / 47 + 4940 / 47, rel=0.01)
+    assert out["margin_kit"] == pytest.approx(5000 / 68 + 4960 / 55, rel=0.01)
+
+
+def test_a_node_that_follows_d_times_its_first_capture_from_d():
+    text = case_file(47e-12, follows_d=True)
+    got = tau_fit.read(text, "x")
+    points, meta = tau_fit.replay(BRACKET, CLK, got["ends"])
+    offset, first = min(points)
+    assert first < 0 and first - offset - CLK == pytest.approx(D_TO_OUT)
+    # counted from CLK, the window has no start
+    with pytest.raises(tau_fit.FitError, match="-20.0 ps, so the window has no start"):
+        tau_fit.fit(points, meta)
+    cases, ics = sync2_runs()
+    cases[("master", "kit", "rise")] = text
+    with pytest.raises(tau_fit.FitError, match="master_kit_rise: the first capture's delay"):
+        tau_fit.figures(cases, ics, "sync2")
+    # counted from D, it starts at 1.5 times D_TO_OUT, past the captures that D's own step drives
+    tau, count = tau_fit.fit(points, meta, D_TO_OUT)
+    assert tau == pytest.approx(47e-12, rel=1e-6)
+    assert count == len([t for _, t in points if 1.5 * D_TO_OUT <= t <= 0.9 * max(t for _, t in points)])
+
+
+@pytest.mark.parametrize("shift, counted", [(-0.1e-12, 0), (0.1e-12, 1)])
+def test_the_window_of_a_node_that_follows_d_starts_at_one_and_a_half_times_its_first_delay(shift, counted):
+    # the shallowest window point moved to just under or just over 1.5 times D_TO_OUT, 45 ps
+    lines = case_file(47e-12, follows_d=True).splitlines()
+    base = dict(tau_fit.figures(*sync2_runs(), "sync2"))["fit_points_master_sync2_rise"]
+    early = [k for k, line in enumerate(lines) if " early " in line and float(line.split()[-1]) >= 1.5 * D_TO_OUT]
+    shallowest = min(early, key=lambda k: float(lines[k].split()[-1]))
+    lines[shallowest] = " ".join(lines[shallowest].split()[:-1] + [f"{1.5 * D_TO_OUT + shift:.6g}"])
+    cases, ics = sync2_runs()
+    cases[("master", "sync2", "rise")] = "\n".join(lines) + "\n"
+    out = dict(tau_fit.figures(cases, ics, "sync2"))
+    assert out["fit_points_master_sync2_rise"] == base - 1 + counted
+
+
+@pytest.mark.parametrize("first, fits", [(0.0, False), (-1e-15, False), (1e-15, True)])
+def test_a_first_capture_at_or_before_its_reference_leaves_no_window(first, fits):
+    offsets = [META - 10e-12 * 2 ** -k for k in range(11)]
+    points = [(o, 100e-12 + 20e-12 * -math.log(abs(o - META) / 10e-12)) for o in offsets]
+    if fits:
+        assert tau_fit.fit(points, META, first)[0] == pytest.approx(20e-12, rel=1e-6)
+    else:
+        with pytest.raises(tau_fit.FitError, match="so the window has no start"):
+            tau_fit.fit(points, META, first)
 
 
 @pytest.mark.parametrize("rise, fall", [(-60e-12, -40e-12), (-40e-12, -60e-12)])
@@ -239,3 +320,29 @@ def test_a_missing_file_fails_with_a_non_zero_exit(tmp_path, capsys):
     (tmp_path / "master_rz_fall" / "points.txt").unlink()
     assert tau_fit.main(["tau_fit", str(tmp_path)]) == 1
     assert "master_rz_fall" in capsys.readouterr().err
+
+
+def test_a_sync2_folder_fails_on_a_missing_or_garbled_points_file(tmp_path, capsys):
+    cases, _ = sync2_runs()
+    for case, text in cases.items():
+        (tmp_path / "_".join(case)).mkdir()
+        (tmp_path / "_".join(case) / "points.txt").write_text(text)
+    assert tau_fit.main(["tau_fit", "--cell", "sync2", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "tau_master_ratio = " in out and "margin_sync2 = " in out and "tau_ic" not in out
+    # the Razor bench's folder needs the second method's runs, which this folder lacks
+    assert tau_fit.main(["tau_fit", str(tmp_path)]) == 1
+    assert "master_rz_rise" in capsys.readouterr().err
+    slave = tmp_path / "slave_sync2_fall" / "points.txt"
+    slave.write_text(slave.read_text().replace("step 7 ", "step 7 sideways ", 1))
+    assert tau_fit.main(["tau_fit", "--cell", "sync2", str(tmp_path)]) == 1
+    assert "slave_sync2_fall/points.txt line" in capsys.readouterr().err
+    slave.unlink()
+    assert tau_fit.main(["tau_fit", "--cell", "sync2", str(tmp_path)]) == 1
+    assert "slave_sync2_fall" in capsys.readouterr().err
+
+
+def test_an_unknown_cell_fails(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        tau_fit.main(["tau_fit", "--cell", "sync3", str(tmp_path)])
+    assert stop.value.code != 0
