@@ -101,6 +101,18 @@ def latch_pair(cell, x0, clocks):
     mcon(cell, R.snap(x0 + (PADS["tg_p"] + PADS["hold_n"]) / 2), y)
 
 
+def latch(cell, x0, clocks, columns, storage):
+    """One latch's devices from its input column x0: the clock pair, the feedback and forward gates and the rail
+    contacts at COLUMNS' offsets, and the storage node's contacts at its offset STORAGE."""
+    latch_pair(cell, x0, clocks)
+    gate(cell, x0 + columns["fb"], GATE_BOTTOM, GATE_TOP)
+    gate(cell, x0 + columns["fwd"], GATE_BOTTOM, GATE_TOP)
+    rail_contact(cell, x0 + columns["rail"])
+    diff_contact(cell, x0 + storage, (N_LICON,))
+    diff_contact(cell, x0 + storage, (P_LICON,))
+    return x0 + storage
+
+
 def master_slave(rc, x0, names, input_column=True):
     """The master-slave section from its input column at x0 to its output column at x0 + LENGTH, as the
     floorplan of furl_sync2_1 draws it. NAMES maps in, master, master_n, slave, slave_n to the cell's nets,
@@ -125,16 +137,9 @@ def master_slave(rc, x0, names, input_column=True):
         strap(c, m, N_LICON - LH - ENC, P_LICON + LH + ENC)
 
     # MASTER
-    latch_pair(c, m, ("clk_n", "clk_p"))
-    gate(c, m + MASTER["fb"], GATE_BOTTOM, GATE_TOP)
-    gate(c, m + MASTER["fwd"], GATE_BOTTOM, GATE_TOP)
-    rail_contact(c, m + MASTER["rail"])
-
     # master: contacts joined along the n band, up the first riser, across, up the second riser and back
     # along the p band, then on to the forward inverter's contact
-    x = m + MASTER["m"]
-    diff_contact(c, x, (N_LICON,))
-    diff_contact(c, x, (P_LICON,))
+    x = latch(c, m, ("clk_n", "clk_p"), MASTER, MASTER["m"])
     first, second = m + SNAKE[0], m + SNAKE[1]
     cross = (MID - LH, MID + LH)
     li(c, x - LH - ENC, N_BAND[0], first + HALF_LI, N_BAND[1])
@@ -158,16 +163,9 @@ def master_slave(rc, x0, names, input_column=True):
     rc.node_label(names["master_n"], (x - HALF_LI, MID - LH, x + HALF_LI, MID + LH))
 
     # SLAVE
-    latch_pair(c, s, ("clk_p", "clk_n"))
-    gate(c, s + SLAVE["fb"], GATE_BOTTOM, GATE_TOP)
-    gate(c, s + SLAVE["fwd"], GATE_BOTTOM, GATE_TOP)
-    rail_contact(c, s + SLAVE["rail"])
-
     # slave: contacts joined along both bands and one riser, then along the drive row to the forward
     # inverter's contact
-    x = s + SLAVE["s"]
-    diff_contact(c, x, (N_LICON,))
-    diff_contact(c, x, (P_LICON,))
+    x = latch(c, s, ("clk_p", "clk_n"), SLAVE, SLAVE["s"])
     riser = s + SNAKE[1]
     li(c, x - LH - ENC, N_BAND[0], riser + HALF_LI, N_BAND[1])
     li(c, x - LH - ENC, P_BAND[0], riser + HALF_LI, P_BAND[1])

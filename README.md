@@ -283,6 +283,29 @@ between two clock nets counted on both:
   Each charges once a cycle, so 13.81 fF x (1.8 V)^2 = 44.7 fJ, against the 48.8 fJ measured, which adds the
   drain junctions and the crowbar current that the calculation leaves out.
 
+### furl_sync2_1 against two dfxtp_1
+
+`benches/sync2_compare.sp` sets furl_sync2_1 beside two sky130_fd_sc_hd__dfxtp_1 in series, the kit cells it
+replaces, each with its own supply and CLK source, with 50 ps clock edges, a 4 ns period, D toggling 1 ns before
+every CLK rise and 5 fF on Q. CLK to Q is taken at the second stage's edge. Energy a cycle is counted as for
+the Razor flop. signoff runs it at the five corners in stretch rows, since the specification sets no such
+limit for the synchroniser, each held to Furl's own target of no worse than the kit pair. The figures below are
+tt_025C_1v80, from `signoff sim signoff/furl.toml sync2_compare` on 2026-12-21 on the 32-site layout of commit
+924dd98.
+
+| figure | furl_sync2_1 | two dfxtp_1 | ratio |
+|---|---|---|---|
+| CLK rise to Q rise | 332.0 ps | 315.6 ps | 1.05 |
+| CLK rise to Q fall | 337.5 ps | 317.6 ps | 1.06 |
+| charge into CLK on its rise, over vdd | 2.57 fF | 4.07 fF | 0.63 |
+| energy a cycle, D toggling | 163.6 fJ | 184.4 fJ | 0.89 |
+
+The one clock buffer for both stages saves a third of the clock load and a tenth of the energy, and costs 5 to
+6% of CLK to Q. A buffer of 0.55/0.84 um, the layout's first, gave 1.09 and 1.16. The CLK pin was compared with a
+hand calculation from the extracted netlist, with the kit models' oxide and overlap figures given above: the
+clk_n inverter's two gates (0.65 and 1.0 um) hold 2.47 fF and CLK's wiring 0.37 fF, 2.84 fF against the 2.57 fF
+measured.
+
 ### Regeneration time constant
 
 The tau bench (`benches/tau.mk`, doc/tau.rst) bisects D's step against CLK's rise for furl_rzdfxtp_1 and the
@@ -299,6 +322,16 @@ corners the master's ratio runs from 2.13 (ff_n40C_1v95) to 2.90 (ss_100C_1v60) 
 `signoff/pending`; the pace issue reworks the circuit for them. The second method gives 141.4 ps for the
 Razor master at tt, 0.90 times the bisection's, and agrees within 14% at every corner. Mismatch is still
 pending (`bench:tau`).
+
+A second bench, `tau_sync2`, bisects stage 1 of furl_sync2_1 at its labelled nodes, stage1_master_n and
+stage1_slave_n, since its Q moves only after the next edge (review R7). In `signoff sim signoff/furl.toml
+tau_sync2` on 2026-12-21, on the 32-site layout of commit d618a66, stage 1's master tau is 75.0 ps against
+dfxtp_1's 70.1 ps at tt (1.07 times) and its slave's 74.3 ps against 62.1 ps (1.20 times). Over the five
+corners the master's ratio runs from 1.02 (sf_025C_1v80) to 1.13 (ss_100C_1v60) and the slave's from 1.00
+(fs_025C_1v80) to 1.31 (ff_n40C_1v95), so both rows stand on `signoff/pending`. On the schematic the ratios are
+0.63 to 0.82, and the drawn wiring adds about 60% to stage 1's tau. The margin of the Furl architecture, section
+3, at T = 10 ns with CLK high for 5 ns is 132.6 time constants for stage 1 against dfxtp_1's 149.8 at tt, and 85
+to 95% of dfxtp_1's over the corners (doc/tau.rst).
 
 ## Set-up and the two commands
 
@@ -321,7 +354,7 @@ commands, so the Python packages are installed by `make`.
 the verdict, and only **SIGNOFF PASS** is signed off.
 
 Today `signoff run signoff/furl.toml` ends in SIGNOFF OPEN. drc, abutment, lvs, pex, lef, original, logic,
-rebuilt and lock pass for the three cells, and so do their area goals. Every item that fails (Liberty, arcs,
+rebuilt and lock pass for the four cells, and so do their area goals. Every item that fails (Liberty, arcs,
 the routed block, the area goals of the cells not drawn yet) is on `signoff/pending`.
 
 `signoff/pending` is the one list of what is not met or not built yet. Keys of the form furl:CHECK:ITEM are
