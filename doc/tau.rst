@@ -200,42 +200,44 @@ ss_100C_1v60), which makes a third source for them.
      - ratio
      - margin, furl_sync2_1 / dfxtp_1
    * - tt_025C_1v80
-     - 75.0 / 73.6 ps
+     - 74.8 / 66.9 ps
      - 1.07
-     - 66.8 / 74.3 ps
-     - 1.20
-     - 132.6 / 149.8
+     - 65.9 / 73.7 ps
+     - 1.19
+     - 133.0 / 149.8
    * - ss_100C_1v60
-     - 185.9 / 184.4 ps
-     - 1.13
-     - 176.1 / 182.9 ps
-     - 1.12
-     - 53.3 / 59.6
+     - 188.3 / 186.7 ps
+     - 1.14
+     - 171.9 / 178.6 ps
+     - 1.09
+     - 53.4 / 59.6
    * - ff_n40C_1v95
-     - 38.4 / 37.5 ps
-     - 1.07
-     - 33.3 / 40.2 ps
-     - 1.31
-     - 252.7 / 298.7
+     - 31.4 / 37.1 ps
+     - 1.03
+     - 33.2 / 40.1 ps
+     - 1.30
+     - 257.2 / 298.7
    * - sf_025C_1v80
-     - 84.2 / 82.4 ps
-     - 1.02
-     - 72.1 / 83.0 ps
+     - 86.4 / 83.8 ps
+     - 1.05
+     - 68.1 / 83.0 ps
      - 1.20
-     - 117.8 / 130.5
+     - 116.2 / 130.5
    * - fs_025C_1v80
-     - 61.0 / 58.8 ps
+     - 60.9 / 58.5 ps
      - 1.10
-     - 56.1 / 61.7 ps
-     - 1.00
-     - 161.7 / 170.2
+     - 56.4 / 61.9 ps
+     - 1.01
+     - 161.3 / 170.2
 
-The stage 1 figures come from ``signoff sim signoff/furl.toml tau_sync2 --corner CORNER``, one corner at a
-time, on 2026-12-21 on the working tree over commit d618a66, with the 32-site layout of that commit. dfxtp_1's
-figures in the same runs equal those of the tables above. Stage 1 misses the target in both latches at every
-corner, by 2% (sf) to 13% (ss_100C_1v60) in the master and by 0.3% (fs) to 31% (ff) in the slave. Its margin at
-10 ns is 85% (ff) to 95% (fs) of dfxtp_1's. Stage 1's metastable offset lies 10 to 24 ps closer to CLK than
-dfxtp_1's (setup 106.2 against 124.0 ps at tt), which gives back a little of the margin.
+The stage 1 figures come from the signoff run in ``.ci/run`` on a clean clone of commit 82826ea on
+2026-12-21 (``benches/tau_fit.py --cell sync2`` prints them again from each corner's folder), on the 32-site
+layout with its clock buffer at 0.65/1.0 um. dfxtp_1's figures in the same run equal those of the tables above.
+Stage 1 misses the target in both latches at every corner, by 3% (ff) to 14% (ss_100C_1v60) in the master and by
+1% (fs) to 30% (ff) in the slave. Its margin at 10 ns is 86% (ff) to 95% (fs) of dfxtp_1's. An earlier run of
+the same bench on the layout of commit d618a66, whose clock buffer was 0.55/0.84 um, gave ratios within 0.04 of
+these. Stage 1's metastable offset lies 10 to 24 ps closer to CLK than dfxtp_1's (setup 106.2 against 124.0 ps
+at tt in that earlier run), which gives back a little of the margin.
 
 The same goal run on the CDL alone (``SIGNOFF_NETLIST`` set to the schematic) read 47.2 and 46.9 ps at tt, ratios
 of 0.67 and 0.75, and 0.63 to 0.82 over the five corners. The layout's parasitics add about 60% to stage 1's tau.
@@ -250,8 +252,9 @@ in the run folders), ten ngspice runs at a time on the 8-core development machin
 under ``build/signoff/furl.sim.tau/spec/tau/CORNER/`` with each run's deck, log and points, and
 ``benches/tau_fit.py FOLDER`` prints that corner's figures again.
 
-``tau_sync2`` runs eight ngspice runs a corner, two at a time. The five corners took 56.7 s (tt), 59.6 s (ss),
-51.4 s (ff), 62.9 s (sf) and 53.1 s (fs) of wall time for the whole ``signoff sim`` command. Its folders are under
+``tau_sync2`` runs eight ngspice runs a corner, two at a time. In the runs on the layout of commit d618a66 the
+five corners took 56.7 s (tt), 59.6 s (ss), 51.4 s (ff), 62.9 s (sf) and 53.1 s (fs) of wall time for the whole
+``signoff sim`` command, one corner at a time. Its folders are under
 ``build/signoff/furl.sim.tau_sync2/spec/tau_sync2/CORNER/``, and ``benches/tau_fit.py --cell sync2 FOLDER``
 prints a corner's figures again.
 

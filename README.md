@@ -135,8 +135,8 @@ kit's own OpenLane set-up, whose 55-site gaps set the limit above.
 A cell is worth using only when a block can place it and route to it. Two tests ask that of every committed
 abstract, with OpenROAD 26Q2 on the sky130hd platform of OpenROAD-flow-scripts. Both run in `make test`, in the
 blocks stage, which also prints each cell's result (build/routed/summary.txt). The figures in this section are
-from the blocks stage of `.ci/run` on a clean clone at commit 15e0395 on 2026-12-20, and the gaps from the
-placement test's own OpenROAD runs on the same day.
+from the blocks stage of `.ci/run` on a clean clone at commit 82826ea on 2026-12-21, and the gaps from the
+placement test's own OpenROAD runs in that stage.
 
 ### Width
 
@@ -324,14 +324,13 @@ Razor master at tt, 0.90 times the bisection's, and agrees within 14% at every c
 pending (`bench:tau`).
 
 A second bench, `tau_sync2`, bisects stage 1 of furl_sync2_1 at its labelled nodes, stage1_master_n and
-stage1_slave_n, since its Q moves only after the next edge (review R7). In `signoff sim signoff/furl.toml
-tau_sync2` on 2026-12-21, on the 32-site layout of commit d618a66, stage 1's master tau is 75.0 ps against
-dfxtp_1's 70.1 ps at tt (1.07 times) and its slave's 74.3 ps against 62.1 ps (1.20 times). Over the five
-corners the master's ratio runs from 1.02 (sf_025C_1v80) to 1.13 (ss_100C_1v60) and the slave's from 1.00
-(fs_025C_1v80) to 1.31 (ff_n40C_1v95), so both rows stand on `signoff/pending`. On the schematic the ratios are
-0.63 to 0.82, and the drawn wiring adds about 60% to stage 1's tau. The margin of the Furl architecture, section
-3, at T = 10 ns with CLK high for 5 ns is 132.6 time constants for stage 1 against dfxtp_1's 149.8 at tt, and 85
-to 95% of dfxtp_1's over the corners (doc/tau.rst).
+stage1_slave_n, since its Q moves only after the next edge (review R7). In `.ci/run` on a clean clone of commit
+82826ea on 2026-12-21, stage 1's master tau is 74.8 ps against dfxtp_1's 70.1 ps at tt (1.07 times) and its
+slave's 73.7 ps against 62.1 ps (1.19 times). Over the five corners the master's ratio runs from 1.03
+(ff_n40C_1v95) to 1.14 (ss_100C_1v60) and the slave's from 1.01 (fs_025C_1v80) to 1.30 (ff_n40C_1v95), so both
+rows stand on `signoff/pending`. On the schematic the ratios are 0.63 to 0.82, and the drawn wiring adds about
+60% to stage 1's tau. The margin of the Furl architecture, section 3, at T = 10 ns with CLK high for 5 ns is
+133.0 time constants for stage 1 against dfxtp_1's 149.8 at tt, and 86 to 95% of dfxtp_1's over the corners (doc/tau.rst).
 
 ## Set-up and the two commands
 
@@ -377,24 +376,25 @@ described in Layout generators (in doc/).
 ## Budget
 
 The times below were measured by `.ci/run` on a clean clone with an empty HOME, on the 8-core development
-machine on 2026-12-20, at commit 15e0395, where every pad of the flop's pins became part of their ports. The
-layout row is make's stage time less the set-up it prints, and includes signoff's extraction of dfxtp_1 for the
-tau bench. The blocks
-stage runs the routed block and the placement test: Yosys, the synthesised block, a fixed placement for each
-cell, the planted abstract and 68 pin-access runs, side by side on the machine's cores, then the placement test's
-runs on both tap grids. The signoff row holds the drawn checks, logic and three benches for the three cells: the
-kit comparison, rz_compare and the tau bench, whose five corners run side by side, two ngspice runs at a time
-each. signoff's spec check, which runs the three benches, took 132 s of the 133 s. The budgets are the Furl
+machine on 2026-12-21, at commit 82826ea, the first with furl_sync2_1 and its benches. The layout row is make's
+stage time less the set-up it prints, and includes signoff's extraction of dfxtp_1 for the tau benches. The
+blocks stage runs the routed block and the placement test: Yosys, the synthesised block, a fixed placement for
+each cell, the planted abstract and 68 pin-access runs, side by side on the machine's cores, then the placement
+test's runs on both tap grids. The pin-access runs took most of it, about 4.7 minutes, since each now places
+furl_sync2_1 too; the stage took 130 s at commit 15e0395 with three cells. The signoff row holds the drawn
+checks, logic and five benches for the four cells: the kit comparison, rz_compare, sync2_compare and the two tau
+benches, whose five corners run side by side, two ngspice runs at a time each. signoff's spec check, which runs
+the five benches, took 298 s of the 300 s. The budgets are the Furl
 architecture's section 10, for the 8-core CI machine. Stages not built yet show no figure. The Razor flip-flop
 check and `order.py` are not part of CI. The check's run on the extracted layout took 7 minutes at each corner,
 and `order.py solve` about 3.5 minutes on one core.
 
 | stage | budget | measured |
 |---|---|---|
-| set-up (venv, pip) | 2 min | 15 s |
-| layouts, extraction, LEF (three cells and dfxtp_1) | 2 min | 5 s |
+| set-up (venv, pip) | 2 min | 34 s |
+| layouts, extraction, LEF (four cells and dfxtp_1) | 2 min | 14 s |
 | characterisation, four corners | 16 min | not built |
-| blocks (OpenROAD-flow-scripts): the routed block and the placement test, OpenROAD on the platform's scripts | 8 min | 130 s; blocks/slice and ks16 not built |
-| pytest | 4 min | 9 s |
-| signoff run signoff/furl.toml (three cells) | 20 min | 2.2 min, the three benches' five corners beside the other checks |
+| blocks (OpenROAD-flow-scripts): the routed block and the placement test, OpenROAD on the platform's scripts | 8 min | 335 s; blocks/slice and ks16 not built |
+| pytest | 4 min | 21 s |
+| signoff run signoff/furl.toml (four cells) | 20 min | 5.0 min, the five benches' five corners beside the other checks |
 | signoff run signoff/ks16.toml | 10 min | not built |
