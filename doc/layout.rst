@@ -48,8 +48,9 @@ The storage nodes run in li1 only. master leaves its contacts along the n band, 
 contacts, crosses at 1.325 um to its forward inverter's gate and rises again to the p band. master_n runs from
 its contact column along the low row to the feedback gate, slave joins its contacts through one riser and runs
 at 1.165 um to its forward inverter's gate, and slave_n runs along the high row to the slave's feedback gate.
-met1 holds the two clock tracks and nothing else. The Razor flop will place this section with its restore
-multiplexer in the master's feedback.
+met1 holds the two clock tracks and nothing else. The section has no place yet for the Razor flop's restore
+multiplexer, which goes between master_n and the master's feedback gate. The Razor flop's redraw on this
+section adds it.
 
 furl_sync2_1
 ~~~~~~~~~~~~

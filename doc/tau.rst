@@ -241,8 +241,9 @@ at tt in that earlier run), which gives back a little of the margin.
 
 The same goal run on the CDL alone (``SIGNOFF_NETLIST`` set to the schematic) read 47.2 and 46.9 ps at tt, ratios
 of 0.67 and 0.75, and 0.63 to 0.82 over the five corners. The layout's parasitics add about 60% to stage 1's tau.
-The master was checked once by the second method at tt on the extracted netlist (``benches/tau_ic.sp`` with
-the .ic on stage1_master and stage1_master_n, run by hand), which gave 74.6 ps against the bisection's 75.0 ps.
+The master was checked once by the second method at tt on the extracted netlist of commit d618a66
+(``benches/tau_ic.sp`` with the .ic on stage1_master and stage1_master_n, one run outside the bench), which gave
+74.6 ps against that layout's bisection, 75.0 ps.
 
 The runs
 --------
