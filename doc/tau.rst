@@ -245,6 +245,54 @@ The master was checked once by the second method at tt on the extracted netlist 
 (``benches/tau_ic.sp`` with the .ic on stage1_master and stage1_master_n, one run outside the bench), which gave
 74.6 ps against that layout's bisection, 75.0 ps.
 
+Where stage 1 loses to dfxtp_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Stage 1's storage nodes carry about the wiring that dfxtp_1's do (stage1_master 1.08 fF, stage1_master_n 0.87
+fF, stage1_slave 1.07 fF and stage1_slave_n 0.91 fF of Magic's capacitance, against 1.10, 0.96, 1.04 and 1.21 fF
+on dfxtp_1's four nodes). The difference lies in the devices. Furl's transmission-gate and hold nfets are 0.42
+um where dfxtp_1's are 0.36 um special_nfet_01v8, and stage1_slave_n also drives stage 2's open transmission
+gate and master node while the slave resolves, where dfxtp_1's drives its output inverter alone.
+
+Sizing trials at tt on copies of the extracted netlist of commit 82826ea, with the widths of some devices changed
+and their junctions and wiring left as drawn, and the master or slave cases of ``tau_sync2`` rerun on them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - master ratio
+     - slave ratio
+   * - none (the run above)
+     - 1.07
+     - 1.19
+   * - master's forward inverter 0.80/0.84 um
+     - 1.03
+     -
+   * - master's hold pair, all four devices 0.65 um
+     - 0.92
+     -
+   * - master's feedback pfet and nfet (the ones gated by stage1_master_n) 0.65 um
+     - 0.90
+     -
+   * - the same pfet alone 0.65 um
+     - 0.94
+     -
+   * - the same nfet alone 0.65 um
+     - 1.01
+     -
+   * - slave's feedback nfet 0.65 um
+     -
+     - 1.13
+   * - slave's feedback pfet and nfet 0.65 um
+     -
+     - 1.01
+
+The master meets the target with its feedback pfet at 0.65 um. In the drawn section that device's wider
+diffusion would bring psdm within licon.9 of the high contact of the hold gate beside it, unless the section
+grew by about 0.2 um, which the 32 sites of the area goal do not leave. The slave misses even with both feedback
+devices widened, because of the load of stage 2.
+
 The runs
 --------
 
