@@ -174,8 +174,8 @@ Severity is one of three levels:
      - medium
      - every Furl cell at most 59 sites wide, the Razor flops aiming at 48, so that a block keeps the
        platform's own tap script (55 sites since the fifth review, M8)
-     - tests/test_placement.py, an OpenROAD placement of eight furl_rzdfxtp_1, two furl_errcmb4_1 and a
-       furl_clkdel_1 among kit cells on the sky130hd platform's own tap script, and on the kit's OpenLane grid
+     - tests/test_placement.py, an OpenROAD placement of eight furl_rzdfxtp_1, two furl_errcmb4_1, a
+       furl_clkdel_1 and a furl_sync2_1 among kit cells on the sky130hd platform's own tap script, and on the kit's OpenLane grid
        for M8. The committed flop, 59 sites since its tracks and pads are chosen by CP-SAT, places on the
        platform's grid; a copy of the abstract widened to one site past the widest tap gap fails, as it must.
        The 48 sites that the Razor flops aim at are not reached
@@ -257,9 +257,10 @@ Severity is one of three levels:
      - medium
      - the generator routes like the kit's, with li1 and poly in both directions, met1 at most two tracks and
        every pin reachable, and a routed block judges every cell
-     - tests/test_routed_block.py, the synthesised block, in which furl_clkdel_1 and furl_errcmb4_1 route with
-       no violation and furl_rzdfxtp_1 stops at DRT-0073 on CLK, D and RESTORE (CLK_DEL is reached at one of
-       its pads, each pad of a pin being part of its port), and ``width.py 0``, which finds the compactor's
+     - tests/test_routed_block.py, the synthesised block, in which furl_clkdel_1, furl_errcmb4_1 and
+       furl_sync2_1 route with no violation and furl_rzdfxtp_1 stops at DRT-0073 on CLK, D and RESTORE
+       (CLK_DEL is reached at one of its pads, each pad of a pin being part of its port), and ``width.py 0``,
+       which finds the compactor's
        wires on all 6 met1 tracks at the widest x. A router on li1 and met1 tried on 2026-12-20 did not route
        the flop (Layout generators, routing on li1). ``order.py cuts`` found no order of the chains with fewer
        than 5 nets across one output's li1, so this circuit takes met1 for at least five nets at one x; with
@@ -306,11 +307,12 @@ Severity is one of three levels:
      - a fixed placement of every cell in four orientations at 17 offsets, with kit cells abutting and a met4
        strap over each pin in turn, and the access points reported per cell and orientation
      - tests/test_routed_block.py, the fixed placement and the access-point run, in which OpenROAD gave every
-       pin the same access points at all 17 offsets; furl_clkdel_1 and furl_errcmb4_1 route clean, and
+       pin the same access points at all 17 offsets; furl_clkdel_1, furl_errcmb4_1 and furl_sync2_1 route clean, and
        furl_rzdfxtp_1 stops at DRT-0073 on CLK, D and RESTORE in every orientation. The strap goes over the
        largest piece of a pin whose port has several. No pin of any Furl cell, nor of the kit's
        dfxtp_1, has two access points 0.46 um apart in x; pending ``routed:fixed:furl_rzdfxtp_1``,
-       ``routed:access:furl_rzdfxtp_1``, ``routed:access:furl_clkdel_1``, ``routed:access:furl_errcmb4_1``
+       ``routed:access:furl_rzdfxtp_1``, ``routed:access:furl_clkdel_1``, ``routed:access:furl_errcmb4_1``,
+       ``routed:access:furl_sync2_1``
    * - review R29. signoff extracts capacitance only, while the Razor flop's clock and main_q runs on li1 and
        poly carry several kilohms, so CLK to Q, tau and clock skew look better than they are
      - medium
