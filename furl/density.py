@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from .layers import LAYERS
+from .layers import LAYERS, read_gds
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_PREFIX = "sky130_fd_sc_hd__"
@@ -34,14 +34,7 @@ def kit_file(*parts):
 
 def read(path):
     """The layout in the GDS at PATH."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such layout")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as e:
-        raise MeasureError(f"{path}: not a readable layout ({e})") from None
-    return layout
+    return read_gds(path, MeasureError)
 
 
 def cell_of(layout, path, name):

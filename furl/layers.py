@@ -1,3 +1,7 @@
+import os
+
+import klayout.db as db
+
 LAYERS = {
     "nwell":            (64, 20),
     "nwell.label":      (64, 5),
@@ -35,3 +39,15 @@ def layer_index(layout, name):
     """Index of the kit layer NAME in LAYOUT, created if missing."""
     layer, datatype = LAYERS[name]
     return layout.layer(layer, datatype)
+
+
+def read_gds(path, error):
+    """The layout in the GDS at PATH; ERROR, an exception class, where the file is missing or unreadable."""
+    if not os.path.isfile(path):
+        raise error(f"{path}: no such layout")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as e:
+        raise error(f"{path}: unreadable layout ({e})") from None
+    return layout

@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 from . import rules as R
-from .layers import LAYERS
+from .layers import LAYERS, read_gds
 
 SUPPLY_USE = {"VPWR": ("INOUT", "POWER"), "VGND": ("INOUT", "GROUND"),
               "VPB": ("INOUT", "POWER"), "VNB": ("INOUT", "GROUND")}
@@ -121,13 +121,7 @@ class Abstract:
     """What the LEF says of one cell, taken from its layout."""
 
     def __init__(self, gds_path, cell_name, cdl_path):
-        if not os.path.isfile(gds_path):
-            raise LefError(f"{gds_path}: no such layout")
-        layout = db.Layout()
-        try:
-            layout.read(gds_path)
-        except RuntimeError as e:
-            raise LefError(f"{gds_path}: unreadable layout ({e})") from None
+        layout = read_gds(gds_path, LefError)
         cell = layout.cell(cell_name)
         if cell is None:
             raise LefError(f"{gds_path}: no cell {cell_name}")

@@ -194,42 +194,32 @@ def diff_contact(cell, x, ys):
         licon(cell, x, y)
 
 
-def poly_pad(cell, x, y, wide="x"):
+def poly_pad(cell, x, y, wide="x", to_x=None):
     """A poly contact at a chosen place: licon at (x, y) and its poly pad, 0.08 beyond it across WIDE ('x' or
-    'y', licon.8a) and 0.05 along the other (licon.8). The li1 over it is the net's own. Returns the pad."""
+    'y', licon.8a) and 0.05 along the other (licon.8), stretched along x to TO_X where it joins a gate beside
+    it. The li1 over it is the net's own. Returns the pad."""
     h = R.LICON / 2
     ex, ey = ((R.POLY_ENC_LICON_DIR, R.POLY_ENC_LICON) if wide == "x" else
               (R.POLY_ENC_LICON, R.POLY_ENC_LICON_DIR))
     licon(cell, x, y)
-    return box(cell, "poly", R.snap(x - h - ex), R.snap(y - h - ey), R.snap(x + h + ex), R.snap(y + h + ey))
+    x0, x1 = R.snap(x - h - ex), R.snap(x + h + ex)
+    if to_x is not None:
+        x0, x1 = min(x0, to_x), max(x1, to_x)
+    return box(cell, "poly", x0, R.snap(y - h - ey), x1, R.snap(y + h + ey))
 
 
 def li_path(cell, points, w=R.LI_W):
     """A li1 wire W wide through POINTS (x, y), each segment horizontal or vertical, with square ends that
     reach half a width past each end point, so that jogs join."""
-    return _path(cell, "li1", points, w, R.LI_W, "li.1")
-
-
-def poly_path(cell, points, w=R.POLY_W):
-    """A poly wire W wide through POINTS, as li_path."""
-    return _path(cell, "poly", points, w, R.POLY_W, "poly.1a")
-
-
-def met1_path(cell, points, w):
-    """A met1 wire W wide through POINTS, as li_path."""
-    return _path(cell, "met1", points, w, R.MET1_W, "m1.1")
-
-
-def _path(cell, layer, points, w, w_min, rule):
-    if w < w_min - EPS:
-        raise RuleError(f"{rule}: {layer} wire {w:.3f} um is under {w_min} um")
+    if w < R.LI_W - EPS:
+        raise RuleError(f"li.1: li1 wire {w:.3f} um is under {R.LI_W} um")
     if len(points) < 2:
-        raise RuleError(f"a {layer} wire needs two points at least, not {len(points)}")
+        raise RuleError(f"a li1 wire needs two points at least, not {len(points)}")
     h = w / 2
     boxes = []
     for (xa, ya), (xb, yb) in zip(points, points[1:]):
         if abs(xa - xb) > EPS and abs(ya - yb) > EPS:
-            raise RuleError(f"{layer} segment ({xa}, {ya}) to ({xb}, {yb}) is neither horizontal nor vertical")
-        boxes.append(box(cell, layer, R.snap(min(xa, xb) - h), R.snap(min(ya, yb) - h),
+            raise RuleError(f"li1 segment ({xa}, {ya}) to ({xb}, {yb}) is neither horizontal nor vertical")
+        boxes.append(box(cell, "li1", R.snap(min(xa, xb) - h), R.snap(min(ya, yb) - h),
                          R.snap(max(xa, xb) + h), R.snap(max(ya, yb) + h)))
     return boxes

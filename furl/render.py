@@ -4,6 +4,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
+from .layers import read_gds
+
 ROW_PITCH = 3600        # nm between the cells stacked in a picture
 WIDTH_PX = 2400
 
@@ -29,10 +31,7 @@ def stack(cells):
     layout.dbu = 0.001
     top = layout.create_cell("render")
     for row, (path, name) in enumerate(cells):
-        if not os.path.isfile(path):
-            raise RenderError(f"{path}: no such layout")
-        source = db.Layout()
-        source.read(path)
+        source = read_gds(path, RenderError)
         if source.cell(name) is None:
             raise RenderError(f"{path}: no cell {name}")
         copy = layout.create_cell(name)

@@ -1,6 +1,6 @@
 from . import pcells
 from . import rules as R
-from .pcells import box, diff_contact, gate, licon, mcon, poly_pad
+from .pcells import box, diff_contact, gate, li_path, mcon, poly_pad
 
 # HEIGHTS (um)
 NB, PT = pcells.NDIFF_BOTTOM, pcells.PDIFF_TOP
@@ -56,6 +56,14 @@ def met1_track(cell, x0, x1, y):
     return box(cell, "met1", R.snap(x0), R.snap(y - TRACK_W / 2), R.snap(x1), R.snap(y + TRACK_W / 2))
 
 
+def contact_column(cell, x, n_ys, p_ys):
+    """A contact column at x that joins its n and p diffusion: licons at N_YS and P_YS and a li1 strap over
+    them. Returns the strap."""
+    diff_contact(cell, x, n_ys)
+    diff_contact(cell, x, p_ys)
+    return strap(cell, x, min(n_ys) - LH - ENC, max(p_ys) + LH + ENC)
+
+
 def rail_contact(cell, x, n_ys=(N_LICON,), p_ys=(P_LICON,)):
     """VGND and VPWR contacts at x, with li1 straight to the rails."""
     diff_contact(cell, x, n_ys)
@@ -81,15 +89,14 @@ def split_gate(cell, x):
     gate(cell, x, R.snap(HIGH - LH - R.POLY_ENC_LICON_DIR), GATE_TOP)
 
 
-def latch_pair(cell, x0, clocks):
-    """The transmission gate and the clocked hold device of one latch, from input column x0: the gate at
-    x0 + 0.57 and the hold gate at x0 + 1.25, each split into n and p halves on opposite clocks, with their
-    four poly contacts and li1 to the clock tracks. CLOCKS = (transmission n, transmission p): the hold pair
-    takes them crossed."""
+def latch_pair(cell, x0, clocks, columns):
+    """The transmission gate and the clocked hold device of one latch, from input column x0 at COLUMNS'
+    offsets, each split into n and p halves on opposite clocks, with their four poly contacts and li1 to the
+    clock tracks. CLOCKS = (transmission n, transmission p): the hold pair takes them crossed."""
     tg_n, tg_p = clocks
     track = {"clk_n": CLK_N_Y, "clk_p": CLK_P_Y}
-    split_gate(cell, x0 + MASTER["tg"])
-    split_gate(cell, x0 + MASTER["hold"])
+    split_gate(cell, x0 + columns["tg"])
+    split_gate(cell, x0 + columns["hold"])
     clock_pad(cell, x0 + PADS["tg_n"], LOW, track[tg_n])
     clock_pad(cell, x0 + PADS["hold_p"], HIGH, track[tg_n])
 
@@ -104,7 +111,7 @@ def latch_pair(cell, x0, clocks):
 def latch(cell, x0, clocks, columns, storage):
     """One latch's devices from its input column x0: the clock pair, the feedback and forward gates and the rail
     contacts at COLUMNS' offsets, and the storage node's contacts at its offset STORAGE."""
-    latch_pair(cell, x0, clocks)
+    latch_pair(cell, x0, clocks, columns)
     gate(cell, x0 + columns["fb"], GATE_BOTTOM, GATE_TOP)
     gate(cell, x0 + columns["fwd"], GATE_BOTTOM, GATE_TOP)
     rail_contact(cell, x0 + columns["rail"])
@@ -132,21 +139,15 @@ def master_slave(rc, x0, names, input_column=True):
 
     # INPUT COLUMN
     if input_column:
-        diff_contact(c, m, (N_LICON,))
-        diff_contact(c, m, (P_LICON,))
-        strap(c, m, N_LICON - LH - ENC, P_LICON + LH + ENC)
+        contact_column(c, m, (N_LICON,), (P_LICON,))
 
     # MASTER
     # master: contacts joined along the n band, up the first riser, across, up the second riser and back
     # along the p band, then on to the forward inverter's contact
     x = latch(c, m, ("clk_n", "clk_p"), MASTER, MASTER["m"])
-    first, second = m + SNAKE[0], m + SNAKE[1]
-    cross = (MID - LH, MID + LH)
-    li(c, x - LH - ENC, N_BAND[0], first + HALF_LI, N_BAND[1])
-    li(c, first - HALF_LI, N_BAND[0], first + HALF_LI, cross[1])
-    li(c, first - HALF_LI, cross[0], m + PADS["fwd"] + HALF_LI, cross[1])
-    li(c, second - HALF_LI, cross[0], second + HALF_LI, P_BAND[1])
-    li(c, x - LH - ENC, P_BAND[0], second + HALF_LI, P_BAND[1])
+    first, second, end = m + SNAKE[0], m + SNAKE[1], x - ENC
+    li_path(c, [(end, N_LICON), (first, N_LICON), (first, MID), (m + PADS["fwd"], MID)])
+    li_path(c, [(second, MID), (second, P_LICON), (end, P_LICON)])
     poly_pad(c, m + PADS["fwd"], MID, wide="x")
     strap(c, m + PADS["fwd"], MID - LH - ENC, MID + LH + ENC)
     rc.node_label(names["master"], (x - HALF_LI, N_BAND[0], x + HALF_LI, N_BAND[1]))
@@ -154,9 +155,7 @@ def master_slave(rc, x0, names, input_column=True):
     # master_n: the forward inverter's output column, and li1 along the low row to the feedback contact,
     # dropping 0.065 past it to keep li.3 under the forward inverter's contact
     x = s
-    diff_contact(c, x, N_TALL)
-    diff_contact(c, x, P_TALL_075)
-    strap(c, x, N_TALL[0] - LH - ENC, P_TALL_075[-1] + LH + ENC)
+    contact_column(c, x, N_TALL, P_TALL_075)
     poly_pad(c, m + PADS["fb"], LOW, wide="y")
     li(c, m + PADS["fb"] - LH - ENC, LOW - LH, m + PADS["fb"] + LH + ENC, LOW + LH)
     li(c, m + PADS["fb"] - LH - ENC, LOW_DROP, x, LOW_DROP + R.LI_W)
@@ -166,19 +165,15 @@ def master_slave(rc, x0, names, input_column=True):
     # slave: contacts joined along both bands and one riser, then along the drive row to the forward
     # inverter's contact
     x = latch(c, s, ("clk_p", "clk_n"), SLAVE, SLAVE["s"])
-    riser = s + SNAKE[1]
-    li(c, x - LH - ENC, N_BAND[0], riser + HALF_LI, N_BAND[1])
-    li(c, x - LH - ENC, P_BAND[0], riser + HALF_LI, P_BAND[1])
-    strap(c, riser, N_BAND[0], P_BAND[1])
-    li(c, riser - HALF_LI, DRIVE - LH, s + DRIVE_PAD + HALF_LI, DRIVE + LH)
+    riser, end = s + SNAKE[1], x - ENC
+    li_path(c, [(end, N_LICON), (riser, N_LICON), (riser, P_LICON), (end, P_LICON)])
+    li_path(c, [(riser, DRIVE), (s + DRIVE_PAD, DRIVE)])
     poly_pad(c, s + DRIVE_PAD, DRIVE, wide="x")
     strap(c, s + DRIVE_PAD, DRIVE - LH - ENC, DRIVE + LH + ENC)
     rc.node_label(names["slave"], (x - HALF_LI, N_BAND[0], x + HALF_LI, N_BAND[1]))
 
     # slave_n: the output column, and li1 along the high row to the feedback contact
-    diff_contact(c, out, N_TALL)
-    diff_contact(c, out, P_TALL_100)
-    strap(c, out, N_TALL[0] - LH - ENC, P_TALL_100[-1] + LH + ENC)
+    contact_column(c, out, N_TALL, P_TALL_100)
     poly_pad(c, s + SLAVE_FB_PAD, HIGH, wide="x")
     strap(c, s + SLAVE_FB_PAD, HIGH - LH - ENC, HIGH + LH + ENC)
     li(c, s + SLAVE_FB_PAD - HALF_LI, HIGH - LH, out, HIGH + LH)

@@ -101,7 +101,7 @@ def test_a_missing_layout_a_missing_cell_and_a_garbled_file_fail(tmp_path):
     whole = open(path, "rb").read()
     for name, text in (("cut.gds", whole[:len(whole) // 2]), ("noise.gds", b"not a layout\n")):
         (tmp_path / name).write_bytes(text)
-        with pytest.raises(density.MeasureError, match="not a readable layout"):
+        with pytest.raises(density.MeasureError, match="unreadable layout"):
             density.measure(str(tmp_path / name), "probe")
 
 

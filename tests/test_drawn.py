@@ -90,15 +90,20 @@ def test_li_path_joins_its_jog_with_square_ends(drawn):
     assert wire.num_points() == 6
 
 
-def test_paths_refuse_a_diagonal_a_lone_point_and_a_thin_wire(drawn):
+def test_li_path_refuses_a_diagonal_a_lone_point_and_a_thin_wire(drawn):
     with pytest.raises(pcells.RuleError, match="neither horizontal nor vertical"):
         pcells.li_path(drawn.cell, [(0.5, 0.5), (1.0, 1.0)])
     with pytest.raises(pcells.RuleError, match="two points"):
-        pcells.poly_path(drawn.cell, [(0.5, 0.5)])
+        pcells.li_path(drawn.cell, [(0.5, 0.5)])
     with pytest.raises(pcells.RuleError, match="li.1"):
         pcells.li_path(drawn.cell, [(0.5, 0.5), (1.5, 0.5)], w=0.165)
-    with pytest.raises(pcells.RuleError, match="m1.1"):
-        pcells.met1_path(drawn.cell, [(0.5, 0.5), (1.5, 0.5)], w=0.135)
+    pcells.li_path(drawn.cell, [(0.5, 0.5), (1.5, 0.5)], w=0.17)
+
+
+@pytest.mark.parametrize("to_x, span", [(None, (0.865, 1.135)), (1.3, (0.865, 1.3)), (0.7, (0.7, 1.135))])
+def test_poly_pad_stretches_to_a_gate_on_either_side(drawn, to_x, span):
+    pad = pcells.poly_pad(drawn.cell, 1.0, 1.2, wide="y", to_x=to_x)
+    assert (pad[0], pad[2]) == span
 
 
 # DRAWN IMPLANTS
@@ -196,5 +201,9 @@ def test_render_fails_on_a_missing_layout_or_cell(tmp_path):
     T.RowCell("probe", 3).write(str(gds))
     with pytest.raises(render.RenderError, match="no such layout"):
         render.render(str(tmp_path / "a.png"), [(str(tmp_path / "none.gds"), "probe")])
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"no layout here")
+    with pytest.raises(render.RenderError, match="unreadable layout"):
+        render.render(str(tmp_path / "a.png"), [(str(garbled), "probe")])
     with pytest.raises(render.RenderError, match="no cell nokit"):
         render.render(str(tmp_path / "a.png"), [(str(gds), "nokit")])

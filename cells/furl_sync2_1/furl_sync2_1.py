@@ -40,8 +40,8 @@ import sys
 
 from furl import pcells, section as S, template as T
 from furl import rules as R
-from furl.pcells import box, diff_contact, gate, mcon, poly_pad
-from furl.section import li, strap
+from furl.pcells import diff_contact, gate, li_path, mcon, poly_pad
+from furl.section import contact_column, li, strap
 
 NAME = "furl_sync2_1"
 SITES = 32
@@ -79,28 +79,20 @@ def clock_buffer(rc):
     diff_contact(c, x["clk_n"], (S.N_LICON,))
     diff_contact(c, x["clk_n"], p_ys)
     loop_x = x["second"] - 0.15
-    strap(c, x["clk_n"], S.N_LICON - S.LH - S.ENC, LOOP[0] + R.LI_W)
-    strap(c, x["clk_n"], LOOP[1], p_ys[-1] + S.LH + S.ENC)
-    li(c, x["clk_n"] - S.HALF_LI, LOOP[0], loop_x + S.HALF_LI, LOOP[0] + R.LI_W)
-    li(c, x["clk_n"] - S.HALF_LI, LOOP[1], loop_x + S.HALF_LI, LOOP[1] + R.LI_W)
-    strap(c, loop_x, LOOP[0], S.CLK_N_Y + S.LH)
-    licon_y = PAD_Y
-    S.licon(c, loop_x, licon_y)
-    box(c, "poly", loop_x - S.LH - R.POLY_ENC_LICON, licon_y - S.LH - R.POLY_ENC_LICON_DIR,
-        x["second"], licon_y + S.LH + R.POLY_ENC_LICON_DIR)
+    lower, upper = LOOP[0] + S.HALF_LI, LOOP[1] + S.HALF_LI
+    strap(c, x["clk_n"], S.N_LICON - S.LH - S.ENC, LOOP[0])
+    strap(c, x["clk_n"], upper, p_ys[-1] + S.LH + S.ENC)
+    li_path(c, [(x["clk_n"], lower), (loop_x, lower), (loop_x, S.CLK_N_Y)])
+    li_path(c, [(x["clk_n"], upper), (loop_x, upper)])
+    poly_pad(c, loop_x, PAD_Y, wide="y", to_x=x["second"])
     mcon(c, loop_x, S.CLK_N_Y)
 
     # CLK: its contact left of its gate, under the pin
-    pin_x = 0.245
-    S.licon(c, pin_x, licon_y)
-    box(c, "poly", pin_x - S.LH - R.POLY_ENC_LICON, licon_y - S.LH - R.POLY_ENC_LICON_DIR,
-        x["clk"], licon_y + S.LH + R.POLY_ENC_LICON_DIR)
+    poly_pad(c, 0.245, PAD_Y, wide="y", to_x=x["clk"])
     rc.pin("CLK", li(c, *PIN_CLK))
 
     # clk_p: the output column, with the first mcon of its track
-    diff_contact(c, x["clk_p"], (S.N_LICON,))
-    diff_contact(c, x["clk_p"], p_ys)
-    strap(c, x["clk_p"], S.N_LICON - S.LH - S.ENC, p_ys[-1] + S.LH + S.ENC)
+    contact_column(c, x["clk_p"], (S.N_LICON,), p_ys)
     mcon(c, x["clk_p"], S.CLK_P_Y)
     return loop_x, x["clk_p"]
 
@@ -112,8 +104,7 @@ def input_inverter(rc):
     pcells.diffusion(c, "p", left, FIRST, 0.42)
     gate(c, INPUT["d"], S.GATE_BOTTOM, S.GATE_TOP)
     S.rail_contact(c, INPUT["rail"])
-    pad = poly_pad(c, INPUT["rail"], S.LOW, wide="x")
-    box(c, "poly", pad[2], pad[1], INPUT["d"], pad[3])
+    poly_pad(c, INPUT["rail"], S.LOW, wide="x", to_x=INPUT["d"])
     rc.pin("D", li(c, *PIN_D))
 
 
@@ -128,9 +119,7 @@ def output_inverter(rc, stage_out):
     S.rail_contact(c, x["rail"], p_ys=(2.29,))
     poly_pad(c, x["pad"], S.DRIVE, wide="x")
     li(c, stage_out - S.HALF_LI, S.DRIVE - S.LH, x["pad"] + S.LH + S.ENC, S.DRIVE + S.LH)
-    diff_contact(c, x["q"], S.N_TALL)
-    diff_contact(c, x["q"], S.P_TALL_100)
-    rc.pin("Q", strap(c, x["q"], S.N_TALL[0] - S.LH - S.ENC, S.P_TALL_100[-1] + S.LH + S.ENC))
+    rc.pin("Q", contact_column(c, x["q"], S.N_TALL, S.P_TALL_100))
 
 
 def build():
