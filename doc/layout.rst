@@ -20,10 +20,10 @@ furl_sync2_1 is drawn as the kit draws its flip-flops. Its generator places ever
 a position that the floorplan in its head comment gives, computed from the rules (a contact's reach to a gate, a
 pad's enclosure, li.3 between two wires), and runs no solver. ``furl/pcells.py`` has the primitives for it:
 stepped diffusion hung from the row's n and p edges, gates split into n and p halves, a poly contact at a
-chosen place with licon.8a across either side, and li1, poly and met1 paths with jogs. A drawn cell's psdm and
-npc are computed from its shapes (``RowCell.drawn_implants``): psdm over every p diffusion by psd.5a and along
-the top of the row, npc around every poly contact by licon.15, with gaps under their spacing filled and pieces
-near a side run out to it so that they merge with a neighbour's.
+chosen place with licon.8a across either side and stretched to the gate beside it, and li1 paths with jogs. A
+drawn cell's psdm and npc are computed from its shapes (``RowCell.drawn_implants``): psdm over every p
+diffusion by psd.5a and along the top of the row, npc around every poly contact by licon.15, with gaps under
+their spacing filled and pieces near a side run out to it so that they merge with a neighbour's.
 
 The master-slave section
 ~~~~~~~~~~~~~~~~~~~~~~~~
