@@ -83,8 +83,9 @@ Severity is one of three levels:
      - high
      - the detector's output node is labelled and judged in a case where the XOR alone does not flag
      - the detector case of the Razor flop check judges the labelled node, and on the 59-site extracted
-       layout passes at tt by 53 ps (the 63-site layout missed by 43 ps) and at ff_n40C_1v95, and fails at
-       ss_100C_1v60, sf_025C_1v80 and fs_025C_1v80; pending ``review:R9``, ``bench:detector``, ``fault:detector_cut``
+       layout passes at tt by 144 ps, at ff_n40C_1v95 and at sf_025C_1v80, and fails at ss_100C_1v60 and
+       fs_025C_1v80. The detector_balance bench holds ERROR_L low at both latches' balance levels at six
+       corners and in 20 mismatch samples; pending ``review:R9``, ``bench:detector``, ``fault:detector_cut``
    * - review R10. With a new ngspice process for each measurement, a Razor flop takes about 4,800 CPU-s a
        corner
      - medium
@@ -212,7 +213,7 @@ Severity is one of three levels:
        T_min assumes
      - high
      - the detector bench prints t_det, the target is 0.4 ns at tt, and t_high is at least t_det
-     - the Razor flop check prints t_det on the 59-site layout, 477 to 1115 ps over the five corners (905 ps
+     - the Razor flop check prints t_det on the 59-site layout, 464 to 1099 ps over the five corners (880 ps
        at tt), all over the target (doc/rzdfxtp_check.rst); pending ``review:R22``, ``bench:detector``
    * - review R23. For D at t_high less its setup to CLK_DEL, the shadow is still settling when CLK_DEL rises,
        so ERROR_L falls later than the characterised CLK_DEL -> ERROR_L arc
@@ -234,9 +235,9 @@ Severity is one of three levels:
      - the master loop sized for the load it carries while it resolves, and its tau held to dfxtp_1's at every
        corner
      - the tau bench (benches/tau.mk with benches/tau_fit.py), in signoff/furl.toml at the five corners with
-       the rows tau_master_ratio and tau_slave_ratio, measures the master on the 59-site layout at 2.13 to
-       2.90 times dfxtp_1's and the slave at 2.65 to 3.47 times, with a second method for the master within
-       14% (doc/tau.rst); pending ``review:M4``, ``furl:spec:tau_master_ratio``,
+       the rows tau_master_ratio and tau_slave_ratio, measures the master on the 59-site layout at 2.15 to
+       2.90 times dfxtp_1's and the slave at 2.60 to 3.37 times, with a second method for the master within
+       13% (doc/tau.rst); pending ``review:M4``, ``furl:spec:tau_master_ratio``,
        ``furl:spec:tau_slave_ratio``
    * - fourth review, M5. The abstract's ANTENNAGATEAREA counts only the gates under each pin's own poly
        contacts, 0.063 um2 for CLK against 0.411 um2 on its net, while the kit's LEF counts the whole net
@@ -273,8 +274,8 @@ Severity is one of three levels:
      - every Furl cell at most 55 sites wide, the Razor family budgeted as a whole
      - tests/test_placement.py on both tap grids: the widest gaps are 55 sites (OpenLane) and 59 (platform) in
        the inner rows, every cell is held to both, and copies one site past each gap fail. furl_rzdfxtp_1 at
-       59 sites misses the OpenLane grid. ``width.py kit`` puts the compactor's 0.352 um of width a gate beside
-       the kit's flip-flops' 0.297 to 0.329 um, at which the flop would take 50 to 55 sites; pending
+       59 sites misses the OpenLane grid. ``width.py kit`` puts the compactor's 0.348 um of width a gate beside
+       the kit's flip-flops' 0.297 to 0.329 um, at which the flop would take 51 to 56 sites; pending
        ``taps:openlane:furl_rzdfxtp_1``
    * - review R25. The kit's flops use 0.53 to 0.57 um of width per gate column, and the pace circuit with a
        buffered CLK and folded devices comes to 55 to 72 sites, so it may not fit the width at all

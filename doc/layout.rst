@@ -110,8 +110,8 @@ furl_rzdfxtp_1 is too large for hand-placed PCells, so its generator lists chain
 ``furl/compact.py``. A chain is a run of columns that share diffusion, such as an inverter, a clocked inverter
 or one finger of a wide device, and the chains are laid side by side. A column is a gate (shared by the two
 rows or on one row only) or a contact column, and VGND and VPWR contacts join the rails. A shared gate may
-have two lengths, its poly stepping at its pad, as in the detector's two inverters, whose long device is on
-one row. A row may also be empty in a column, so that one row's diffusion ends while the other's goes on.
+have two lengths, its poly stepping at its pad, as in the detector's Inv_n, whose long pfet is on one row. A
+row may also be empty in a column, so that one row's diffusion ends while the other's goes on.
 
 Two contact columns that meet are drawn as one where each row has one net or none, so chains that end and
 begin on the same nets share a contact, and an n diffusion that ends may share its contact column with a p
@@ -211,7 +211,12 @@ order the same way.
    * - main_q and slave_n kept short within 59 sites
      - 27.12
      - 59
-     - ``order.py solve``, as the generator draws it
+     - ``order.py solve``
+   * - Inv_p's pull-down as two short nfets in series, its first nfet and its second pfet alone in their
+       columns, so that the chain ends on rail columns
+     - 27.0
+     - 59
+     - ``order.py solve`` on 2026-12-21, as the generator draws it; ``width.py 0`` gives the drawn width
 
 No device was made narrower for the width. n FETs stay at 0.42 um and p FETs at 0.64 um or less to leave room
 for the two pad rows. On the extracted netlists, measured as the wiring capacitance that Magic puts on each
@@ -284,8 +289,8 @@ pad clear in 5 orders, the narrowest at 28.03 um (61 sites), past the platform's
 What 55 sites asks of this circuit
 ----------------------------------
 
-furl_rzdfxtp_1 has 73 FETs, drawn as 77 gates because four of them are two fingers each. ``width.py kit``
-(run on 2026-12-20) divides each cell's width (from its LEF) by its gates (poly over diffusion, in its GDS), for
+furl_rzdfxtp_1 has 74 FETs, drawn as 78 gates because four of them are two fingers each. ``width.py kit``
+(run on 2026-12-21) divides each cell's width (from its LEF) by its gates (poly over diffusion, in its GDS), for
 the drawn flop and for the kit's flip-flops and latch. A test holds the gate count of the kit's dfxtp_1 to the 24
 FETs of its schematic in the kit's CDL.
 
@@ -298,8 +303,8 @@ FETs of its schematic in the kit's CDL.
      - um a gate
    * - furl_rzdfxtp_1 (59 sites)
      - 27.14
-     - 77
-     - 0.352
+     - 78
+     - 0.348
    * - sky130_fd_sc_hd__dfxtp_1
      - 7.36
      - 24
@@ -329,9 +334,9 @@ FETs of its schematic in the kit's CDL.
      - 18
      - 0.307
 
-At the kit's figures the 77 gates would take 22.9 to 25.3 um, 50 to 55 sites. The limit of 55 sites (25.3 um)
-thus asks for at least the density of dfrtp_1, the least dense flip-flop here, and the aim of 48 sites (22.08 um)
-for 0.287 um a gate, denser than any of them. The compactor draws 15% more width a gate than dfxtp_1.
+At the kit's figures the 78 gates would take 23.2 to 25.7 um, 51 to 56 sites. The limit of 55 sites (25.3 um)
+thus asks for more than the density of dfrtp_1, the least dense flip-flop here, and the aim of 48 sites (22.08
+um) for 0.283 um a gate, denser than any of them. The compactor draws 13% more width a gate than dfxtp_1.
 
 The kit's flip-flops do it with two to four short met1 straps (counted in their GDS on 2026-12-20). This circuit
 needs more met1 than that, whatever the order. A cut is a contact column whose n and p diffusion hold one net, the
@@ -340,7 +345,8 @@ other net's li1 can pass it, and poly can pass it only between two neighbouring 
 both sides of a cut takes met1 there. ``order.py cuts SEED 40000`` anneals the order of the chains, with the moves
 of ``order.py anneal``, for the fewest nets across the busiest cut. From the drawn order, seeds 0 to 7 all ended at
 5 nets across the busiest cut and 6 across the busiest column, which are the drawn order's own figures (run on
-2026-12-20). Six further anneals of 80,000 moves from shuffled orders (seeds 11 to 16, from a script that was not
+2026-12-20, on the chains before Inv_p's pull-down became two nfets; the drawn order gives the same 5 and 6 with
+the new chains, ``order.py cuts 0 200`` on 2026-12-21). Six further anneals of 80,000 moves from shuffled orders (seeds 11 to 16, from a script that was not
 kept) ended at 5 four times, and at 6 and 7, where shuffled orders start at 14 to 19. No run found an order with
 fewer than 5 nets across one cut, so the fewest met1 tracks found for any one-row drawing of these chains is five
 at one x, where section 4 allows two.
@@ -365,8 +371,8 @@ holds its chains: the master's forward inverter (dfxtp_1 0.64/0.75 um) as two fi
 slave's (0.65/1.0 um) as two of 0.42/0.5 um, the output driver as drawn (0.84/1.0 um, where dfxtp_1 has 0.65/1.0
 um), and a second clock inverter (0.42/0.64 um), whose output clk_p takes CLK's place at the latches' gates. The
 compactor cannot draw an n FET wider than 0.42 um or a p FET wider than 0.64 um in one finger, so the fingers add
-up to at least dfxtp_1's widths, and the n side of both forward inverters is wider than dfxtp_1's. That is 83
-gates against the drawn 77.
+up to at least dfxtp_1's widths, and the n side of both forward inverters is wider than dfxtp_1's. That was 83
+gates against the 77 that the flop had before Inv_p's pull-down became two nfets.
 
 ``pace_width.py anneal SEED 20000`` for seeds 0 to 7 started from the drawn order with the second clock inverter
 beside the first and ended at 5 distinct orders, the start among them. ``pace_width.py place 8`` placed those and

@@ -1,20 +1,21 @@
 Razor flip-flop check on schematic and layout
 =============================================
 
-furl_rzdfxtp_1 has a schematic of 73 devices. CLK itself drives the p clock gates of the master's input and the
+furl_rzdfxtp_1 has a schematic of 74 devices. CLK itself drives the p clock gates of the master's input and the
 slave's feedback and the n gates of the master's feedback and the slave's transmission gate, with no second
 clock inverter. The restore multiplexer takes select_n from the restore-select latch. The shadow's input
 inverter has CLK_DEL and the select in series on its p side and clk_del_n and select_n on its n side, so the
 shadow is open only while CLK_DEL is low and the select is clear. The layout is 59 sites wide, and its
-extracted netlist holds 77 transistors because the four widest devices (both devices of the output driver,
+extracted netlist holds 78 transistors because the four widest devices (both devices of the output driver,
 Inv_n's nfet and Inv_p's pfet) are drawn as two fingers each.
 
 One ngspice deck (``benches/rzdfxtp_check.sp``) checks four behaviours on both netlists: an early D, a late D,
 the restore cycle and the metastability detector, as the Furl architecture states them in sections 2.1 to 2.3,
 7.1 and 7.2. Each behaviour is printed as 0 or 1 beside the times and voltages that decide it. The early, late
 and restore cases pass on both netlists, and so does the detector case. On the extracted layout detect rises
-53 ps before main_q leaves the window, a narrow margin; the 63-site layout missed it by 43 ps. With main_q held
-at any of four levels between the thresholds, detect asserts on both netlists.
+144 ps before main_q leaves the window. With main_q held at any of four levels between the thresholds, detect
+asserts on both netlists. The detector's band against the latches' balance levels is judged apart from this
+check, by the detector_balance bench that signoff runs (README).
 
 An earlier schematic fed main_q through a second inverter of master_n, outside the master's loop. While the
 master hung, that inverter left main_q near its old value, so the detector saw main_q only after the master had
@@ -82,17 +83,10 @@ to detect's rise through vdd/2 for 0.70, 0.75, 0.77 and 0.80 V. These figures ca
 Results
 -------
 
-The figures are those that ngspice printed in the runs listed under "The runs": the schematic's from the run on
-the unchanged schematic, the layout's from the run on the 59-site layout. Detector times count from the start
-of the run, with CLK crossing vdd/2 at 1.025 ns.
-
-On the 64-site layout the same bench printed 713.9 ps for the early CLK to Q and 475.8 ps for the restore
-edge's (Q falling), and on the 63-site layout 701.3 and 464.2 ps, each with the detector case failing. The
-59-site layout is faster on both (669.4 and 454.8 ps), with less wire on main_q and slave_n: 4.56 and 3.13 fF
-of extracted capacitance on the two nets, against 4.97 and 3.25 fF on the 63-site layout and 5.15 and 3.56 fF
-on the 64-site one. The 457.6 ps for CLK to Q falling in the
-Furl architecture, section 2.1, came from another run, with four flops on one furl_clkdel_1, which this bench
-does not repeat.
+The figures are those that ngspice printed in the runs listed under "The runs", on the schematic and on the
+59-site layout. Detector times count from the start of the run, with CLK crossing vdd/2 at 1.025 ns. The
+457.6 ps for CLK to Q falling in the Furl architecture, section 2.1, came from another run, with four flops on
+one furl_clkdel_1, which this bench does not repeat.
 
 .. list-table::
    :header-rows: 1
@@ -104,8 +98,8 @@ does not repeat.
      - extracted layout
    * - early
      - CLK to Q (``early_clk_to_q_ps``)
-     - 415.8 ps
-     - 669.4 ps
+     - 413.4 ps
+     - 666.0 ps
    * -
      - Q at the next edge (``early_q``)
      - 1.800 V
@@ -116,16 +110,16 @@ does not repeat.
      - 1.800 V
    * -
      - least ERROR_L from the edge to the next edge (``early_error_min_cycle``)
-     - 0.067 V at 5.451 ns
-     - -0.049 V at 5.763 ns
+     - -0.041 V at 5.461 ns
+     - -0.050 V at 5.763 ns
    * -
      - **result** (``early``)
      - **1**
      - **1**
    * - late
      - D to ERROR_L fall (``late_d_to_error_ps``)
-     - 368.0 ps
-     - 770.2 ps
+     - 367.9 ps
+     - 767.6 ps
    * -
      - greatest ERROR_L in the valid window (``late_error_max``)
      - 0.000 V
@@ -133,7 +127,7 @@ does not repeat.
    * -
      - shadow at the next edge (``late_shadow``)
      - 0.004 V
-     - 0.043 V
+     - 0.042 V
    * -
      - least Q through the cycle (``late_q_min``)
      - 1.799 V
@@ -144,68 +138,68 @@ does not repeat.
      - **1**
    * - restore
      - CLK to Q (``restore_clk_to_q_ps``)
-     - 279.6 ps
-     - 454.8 ps
+     - 273.7 ps
+     - 450.2 ps
    * -
      - CLK to ERROR_L rise (``restore_clk_to_error_ps``)
-     - 500.0 ps
-     - 798.4 ps
+     - 455.1 ps
+     - 725.3 ps
    * -
      - least ERROR_L from 20 ps after its rise to the next edge (``restore_error_min``)
-     - 1.027 V
+     - 1.024 V
      - 1.008 V
    * -
      - Q and shadow at the next edge (``restore_q``, ``restore_shadow``)
      - 0.000 V, 0.000 V
-     - 0.002 V, 0.037 V
+     - 0.001 V, 0.036 V
    * -
      - **result** (``restore``)
      - **1**
      - **1**
    * - detector
      - D offset from CLK after 30 steps (``detector_offset_ps``)
-     - -51.67 ps
-     - -98.23 ps
+     - -52.16 ps
+     - -95.09 ps
    * -
      - main_q 1 ns after the edge (``detector_level``)
-     - 0.790 V
+     - 0.769 V
      - 0.779 V
    * -
      - main_q enters and leaves the thresholds (``detector_enter``, ``detector_leave``)
-     - 1.249, 2.126 ns
-     - 1.442, 2.400 ns
+     - 1.247, 2.474 ns
+     - 1.453, 2.477 ns
    * -
      - time between the thresholds (``detector_hang_ps``)
-     - 876.8 ps
-     - 958.4 ps
+     - 1226.7 ps
+     - 1023.7 ps
    * -
      - detect rises and falls (``detector_on``, ``detector_off``)
-     - 1.806, 2.391 ns
-     - 2.347, 2.903 ns
+     - 1.796, 2.714 ns
+     - 2.333, 2.917 ns
    * -
      - main_q entering to detect rising (``detector_delay_ps``)
-     - 556.9 ps
-     - 905.3 ps
+     - 548.8 ps
+     - 879.7 ps
    * -
      - detect high (``detector_high_ps``)
-     - 585.0 ps
-     - 555.5 ps
+     - 917.9 ps
+     - 584.4 ps
    * -
      - ERROR_L first falls (``detector_error_fall``)
-     - 1.877 ns
-     - 2.442 ns
+     - 1.868 ns
+     - 2.428 ns
    * -
      - least ERROR_L while detect is high (``detector_error_min``)
-     - -0.044 V
-     - -0.040 V
+     - -0.042 V
+     - -0.037 V
    * -
      - main_q and shadow at CLK_DEL's rise (``detector_main_q_end``, ``detector_shadow_end``)
-     - 1.787 V, 1.801 V
-     - 1.559 V, 1.814 V
+     - 1.751 V, 1.801 V
+     - 1.570 V, 1.814 V
    * -
      - least ERROR_L from CLK_DEL's rise to the next edge (``detector_error_window_min``)
-     - 1.798 V
-     - 1.188 V
+     - 1.733 V
+     - 1.120 V
    * -
      - **result** (``detector``)
      - **1**
@@ -222,14 +216,14 @@ does not repeat.
      - 0.648 V
      - 0.654 V
    * - detect_hi (Inv_p, high threshold)
-     - 0.838 V
-     - 0.848 V
+     - 0.870 V
+     - 0.884 V
    * - detect rising
      - 0.651 V
      - 0.657 V
    * - detect falling
-     - 0.842 V
-     - 0.852 V
+     - 0.875 V
+     - 0.888 V
 
 .. list-table:: Held main_q on xforce, end of the ramp to detect's rise (``held_delay_ps``)
    :header-rows: 1
@@ -239,37 +233,36 @@ does not repeat.
      - schematic
      - extracted layout
    * - 0.70 V
-     - 988.0 ps
-     - 2371.8 ps
+     - 974.0 ps
+     - 2302.2 ps
    * - 0.75 V
-     - 490.7 ps
-     - 1045.8 ps
+     - 479.5 ps
+     - 1015.9 ps
    * - 0.77 V
-     - 391.5 ps
-     - 821.0 ps
+     - 379.9 ps
+     - 796.4 ps
    * - 0.80 V
-     - 293.6 ps
-     - 601.5 ps
+     - 281.0 ps
+     - 581.4 ps
 
 detect rises at every held level on both netlists, and it is slowest near the low threshold, where Inv_n's
 0.84 um nfet outdrives its 0.6 um long pull-up only a little. The printed delays of the layout are 1.6 to 2.1
-times those of the schematic in the window and restore cases, and 2.0 to 2.4 times in the held-level test. The
-extracted netlist adds wiring capacitance (4.6 fF on main_q, 6.1 fF on the shadow and 1.5 fF on detect_lo, each
+times those of the schematic in the window and restore cases, and 2.1 to 2.4 times in the held-level test. The
+extracted netlist adds wiring capacitance (4.6 fF on main_q, 6.0 fF on the shadow and 1.3 fF on detect_lo, each
 the sum of its extracted capacitors) and the diffusion areas that the schematic netlist leaves out.
 
 The detector on the layout
 --------------------------
 
-All three detector conditions hold on the 59-site layout, but the second by little. main_q is at 0.779 V 1 ns
-after the edge and stays between the thresholds for 958 ps, from 1.442 to 2.400 ns. detect rises at 2.347 ns,
-53 ps before main_q leaves, and ERROR_L falls through detect at 2.442 ns, 42 ps after main_q has left. On the
-63-site layout detect rose 43 ps after the hang ended, and the case failed.
+All three detector conditions hold on the 59-site layout. main_q is at 0.779 V 1 ns after the edge and stays
+between the thresholds for 1024 ps, from 1.453 to 2.477 ns. detect rises at 2.333 ns, 144 ps before main_q
+leaves, and ERROR_L falls through detect at 2.428 ns, 48 ps before main_q leaves. On the schematic detect
+rises 678 ps before main_q leaves.
 
-detect is barely faster than the hang. With main_q held at 0.77 V and 0.80 V, the levels that bracket the one
-the bench reads at 1 ns, the layout's detector needs 821 ps and 602 ps, and the whole hang lasts 958 ps; main_q
-does not sit at one level but climbs through the window. On the schematic the same case passes with detect
-rising 320 ps before main_q leaves. A hang a little shorter, or another corner, may well miss, so the detector
-bench of the Furl architecture, section 7.2, which judges it over the corners, stays pending.
+detect is not much faster than the hang. With main_q held at 0.77 V and 0.80 V, the levels that bracket the one
+the bench reads at 1 ns, the layout's detector needs 796 ps and 581 ps, and the whole hang lasts 1024 ps. main_q
+does not sit at one level but climbs through the window. A shorter hang, or another corner, may miss, so the
+detector bench of the Furl architecture, section 7.2, which judges it over the corners, stays pending.
 
 At the other four corners
 ------------------------
@@ -286,54 +279,54 @@ The same bench on the 59-site layout at the other corners (runs below):
      - sf_025C_1v80
      - fs_025C_1v80
    * - early CLK to Q (``early_clk_to_q_ps``), result
-     - 1254.3 ps, pass
-     - 413.0 ps, pass
-     - 612.4 ps, pass
-     - 675.9 ps, pass
+     - 1231.6 ps, pass
+     - 412.8 ps, pass
+     - 617.2 ps, pass
+     - 667.9 ps, pass
    * - late D to ERROR_L fall (``late_d_to_error_ps``), result
-     - 1274.0 ps, pass
-     - 520.6 ps, pass
-     - 832.2 ps, pass
-     - 726.1 ps, pass
+     - 1268.0 ps, pass
+     - 518.9 ps, pass
+     - 830.5 ps, pass
+     - 722.8 ps, pass
    * - restore CLK to Q (``restore_clk_to_q_ps``), result
-     - 813.2 ps, pass
-     - 301.1 ps, pass
-     - 458.4 ps, pass
-     - 469.5 ps, pass
+     - 805.3 ps, pass
+     - 297.9 ps, pass
+     - 453.7 ps, pass
+     - 464.9 ps, pass
    * - detector thresholds (``detect_lo_threshold``, ``detect_hi_threshold``)
-     - 0.616, 0.760 V
-     - 0.679, 0.922 V
-     - 0.555, 0.754 V
-     - 0.757, 0.951 V
+     - 0.616, 0.824 V
+     - 0.679, 0.938 V
+     - 0.555, 0.770 V
+     - 0.757, 1.006 V
    * - main_q 1 ns after the edge (``detector_level``)
-     - 0.660 V
-     - 0.811 V
-     - 0.684 V
-     - 0.816 V
+     - 0.659 V
+     - 0.812 V
+     - 0.685 V
+     - 0.818 V
    * - time between the thresholds (``detector_hang_ps``)
-     - 576.7 ps
-     - 1175.7 ps
-     - 839.4 ps
-     - 997.7 ps
+     - 739.3 ps
+     - 1189.3 ps
+     - 859.4 ps
+     - 1072.3 ps
    * - main_q entering to detect rising (``detector_delay_ps``), t_det
-     - 1113.1 ps
-     - 476.8 ps
-     - 865.0 ps
-     - 1114.5 ps
+     - 1060.4 ps
+     - 464.4 ps
+     - 830.0 ps
+     - 1099.3 ps
    * - detector result
      - **0**
      - **1**
-     - **0**
+     - **1**
      - **0**
    * - held-level delays at 0.70, 0.75, 0.77, 0.80 V
-     - 2952, 1537, 1232, 920 ps
-     - 2470, 736, 555, 395 ps
-     - 575, 395, 351, 304 ps
-     - none, none, none, 2635 ps
+     - 2841, 1485, 1193, 887 ps
+     - 2421, 721, 543, 385 ps
+     - 550, 367, 322, 274 ps
+     - none, none, none, 2556 ps
 
-The early, late and restore cases pass at every corner. The detector case fails at ss_100C_1v60, sf_025C_1v80
-and fs_025C_1v80, each time because detect rises after main_q has left the band. t_det misses the Furl
-architecture's 0.4 ns at all five corners, from 476.8 ps at ff_n40C_1v95 to 1114.5 ps at fs_025C_1v80 (905.3 ps
+The early, late and restore cases pass at every corner. The detector case fails at ss_100C_1v60 and
+fs_025C_1v80, each time because detect rises after main_q has left the band. t_det misses the Furl
+architecture's 0.4 ns at all five corners, from 464.4 ps at ff_n40C_1v95 to 1099.3 ps at fs_025C_1v80 (879.7 ps
 at tt). At fs_025C_1v80 the low threshold is 0.757 V, and detect did not rise within the 6 ns transient at the
 held levels 0.70, 0.75 and 0.77 V. signoff voided that run, since its held-level measure found nothing, so the
 fs figures above are the ones its log holds.
@@ -342,8 +335,8 @@ What the runs showed besides the pass marks
 -------------------------------------------
 
 These notes come from the printed figures and from the scratch transients described under "The runs". The
-scratch transients were run on the 64-site layout, and their layout figures were not taken again on the
-63-site or the 59-site one.
+scratch transients were run on 2026-12-20 on the 64-site layout, whose Inv_p was one 0.42/0.6 um nfet against
+1.0 um of pfet, and their figures were not taken again on the 59-site layout.
 
 - ERROR_L pulses low after a change of Q, before CLK_DEL rises, and the pulse reaches nearly 0 V
   (``early_error_min_cycle`` above). It comes from the detector. At the early edge main_q crossed vdd/2 at
@@ -363,30 +356,21 @@ scratch transients were run on the 64-site layout, and their layout figures were
   detect itself (Design review of the Furl plan, R9). The bench does not judge the comparator's output, so this
   holds for these two runs only.
 - In the layout's detector run, ERROR_L was still returning from the detector's pulse at CLK_DEL's rise
-  (1.188 V at 3.143 ns). It passes the vdd/2 rule by 0.29 V.
+  (1.120 V at 3.143 ns). It passes the vdd/2 rule by 0.22 V.
 
 The runs
 --------
 
-The commands were run on 2026-12-20 with the configuration ``signoff/rzdfxtp_check.toml``, which includes the
+The commands were run on 2026-12-21 with the configuration ``signoff/rzdfxtp_check.toml``, which includes the
 project's ``signoff/furl.toml`` and adds the ``rzdfxtp_check`` bench::
 
-   signoff sim signoff/rzdfxtp_check.toml rzdfxtp_check --schematic --corner tt_025C_1v80
-   signoff sim signoff/rzdfxtp_check.toml rzdfxtp_check --corner tt_025C_1v80 --out build/signoff/rz59
-   signoff sim signoff/rzdfxtp_check.toml rzdfxtp_check --corner ss_100C_1v60 --out build/signoff/rzcheck_ss_100C_1v60
-   signoff sim signoff/rzdfxtp_check.toml rzdfxtp_check --corner ff_n40C_1v95 --out build/signoff/rzcheck_ff_n40C_1v95
-   signoff sim signoff/rzdfxtp_check.toml rzdfxtp_check --corner sf_025C_1v80 --out build/signoff/rzcheck_sf_025C_1v80
-   signoff sim signoff/rzdfxtp_check.toml rzdfxtp_check --corner fs_025C_1v80 --out build/signoff/rzcheck_fs_025C_1v80
+   signoff sim signoff/rzdfxtp_check.toml rzdfxtp_check --schematic --corner tt_025C_1v80 --out build/signoff/rzcheck_sch
+   signoff sim signoff/rzdfxtp_check.toml rzdfxtp_check --out build/signoff/rzcheck
 
-The first simulated the schematics of furl_rzdfxtp_1 and furl_clkdel_1 in 12 minutes of wall time, with a
-clean-clone run of ``.ci/run`` beside it for part of that time. It was run again with ``--out
-build/signoff/rz_sch``, printed the same summary line, and its log holds the schematic figures above. The
-schematic has not changed since. The second simulated the extracted netlists of the 59-site layout and of
-furl_clkdel_1 in 7 minutes of wall time, with other jobs on the other cores, and its log holds the layout
-figures above. The same command on the 64-site and the 63-site layouts, run earlier that day with other
-``--out`` folders, gave their figures quoted under "Results". The last four ran on 2026-12-20 two at a time, with the 59-site layout
-unchanged, in about 7 minutes of wall time each, and their logs hold the figures of the section on the other
-four corners.
+The two ran side by side. The first simulated the schematics of furl_rzdfxtp_1 and furl_clkdel_1 in 12 minutes
+of wall time, and its log holds the schematic figures above. The second ran the five corners side by side on the
+extracted netlists of the 59-site layout and of furl_clkdel_1, in 10 minutes of wall time, and its logs hold the
+layout figures above and those of the section on the other four corners.
 
 The scratch transients used copies of the decks that signoff wrote for these commands, with the same netlists
 and sources and their control blocks replaced, and were run with ``ngspice -b``. On each netlist one repeated
@@ -400,7 +384,8 @@ the bench.
 Not checked
 -----------
 
-- The five corners on the layout and the schematic at tt only, with no scaled supply and no mismatch.
+- The five corners on the layout and the schematic at tt only, with no scaled supply and no mismatch. The
+  detector_balance bench covers the band against the balance levels with mismatch, but not this transient.
 - The extracted netlist carries capacitance only, without wiring resistance.
 - One period and one offset each for the early and late cases. The window's edges, the short-path case (D just
   after CLK_DEL's rise plus hold) and the second period of the Furl architecture, section 7.1, are not measured.

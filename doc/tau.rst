@@ -76,8 +76,8 @@ dfxtp_1's runs are the tau bench's own, and give the same figures.
 Results
 -------
 
-The figures come from ``signoff sim signoff/furl.toml tau`` on 2026-12-20 at commit 07a9eaf, which runs the
-same command as ``signoff run``. The ratio rows hold each latch to at most 1.0, the specification's target.
+The Razor flop's figures come from ``signoff run signoff/furl.toml`` in ``make test`` on 2026-12-21, on the
+layout with Inv_p's pull-down as two nfets, and dfxtp_1's from the same run. The ratio rows hold each latch to at most 1.0, the specification's target.
 
 .. list-table:: Master tau
    :header-rows: 1
@@ -88,25 +88,25 @@ same command as ``signoff run``. The ratio rows hold each latch to at most 1.0, 
      - dfxtp_1 D rising / falling
      - ratio
    * - tt_025C_1v80
-     - 156.7 / 126.6 ps
+     - 157.3 / 124.7 ps
      - 70.1 / 64.0 ps
      - 2.24
    * - ss_100C_1v60
-     - 478.1 / 456.0 ps
+     - 478.7 / 426.2 ps
      - 165.0 / 162.0 ps
      - 2.90
    * - ff_n40C_1v95
-     - 76.5 / 60.9 ps
+     - 77.1 / 62.7 ps
      - 35.9 / 30.4 ps
-     - 2.13
+     - 2.15
    * - sf_025C_1v80
-     - 178.8 / 133.6 ps
+     - 179.8 / 142.5 ps
      - 82.5 / 59.8 ps
-     - 2.17
+     - 2.18
    * - fs_025C_1v80
-     - 150.2 / 147.2 ps
+     - 150.1 / 147.1 ps
      - 53.1 / 55.3 ps
-     - 2.72
+     - 2.71
 
 .. list-table:: Slave tau
    :header-rows: 1
@@ -117,25 +117,25 @@ same command as ``signoff run``. The ratio rows hold each latch to at most 1.0, 
      - dfxtp_1 D rising / falling
      - ratio
    * - tt_025C_1v80
-     - 142.1 / 182.0 ps
+     - 135.1 / 181.3 ps
      - 59.7 / 62.1 ps
-     - 2.93
+     - 2.92
    * - ss_100C_1v60
-     - 424.7 / 568.9 ps
+     - 393.4 / 551.8 ps
      - 156.8 / 164.0 ps
-     - 3.47
+     - 3.37
    * - ff_n40C_1v95
-     - 67.5 / 87.2 ps
+     - 66.2 / 94.1 ps
      - 28.1 / 30.7 ps
-     - 2.84
+     - 3.06
    * - sf_025C_1v80
-     - 144.4 / 192.2 ps
+     - 142.4 / 200.2 ps
      - 54.9 / 69.1 ps
-     - 2.78
+     - 2.90
    * - fs_025C_1v80
-     - 136.2 / 163.1 ps
+     - 127.4 / 159.8 ps
      - 61.5 / 51.7 ps
-     - 2.65
+     - 2.60
 
 .. list-table:: Margin at T = 10 ns, and the second method against the bisection
    :header-rows: 1
@@ -147,47 +147,48 @@ same command as ``signoff run``. The ratio rows hold each latch to at most 1.0, 
      - second method, furl_rzdfxtp_1 (ratio)
      - second method, dfxtp_1 (ratio)
    * - tt_025C_1v80
-     - 57.6 / 149.8
-     - 325.8 / 124.0 ps
-     - 141.4 ps (0.90)
+     - 57.5 / 149.8
+     - 337.7 / 124.0 ps
+     - 144.0 ps (0.92)
      - 71.7 ps (1.02)
    * - ss_100C_1v60
-     - 18.3 / 59.6
-     - 552.6 / 201.8 ps
-     - 446.9 ps (0.93)
+     - 18.5 / 59.6
+     - 578.4 / 201.8 ps
+     - 451.8 ps (0.94)
      - 168.4 ps (1.02)
    * - ff_n40C_1v95
-     - 120.0 / 298.7
-     - 228.7 / 95.3 ps
-     - 72.5 ps (0.95)
+     - 115.5 / 298.7
+     - 234.9 / 95.3 ps
+     - 73.4 ps (0.95)
      - 37.5 ps (1.04)
    * - sf_025C_1v80
-     - 52.0 / 130.5
-     - 386.6 / 168.1 ps
-     - 154.2 ps (0.86)
+     - 50.8 / 130.5
+     - 400.1 / 168.1 ps
+     - 156.5 ps (0.87)
      - 81.8 ps (0.99)
    * - fs_025C_1v80
-     - 62.2 / 170.2
-     - 283.4 / 93.5 ps
-     - 160.5 ps (1.07)
+     - 62.8 / 170.2
+     - 293.9 / 93.5 ps
+     - 160.1 ps (1.07)
      - 56.1 ps (1.01)
 
-furl_rzdfxtp_1 misses the target in both latches at every corner. The master resolves at 2.13 (ff) to 2.90
-(ss_100C_1v60) times dfxtp_1's tau, as the fourth review's M4 found, and the slave is worse, at 2.65 (fs) to
-3.47 (ss_100C_1v60) times. While CLK is high the master's loop drives main_q through the open slave gate, and
+furl_rzdfxtp_1 misses the target in both latches at every corner. The master resolves at 2.15 (ff) to 2.90
+(ss_100C_1v60) times dfxtp_1's tau, as the fourth review's M4 found, and the slave is worse, at 2.60 (fs) to
+3.37 (ss_100C_1v60) times. While CLK is high the master's loop drives main_q through the open slave gate, and
 once CLK falls the slave's own loop carries main_q with the detector, the comparator and the slave's inverter
 on it, so both loops work against a large load. Counted for each latch's phase, the Razor flop's margin at
-10 ns is 31% to 40% of dfxtp_1's, and at ss_100C_1v60 it is 18 time constants against 60.
+10 ns is 31% to 39% of dfxtp_1's, and at ss_100C_1v60 it is 18 time constants against 60.
 
-The second method agrees with the bisection within 14% for furl_rzdfxtp_1 and within 4% for dfxtp_1 at every
+The second method agrees with the bisection within 13% for furl_rzdfxtp_1 and within 4% for dfxtp_1 at every
 corner, inside the 20% of section 7.3 (row ``tau_methods_ratio``, held at tt). The bisection's two data edges
-of the Razor master differ by up to 34% (sf), although one loop regenerates in both, and the second method
-lies between them. The fit window does not reach far enough into the asymptotic part of the curve to remove
-the edge's own start, so the larger edge reads from 7% below (fs) to 16% above (sf) the second method.
+of the Razor master differ by up to 26% (tt and sf), although one loop regenerates in both, and the second
+method lies between them at four corners and above both at fs. The fit window does not reach far enough into
+the asymptotic part of the curve to remove the edge's own start, so the larger edge reads from 6% below (fs)
+to 15% above (sf) the second method.
 
-The master figures lie within 2.7% of those that a four-flop, shared-transient version of the bench gave on
-the same layout with a 2 ps step at the five corners (158.3 and 70.5 ps at tt, 476.5 and 165.4 ps at
-ss_100C_1v60), which makes a third source for them.
+On the layout before Inv_p's pull-down became two nfets, the master figures lay within 2.7% of those that a
+four-flop, shared-transient version of the bench gave on that layout with a 2 ps step at the five corners
+(158.3 and 70.5 ps at tt, 476.5 and 165.4 ps at ss_100C_1v60), a third source that was not run again.
 
 .. list-table:: furl_sync2_1 stage 1 against dfxtp_1, and the margin at T = 10 ns
    :header-rows: 1
@@ -312,7 +313,11 @@ Not checked
 
 - Mismatch, with K copies of each flop, is not run.
 - The fit window is the one stated above, and no other window was tried on these runs. dfxtp_1's falling edge
-  kept 4 points in the master's window at sf_025C_1v80, the least that a fit accepts, and 5 at ff_n40C_1v95.
+  kept 4 points in the master's window at sf_025C_1v80, the least that a fit accepts, and the Razor slave's
+  rising edge 4 at ss_100C_1v60. How many early ends fall in the window depends on the bisection's path. On a
+  trial drawing with the NOR that makes detect in its earlier input order (not kept), the Razor master's
+  falling edge kept 1 point at tt and the slave's rising edge 3 at ss_100C_1v60, and the bench gave no tau
+  there.
 - setup in the margin is the metastable offset, not a setup time with a CLK to Q push-out limit, and the margin
   is printed at one period only.
 - The second method starts the master's second node at vdd/2 and bisects the first, so each run first settles

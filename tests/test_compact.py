@@ -174,7 +174,7 @@ def test_an_order_that_does_not_route_has_no_width():
     jammed = [(name, False, False) for name in (
         "shadow_in", "error", "mux_master", "inv_n", "select_in", "output_a", "master_in", "clk_inv", "compare",
         "slave_gate", "shadow_keep", "inv_p", "mux_shadow", "select_keep", "output_b", "master_fb", "clk_del_inv",
-        "slave_fb", "shadow_inv", "inv_n_finger", "inv_p_finger", "detect_gate", "master_inv", "select_inv",
+        "slave_fb", "shadow_inv", "inv_n_finger", "detect_gate", "master_inv", "select_inv",
         "slave_inv", "detect_hi_inv", "shadow_nx_inv")]
     assert order.placed_width(jammed) == (float("inf"), None)
 
@@ -271,7 +271,7 @@ def test_the_lef_width_is_the_drawn_width():
 def test_the_drawn_chains_count_as_many_gates_as_the_drawn_layout():
     # the chains' gates, each form once, against poly over diffusion in the GDS that make builds
     gds = os.path.join(ROOT, "build", "gds", "furl_rzdfxtp_1.gds")
-    assert pace_width.devices(furl_rzdfxtp_1.chains()) == density.measure(gds, "furl_rzdfxtp_1")["gates"] == 77
+    assert pace_width.devices(furl_rzdfxtp_1.chains()) == density.measure(gds, "furl_rzdfxtp_1")["gates"] == 78
 
 
 def widths(chain, row, signal):

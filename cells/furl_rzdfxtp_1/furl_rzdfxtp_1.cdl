@@ -64,18 +64,21 @@ XMN24 shadow_fb select VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP21 shadow_n shadow VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.3
 XMN25 shadow shadow_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP22 shadow shadow_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* metastability detector: Inv_n (strong nfet, low threshold), Inv_p (strong pfet, high threshold)
+* metastability detector: Inv_n (strong nfet, low threshold), Inv_p (strong pfet, high threshold). Inv_p's
+* pull-down is two short nfets in series, whose threshold follows the latches' balance level over temperature
+* where a long nfet's does not.
 XMN26 detect_lo main_q VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XMP23 detect_lo main_q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.60
-XMN27 detect_hi main_q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.60
-XMP24 detect_hi main_q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMN27 detect_hi main_q detect_hi_stack VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN38 detect_hi_stack main_q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP24 detect_hi main_q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.28 l=0.15
 * detector output: detect = !detect_lo & detect_hi, high while main_q lies between the thresholds
 XMN28 detect_hi_n detect_hi VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP25 detect_hi_n detect_hi VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMN29 detect detect_lo VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN30 detect detect_hi_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP26 detect_or detect_lo VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP27 detect detect_hi_n detect_or VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP26 detect_or detect_hi_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP27 detect detect_lo detect_or VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 * comparator: a local inverter of the shadow, then mismatch = main_q ^ shadow
 XMN31 shadow_nx shadow VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP28 shadow_nx shadow VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

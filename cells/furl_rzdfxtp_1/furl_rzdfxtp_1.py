@@ -68,14 +68,19 @@ def chains():
         "shadow_inv": [RAIL, both("shadow_n"), ("shadow", "shadow")],
 
         # DETECTOR: Inv_n, Inv_p, and detect = !detect_lo & detect_hi
-        # each a shared gate of two lengths, its poly stepping at the pad
+        # Inv_n's gate has two lengths, its poly stepping at the pad. Inv_p's pull-down is two short nfets in
+        # series, not one long one: a long nfet does not follow the latches' short devices over temperature, and
+        # at ss, 1.6 V and -40 C it put Inv_p's threshold below the master's balance level. Its first nfet and
+        # its second pfet stand alone in their columns, so that both ends of the chain join a rail column.
         "inv_n": [RAIL, (G("main_q", 0.42), G("main_q", 0.42, 0.6)), ("detect_lo", "detect_lo")],
         "inv_n_finger": [("detect_lo", None), (G("main_q", 0.42), None), ("VGND", None)],
-        "inv_p": [("detect_hi", "detect_hi"), (G("main_q", 0.42, 0.6), G("main_q", 0.5)), RAIL],
-        "inv_p_finger": [(None, "VPWR"), (None, G("main_q", 0.5)), (None, "detect_hi")],
+        "inv_p": [("VGND", None), (G("main_q", 0.42), None), (PASS, "VPWR"), both("main_q", wp=0.64),
+                  ("detect_hi", "detect_hi"), (None, G("main_q", 0.64)), (None, "VPWR")],
         "detect_hi_inv": [RAIL, both("detect_hi"), ("detect_hi_n", "detect_hi_n")],
-        "detect_gate": [("VGND", "detect"), both("detect_hi_n", wp=0.64), ("detect", PASS),
-                        both("detect_lo", wp=0.64), RAIL],
+        # detect_lo's pfet is the one next to detect: in a hang entered from below, detect_lo falls last, and
+        # detect_hi_n's pfet has already charged the node between them
+        "detect_gate": [("VGND", "detect"), both("detect_lo", wp=0.64), ("detect", PASS),
+                        both("detect_hi_n", wp=0.64), RAIL],
 
         # COMPARATOR AND ERROR OUTPUT
         "shadow_nx_inv": [RAIL, both("shadow"), ("shadow_nx", "shadow_nx")],
@@ -87,8 +92,8 @@ def chains():
 
         # OTHER FORMS of three chains: the same devices and nets in another diffusion order, ending on a rail
         # or on the output where the form above ends on the other
-        "detect_gate_out": [("detect", "detect"), both("detect_hi_n", wp=0.64), ("VGND", PASS),
-                            both("detect_lo", wp=0.64), ("detect", "VPWR")],
+        "detect_gate_out": [("detect", "detect"), both("detect_lo", wp=0.64), ("VGND", PASS),
+                            both("detect_hi_n", wp=0.64), ("detect", "VPWR")],
         "compare_vgnd": [("VGND", "mismatch_p"), both("slave_n", wp=0.64), (PASS, "mismatch"),
                          both("shadow_nx", wp=0.64), ("mismatch", "mismatch_p"), both("shadow", wp=0.64),
                          (PASS, "VPWR"), both("main_q", wp=0.64), ("VGND", "mismatch_p")],
@@ -110,7 +115,7 @@ def form_of(name):
 # order, mirroring, split pairs and forms of the chains, from the anneal, rank and single moves of order.py
 # beside this (Layout generators, where the width went)
 ORDER = [("error_rail", True, False), ("detect_gate", True, True), ("detect_hi_inv", True, False),
-         ("inv_n", False, True), ("inv_n_finger", False, True), ("inv_p_finger", False, True),
+         ("inv_n", False, True), ("inv_n_finger", False, True),
          ("inv_p", False, True), ("shadow_nx_inv", False, False), ("compare_vgnd", False, True),
          ("slave_inv", True, False), ("output_a", False, True), ("output_b", False, False),
          ("slave_fb", True, False), ("slave_gate", True, False), ("master_inv", True, True),

@@ -61,7 +61,7 @@ sites (14.72 um) wide and draws 0.368 um of width a gate against dfxtp_1's 0.307
 tracks at the busiest x, the two clock phases, as dfxtp_1's does (`python -m furl.density furl`, run on
 2026-12-21).
 
-**furl_rzdfxtp_1** holds 73 devices. The main flip-flop is a clocked-inverter master with the restore
+**furl_rzdfxtp_1** holds 74 devices. The main flip-flop is a clocked-inverter master with the restore
 multiplexer in its feedback, and a transmission-gate slave fed by the master's own forward inverter. One
 inverter makes clk_n, and CLK itself is the other clock phase. (A second inverter there kept main_q from
 following a hanging master, and the detector case of the check before layout failed.) The restore-select latch
@@ -70,14 +70,18 @@ the select in series on its p side and clk_del_n and select_n on its n side, so 
 low and the select is clear. Both latches hold with a keeper whose pull-down is cut while the latch is open,
 because the input's hvt pull-ups cannot overdrive a full keeper, and whose 0.3 um long pull-up loses easily to
 the input's nfets. An AOI22 compares main_q with the shadow, and a NOR of that mismatch and the detector's
-output drives ERROR_L. The detector is a strong-nfet and a strong-pfet inverter on main_q. The inner nets
-main_q, shadow, detect, detect_lo and detect_hi are labelled on li1 without a pin, so the extracted netlist
-keeps their names for probes.
+output drives ERROR_L. The detector is two skewed inverters on main_q. Inv_n has two 0.42 um nfets against one
+0.42/0.6 um hvt pfet, and Inv_p has two 0.64 um hvt pfets against two 0.42 um nfets in series. Inv_p's pull-down
+is a stack of short devices, because a single long nfet does not follow the latches' short devices over
+temperature, and at ss, 1.6 V and -40 C it put Inv_p's threshold below the master's balance level. In the NOR
+that makes detect, detect_lo's pfet is the one next to the output, since detect_lo falls last in a hang entered
+from below. The inner nets main_q, shadow, detect, detect_lo and detect_hi are labelled on li1 without a pin, so
+the extracted netlist keeps their names for probes.
 
 The layout is 59 sites (27.14 um) wide, over the 55-site limit (see In a block). Its middle lies within the 15 um
 of the latch-up rules LU.2 and LU.3 from the taps that signoff places beside it. The Furl architecture's aim of
-48 sites for the Razor flops is not reached. Its 73 FETs are 77 gates, drawn at 0.352 um of width a gate, where
-the kit's flip-flops take 0.297 to 0.329 um, at which the flop would be 50 to 55 sites. Its wires take all 6 met1
+48 sites for the Razor flops is not reached. Its 74 FETs are 78 gates, drawn at 0.348 um of width a gate, where
+the kit's flip-flops take 0.297 to 0.329 um, at which the flop would be 51 to 56 sites. Its wires take all 6 met1
 tracks at the widest x, where the architecture allows two, and no order of its chains found so far has fewer than
 5 nets across one output's li1. The width study, this circuit with its main path at dfxtp_1's widths and CLK
 buffered by two inverters, is 64 sites with the same generator. Layout generators (in doc/) gives the runs behind
@@ -85,11 +89,40 @@ these figures.
 
 The Razor flip-flop check on schematic and layout (in doc/) runs the early, late, restore and detector cases
 in ngspice on the schematic and on the extracted layout, with CLK_DEL from a furl_clkdel_1. On the 59-site
-layout at tt all four pass, the detector by 53 ps, and CLK to Q is 669.4 ps for Q rising and 454.8 ps at the
-restore edge (Q falling), against 713.9 and 475.8 ps on the 64-site layout (run of 2026-12-20, named there).
-At the other four corners the early, late and restore cases pass, and the detector case passes at ff_n40C_1v95
-only. At ss_100C_1v60, sf_025C_1v80 and fs_025C_1v80 detect rises after main_q has left the band. t_det runs from
-477 ps (ff_n40C_1v95) to 1115 ps (fs_025C_1v80), against the Furl architecture's 0.4 ns.
+layout at tt all four pass, the detector by 144 ps, and CLK to Q is 666.0 ps for Q rising and 450.2 ps at the
+restore edge (Q falling) (run of 2026-12-21, named there). At the other four corners the early, late and restore
+cases pass, and the detector case passes at ff_n40C_1v95 and sf_025C_1v80. At ss_100C_1v60 and fs_025C_1v80
+detect rises after main_q has left the band. t_det runs from 464 ps (ff_n40C_1v95) to 1099 ps (fs_025C_1v80),
+against the Furl architecture's 0.4 ns.
+
+A hung latch holds main_q at its balance level, so the specification's "a mid-rail main output trips the
+detector" asks that ERROR_L be low there. The detector_balance bench (`benches/detector_balance.sp`) holds one
+flop with CLK_DEL high, forces the master, main_q and the shadow from sources, and sweeps them in DC. With CLK
+high the master's balance level is where no current flows into it, and with CLK low the slave's is where none
+flows into main_q. `benches/detector_margin.py` then takes the distance from each balance level to the nearer
+edge of ERROR_L's low region, with the shadow at 0 and at 1, and keeps the least. signoff holds both margins
+above 0 at the five corners, at ss, 1.6 V and -40 C, and in 20 mismatch samples at tt. The figures below are from
+`signoff sim signoff/furl.toml detector_balance` on 2026-12-21 on the 59-site layout.
+
+| corner | Inv_n, Inv_p thresholds | master, slave balance | master, slave margin |
+|---|---|---|---|
+| tt_025C_1v80 | 0.654, 0.884 V | 0.775, 0.784 V | 111.7, 103.1 mV |
+| ss_100C_1v60 | 0.616, 0.824 V | 0.715, 0.720 V | 98.5, 102.5 mV |
+| ff_n40C_1v95 | 0.679, 0.938 V | 0.812, 0.824 V | 126.7, 120.8 mV |
+| sf_025C_1v80 | 0.555, 0.770 V | 0.655, 0.666 V | 94.2, 105.0 mV |
+| fs_025C_1v80 | 0.757, 1.006 V | 0.901, 0.907 V | 104.3, 98.2 mV |
+| ss, 1.6 V, -40 C | 0.613, 0.738 V | 0.682, 0.683 V | 58.6, 58.5 mV |
+| 20 mismatch samples at tt | | | least 38.7, 2.0 mV |
+
+The master's balance level was compared once with a second method on the extracted netlist at tt. Its loop was
+opened in two DC sweeps, master forced with master_n read and master_n forced with master read, and the two
+curves cross at 0.7752 V, against the bench's 0.7753 V (a scratch ngspice run on 2026-12-21, not kept).
+
+The band is narrowest with slow devices in the cold, where the latches' and the detector's devices have little
+overdrive. There the margin of 58.6 mV is less than two standard deviations of the master's balance level over
+the mismatch samples at tt (31.9 mV), and no mismatch sample was run at that corner. The slave's balance level
+spreads more (48.2 mV), and in one of the 20 samples it lies only 2.0 mV inside ERROR_L's low region, so the
+slave's margin holds these samples with almost no room.
 
 Furl draws no nfet narrower than 0.42 um. The kit's rules allow 0.36 um under areaid.standardc, but the kit's
 ngspice models have no sky130_fd_pr__nfet_01v8 bin under 0.42 um ("could not find a valid modelname"), so
@@ -207,7 +240,7 @@ asks for at least two on every pin, at least 0.46 um apart in x. OpenROAD gave e
 | furl_clkdel_1 | CLK 5 over 0.14 um, CLK_DEL 6 at one x |
 | furl_errcmb4_1 | E0_L 4 at one x, E1_L 6 over 0.07 um, E2_L 6 over 0.05 um, E3_L 8 over 0.03 um, ERROR_L 6 at one x |
 | furl_sync2_1 | CLK 5 over 0.155 um, D 3 over 0.23 um, Q 6 at one x |
-| furl_rzdfxtp_1 | none on CLK, D and RESTORE, CLK_DEL 2 over 0.045 um, ERROR_L 3 over 0.03 um, Q 4 over 0.035 um |
+| furl_rzdfxtp_1 | none on CLK, D and RESTORE, CLK_DEL 2 over 0.07 um, ERROR_L 3 over 0.03 um, Q 4 over 0.06 um |
 | sky130_fd_sc_hd__dfxtp_1 (kit) | CLK 7 over 0.18 um, D 5 over 0.11 um, Q 3 at one x |
 
 No Furl pin meets the 0.46 um spread, and neither does any pin of the kit's own flop, whose pins are, like
@@ -258,17 +291,17 @@ plus the charge into the clock pins on CLK's rise, times vdd, since an ideal clo
 real clock driver would. A fifth flop takes a late D and RESTORE, so that Q takes the shadow's value at the
 third CLK rise. signoff runs it at the five corners, and its rows hold Furl's design targets of the Furl
 architecture, section 2.1, which the specification does not set. The figures below are tt_025C_1v80, from
-`signoff sim signoff/furl.toml rz_compare` on 2026-12-20.
+`signoff run signoff/furl.toml` in `make test` on 2026-12-21.
 
 | figure | furl_rzdfxtp_1 | dfxtp_1 | ratio | target |
 |---|---|---|---|---|
-| CLK rise to Q rise | 669.3 ps | 315.5 ps | 2.12 | 1.25 |
-| CLK rise to Q fall | 438.8 ps | 317.5 ps | 1.38 | 1.25 |
-| CLK rise to Q rise at a restore edge | 695.8 ps | 315.5 ps | 2.21 | 1.5 |
-| charge into CLK on its rise, over vdd | 7.13 fF | 2.04 fF | 3.50 | 1.5 |
-| energy a cycle, D toggling | 270.0 fJ | 94.0 fJ | 2.87 | 1.8 |
-| energy a cycle, D still | 76.6 fJ | 48.8 fJ | 1.57 | 1.5 |
-| least ERROR_L in cycles without an error | -0.050 V | | -0.03 vdd | 0.8 vdd |
+| CLK rise to Q rise | 665.8 ps | 315.5 ps | 2.11 | 1.25 |
+| CLK rise to Q fall | 435.6 ps | 317.5 ps | 1.37 | 1.25 |
+| CLK rise to Q rise at a restore edge | 694.3 ps | 315.5 ps | 2.20 | 1.5 |
+| charge into CLK on its rise, over vdd | 7.26 fF | 2.03 fF | 3.57 | 1.5 |
+| energy a cycle, D toggling | 266.7 fJ | 94.0 fJ | 2.84 | 1.8 |
+| energy a cycle, D still | 76.0 fJ | 48.8 fJ | 1.56 | 1.5 |
+| least ERROR_L in cycles without an error | -0.052 V | | -0.03 vdd | 0.8 vdd |
 
 Every row misses at every corner, and each stands on `signoff/pending` with its figures at the five corners;
 the pace issue reworks the circuit for them. Two figures were compared with a hand calculation from
@@ -278,7 +311,7 @@ their gate overlap (cgso plus cgdo, 0.49 and 0.12 fF/um), and the extracted wiri
 between two clock nets counted on both:
 
 - CLK pin: 1.59 fF of gate on the two devices of CLK's inverter and 0.49 fF of wiring give 2.08 fF, against the
-  2.04 fF measured.
+  2.03 fF measured.
 - Energy with D still: the clock nets CLK, a_27_47 and a_193_47 hold 7.94 fF of gate and 5.87 fF of wiring.
   Each charges once a cycle, so 13.81 fF x (1.8 V)^2 = 44.7 fJ, against the 48.8 fJ measured, which adds the
   drain junctions and the crowbar current that the calculation leaves out.
@@ -315,12 +348,12 @@ phase. A second method starts each master at its balance by .ic and fits the gro
 signoff runs the bench at the five corners with the rows `tau_master_ratio` and `tau_slave_ratio`, each held to
 the Furl architecture's target of 1.0, and `tau_methods_ratio`, the 20% agreement of the two methods at tt.
 
-In `signoff sim signoff/furl.toml tau` on 2026-12-20 the 59-site flop's master tau is 156.7 ps against
-dfxtp_1's 70.1 ps at tt (2.24 times), and its slave's 182.0 ps against 62.1 ps (2.93 times). Over the five
-corners the master's ratio runs from 2.13 (ff_n40C_1v95) to 2.90 (ss_100C_1v60) and the slave's from 2.65
-(fs_025C_1v80) to 3.47 (ss_100C_1v60). Every corner misses in both latches, and both rows stand on
-`signoff/pending`; the pace issue reworks the circuit for them. The second method gives 141.4 ps for the
-Razor master at tt, 0.90 times the bisection's, and agrees within 14% at every corner. Mismatch is still
+In `signoff run signoff/furl.toml` in `make test` on 2026-12-21 the 59-site flop's master tau is 157.3 ps
+against dfxtp_1's 70.1 ps at tt (2.24 times), and its slave's 181.3 ps against 62.1 ps (2.92 times). Over the
+five corners the master's ratio runs from 2.15 (ff_n40C_1v95) to 2.90 (ss_100C_1v60) and the slave's from 2.60
+(fs_025C_1v80) to 3.37 (ss_100C_1v60). Every corner misses in both latches, and both rows stand on
+`signoff/pending`; the pace issue reworks the circuit for them. The second method gives 144.0 ps for the
+Razor master at tt, 0.92 times the bisection's, and agrees within 13% at every corner. Mismatch is still
 pending (`bench:tau`).
 
 A second bench, `tau_sync2`, bisects stage 1 of furl_sync2_1 at its labelled nodes, stage1_master_n and
