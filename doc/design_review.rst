@@ -227,8 +227,9 @@ Severity is one of three levels:
      - t_high + d_clkdel at least CLK to main_q settled plus the comparator and the detector's clearing, at a
        normal and at a restore edge, at the slowest corner the block states, and a restore-edge row in the
        targets
-     - the row rz_restore_ratio of benches/rz_compare.sp holds the restore edge at the five corners, and misses;
-       pending ``review:R24``, ``review:M2``, ``furl:spec:rz_restore_ratio``, ``check:error_budget``
+     - the row rz_restore_ratio of benches/rz_compare.sp holds the restore edge at the five corners, and misses.
+       Its D is held at the shadow's value through the restore edge, so a restore against a changed D is not
+       covered; pending ``review:R24``, ``review:M2``, ``furl:spec:rz_restore_ratio``, ``check:error_budget``
    * - fourth review, M4. The master's tau is about three times dfxtp_1's at tt and ss_100C_1v60, because while
        CLK is high its loop also drives main_q and everything on it through the open slave gate
      - medium

@@ -57,7 +57,8 @@ where the error is valid (Furl architecture, section 2.4).
      - ERROR_L below vdd/2 from CLK_DEL's rise to 13 ns, the shadow low at 13 ns, and Q above vdd/2 from 9 to
        13 ns
    * - 13 ns (restore)
-     - RESTORE high from 11.5 to 13.5 ns, D rises at 13.5 ns and falls at 15.5 ns
+     - RESTORE high from 11.5 to 13.5 ns, D rises at 13.5 ns and falls at 15.5 ns. D is low at the edge, the
+       shadow's value, so the master's input already agrees with what the restore selects
      - Q low and the shadow low at 17 ns, and ERROR_L above vdd/2 from 20 ps after its return until 17 ns
 
 D moves twice in the restore cycle. The first move falls in the high phase, where an open shadow would take it.
@@ -137,7 +138,8 @@ one furl_clkdel_1, which this bench does not repeat.
      - **1**
      - **1**
    * - restore
-     - CLK to Q (``restore_clk_to_q_ps``)
+     - CLK to Q (``restore_clk_to_q_ps``), with D at the shadow's value at the edge; a restore against a
+       changed D is not covered
      - 273.7 ps
      - 450.2 ps
    * -
@@ -288,7 +290,7 @@ The same bench on the 59-site layout at the other corners (runs below):
      - 518.9 ps, pass
      - 830.5 ps, pass
      - 722.8 ps, pass
-   * - restore CLK to Q (``restore_clk_to_q_ps``), result
+   * - restore CLK to Q (``restore_clk_to_q_ps``), D at the shadow's value at the edge, result
      - 805.3 ps, pass
      - 297.9 ps, pass
      - 453.7 ps, pass

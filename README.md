@@ -90,7 +90,8 @@ these figures.
 The Razor flip-flop check on schematic and layout (in doc/) runs the early, late, restore and detector cases
 in ngspice on the schematic and on the extracted layout, with CLK_DEL from a furl_clkdel_1. On the 59-site
 layout at tt all four pass, the detector by 144 ps, and CLK to Q is 666.0 ps for Q rising and 450.2 ps at the
-restore edge (Q falling) (run of 2026-12-21, named there). At the other four corners the early, late and restore
+restore edge (Q falling, with D already equal to the shadow's value there, so a restore against a changed D is
+not covered) (run of 2026-12-21, named there). At the other four corners the early, late and restore
 cases pass, and the detector case passes at ff_n40C_1v95 and sf_025C_1v80. At ss_100C_1v60 and fs_025C_1v80
 detect rises after main_q has left the band. t_det runs from 464 ps (ff_n40C_1v95) to 1099 ps (fs_025C_1v80),
 against the Furl architecture's 0.4 ns.
@@ -289,7 +290,9 @@ rise, and D still. Each group and each dfxtp_1 has its own supply and CLK source
 quarter of its group with the furl_clkdel_1. Energy a cycle is the supply's charge over two periods, halved,
 plus the charge into the clock pins on CLK's rise, times vdd, since an ideal clock source spends nothing that a
 real clock driver would. A fifth flop takes a late D and RESTORE, so that Q takes the shadow's value at the
-third CLK rise. signoff runs it at the five corners, and its rows hold Furl's design targets of the Furl
+third CLK rise. Its D stays at the late value through that edge, so D already equals the shadow's value there
+and the master's input agrees with what the restore selects. The restore-edge figure holds for that condition
+only, and a restore against a changed D is not covered by it. signoff runs it at the five corners, and its rows hold Furl's design targets of the Furl
 architecture, section 2.1, which the specification does not set. The figures below are tt_025C_1v80, from
 `signoff run signoff/furl.toml` in `make test` on 2026-12-21.
 
@@ -297,7 +300,7 @@ architecture, section 2.1, which the specification does not set. The figures bel
 |---|---|---|---|---|
 | CLK rise to Q rise | 665.8 ps | 315.5 ps | 2.11 | 1.25 |
 | CLK rise to Q fall | 435.6 ps | 317.5 ps | 1.37 | 1.25 |
-| CLK rise to Q rise at a restore edge | 694.3 ps | 315.5 ps | 2.20 | 1.5 |
+| CLK rise to Q rise at a restore edge, with D held at the shadow's value | 694.3 ps | 315.5 ps | 2.20 | 1.5 |
 | charge into CLK on its rise, over vdd | 7.26 fF | 2.03 fF | 3.57 | 1.5 |
 | energy a cycle, D toggling | 266.7 fJ | 94.0 fJ | 2.84 | 1.8 |
 | energy a cycle, D still | 76.0 fJ | 48.8 fJ | 1.56 | 1.5 |
