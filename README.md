@@ -412,25 +412,25 @@ described in Layout generators (in doc/).
 ## Budget
 
 The times below were measured by `.ci/run` on a clean clone with an empty HOME, on the 8-core development
-machine on 2026-12-21, at commit 82826ea, the first with furl_sync2_1 and its benches. The layout row is make's
-stage time less the set-up it prints, and includes signoff's extraction of dfxtp_1 for the tau benches. The
-blocks stage runs the routed block and the placement test: Yosys, the synthesised block, a fixed placement for
-each cell, the planted abstract and 68 pin-access runs, side by side on the machine's cores, then the placement
-test's runs on both tap grids. The pin-access runs took most of it, about 4.7 minutes, since each now places
-furl_sync2_1 too; the stage took 130 s at commit 15e0395 with three cells. The signoff row holds the drawn
-checks, logic and five benches for the four cells: the kit comparison, rz_compare, sync2_compare and the two tau
-benches, whose five corners run side by side, two ngspice runs at a time each. signoff's spec check, which runs
-the five benches, took 298 s of the 300 s. The budgets are the Furl
+machine on 2026-12-21, at commit 432180d, with the detector_balance bench. The layout row is make's stage time
+less the set-up it prints, and includes signoff's extraction of dfxtp_1 for the tau benches. The blocks stage
+runs the routed block and the placement test: Yosys, the synthesised block, a fixed placement for each cell, the
+planted abstract and 68 pin-access runs, side by side on the machine's cores, then the placement test's runs on
+both tap grids. The pin-access runs take most of it. The stage took 335 s at commit 82826ea with the same cells.
+The signoff row holds the drawn checks, logic and six benches for the four cells: the kit comparison,
+rz_compare, sync2_compare, the two tau benches and detector_balance, whose 26 runs (five corners, the cold
+corner and 20 mismatch samples) run beside the others. signoff's spec check, which runs the six benches, took
+476 s of the 477 s, against 298 s at commit 82826ea without detector_balance. The budgets are the Furl
 architecture's section 10, for the 8-core CI machine. Stages not built yet show no figure. The Razor flip-flop
-check and `order.py` are not part of CI. The check's run on the extracted layout took 7 minutes at each corner,
-and `order.py solve` about 3.5 minutes on one core.
+check and `order.py` are not part of CI. The check's runs on the extracted layout took 10 minutes for the five
+corners side by side, and `order.py solve` 4 to 6 minutes on one core.
 
 | stage | budget | measured |
 |---|---|---|
-| set-up (venv, pip) | 2 min | 34 s |
-| layouts, extraction, LEF (four cells and dfxtp_1) | 2 min | 14 s |
+| set-up (venv, pip) | 2 min | 39 s |
+| layouts, extraction, LEF (four cells and dfxtp_1) | 2 min | 13 s |
 | characterisation, four corners | 16 min | not built |
-| blocks (OpenROAD-flow-scripts): the routed block and the placement test, OpenROAD on the platform's scripts | 8 min | 335 s; blocks/slice and ks16 not built |
-| pytest | 4 min | 21 s |
-| signoff run signoff/furl.toml (four cells) | 20 min | 5.0 min, the five benches' five corners beside the other checks |
+| blocks (OpenROAD-flow-scripts): the routed block and the placement test, OpenROAD on the platform's scripts | 8 min | 427 s; blocks/slice and ks16 not built |
+| pytest | 4 min | 19 s |
+| signoff run signoff/furl.toml (four cells) | 20 min | 8.0 min, the six benches' runs beside the other checks |
 | signoff run signoff/ks16.toml | 10 min | not built |
