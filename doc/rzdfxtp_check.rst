@@ -267,7 +267,7 @@ does not sit at one level but climbs through the window. A shorter hang, or anot
 detector bench of the Furl architecture, section 7.2, which judges it over the corners, stays pending.
 
 At the other four corners
-------------------------
+-------------------------
 
 The same bench on the 59-site layout at the other corners (runs below):
 
