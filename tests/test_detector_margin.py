@@ -73,6 +73,8 @@ def test_a_missing_or_repeated_level_fails():
         dm.read_levels("balance_master = 7.75e-01\n")
     with pytest.raises(ValueError, match="printed twice"):
         dm.read_levels("balance_master = 7.75e-01\nbalance_slave = 0.78\nbalance_master = 0.76\n")
+    with pytest.raises(ValueError):
+        dm.read_levels("balance_master = failed\nbalance_slave = 0.78\n")
 
 
 def test_a_garbled_sweep_fails(tmp_path):

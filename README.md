@@ -87,22 +87,22 @@ tracks at the widest x, where the architecture allows two, and no order of its c
 buffered by two inverters, is 64 sites with the same generator. Layout generators (in doc/) gives the runs behind
 these figures.
 
-The Razor flip-flop check on schematic and layout (in doc/) runs the early, late, restore and detector cases
-in ngspice on the schematic and on the extracted layout, with CLK_DEL from a furl_clkdel_1. On the 59-site
-layout at tt all four pass, the detector by 144 ps, and CLK to Q is 666.0 ps for Q rising and 450.2 ps at the
-restore edge (Q falling, with D already equal to the shadow's value there, so a restore against a changed D is
-not covered) (run of 2026-12-21, named there). At the other four corners the early, late and restore
-cases pass, and the detector case passes at ff_n40C_1v95 and sf_025C_1v80. At ss_100C_1v60 and fs_025C_1v80
-detect rises after main_q has left the band. t_det runs from 464 ps (ff_n40C_1v95) to 1099 ps (fs_025C_1v80),
-against the Furl architecture's 0.4 ns.
+The Razor flip-flop check on schematic and layout (in doc/) runs the early, late, restore and detector cases in
+ngspice on the schematic and on the extracted layout, with CLK_DEL from a furl_clkdel_1. On the 59-site layout at
+tt all four pass, the detector by 144 ps, and CLK to Q is 666.0 ps for Q rising and 450.2 ps at the restore edge,
+Q falling (run of 2026-12-21, named there). The restore figure is taken with D already equal to the shadow's value
+at that edge, so a restore against a changed D is not covered. At the other four corners the early, late and
+restore cases pass, and the detector case passes at ff_n40C_1v95 and sf_025C_1v80. At ss_100C_1v60 and
+fs_025C_1v80 detect rises after main_q has left the band. t_det runs from 464 ps (ff_n40C_1v95) to 1099 ps
+(fs_025C_1v80), against the Furl architecture's 0.4 ns.
 
-A hung latch holds main_q at its balance level, so the specification's "a mid-rail main output trips the
-detector" asks that ERROR_L be low there. The detector_balance bench (`benches/detector_balance.sp`) holds one
-flop with CLK_DEL high, forces the master, main_q and the shadow from sources, and sweeps them in DC. With CLK
-high the master's balance level is where no current flows into it, and with CLK low the slave's is where none
-flows into main_q. `benches/detector_margin.py` then takes the distance from each balance level to the nearer
-edge of ERROR_L's low region, with the shadow at 0 and at 1, and keeps the least. signoff holds both margins
-above 0 at the five corners, at ss, 1.6 V and -40 C, and in 20 mismatch samples at tt. The figures below are from
+A hung latch holds main_q at its balance level, so the specification's "a mid-rail main output trips the detector"
+asks that ERROR_L be low there. The detector_balance bench (`benches/detector_balance.sp`) holds one flop with
+CLK_DEL high, forces the master, main_q and the shadow from sources, and sweeps them in DC. With CLK high the
+master's balance level is where no current flows into it, and with CLK low the slave's is where none flows into
+main_q. `benches/detector_margin.py` then takes the distance from each balance level to the nearer edge of
+ERROR_L's low region, with the shadow at 0 and at 1, and keeps the least. signoff holds both margins at 0 mV or
+more at the five corners, at ss, 1.6 V and -40 C, and in 20 mismatch samples at tt. The figures below are from
 `signoff sim signoff/furl.toml detector_balance` on 2026-12-21 on the 59-site layout.
 
 | corner | Inv_n, Inv_p thresholds | master, slave balance | master, slave margin |
@@ -284,17 +284,17 @@ the same edge the slower.
 
 ### furl_rzdfxtp_1 against dfxtp_1
 
-`benches/rz_compare.sp` holds four furl_rzdfxtp_1 on one furl_clkdel_1 beside sky130_fd_sc_hd__dfxtp_1, with
-50 ps clock edges, a 4 ns period and 5 fF on Q and on ERROR_L, in two groups: D toggling 1 ns before every CLK
-rise, and D still. Each group and each dfxtp_1 has its own supply and CLK source. A Razor flop's share is a
-quarter of its group with the furl_clkdel_1. Energy a cycle is the supply's charge over two periods, halved,
-plus the charge into the clock pins on CLK's rise, times vdd, since an ideal clock source spends nothing that a
-real clock driver would. A fifth flop takes a late D and RESTORE, so that Q takes the shadow's value at the
-third CLK rise. Its D stays at the late value through that edge, so D already equals the shadow's value there
-and the master's input agrees with what the restore selects. The restore-edge figure holds for that condition
-only, and a restore against a changed D is not covered by it. signoff runs it at the five corners, and its rows hold Furl's design targets of the Furl
-architecture, section 2.1, which the specification does not set. The figures below are tt_025C_1v80, from
-`signoff run signoff/furl.toml` in `make test` on 2026-12-21.
+`benches/rz_compare.sp` holds four furl_rzdfxtp_1 on one furl_clkdel_1 beside sky130_fd_sc_hd__dfxtp_1, with 50 ps
+clock edges, a 4 ns period and 5 fF on Q and on ERROR_L, in two groups: D toggling 1 ns before every CLK rise, and
+D still. Each group and each dfxtp_1 has its own supply and CLK source. A Razor flop's share is a quarter of its
+group with the furl_clkdel_1. Energy a cycle is the supply's charge over two periods, halved, plus the charge into
+the clock pins on CLK's rise, times vdd, since an ideal clock source spends nothing that a real clock driver
+would. A fifth flop takes a late D and RESTORE, so that Q takes the shadow's value at the third CLK rise. Its D
+stays at the late value through that edge, so D already equals the shadow's value there and the master's input
+agrees with what the restore selects. The restore-edge figure holds for that condition only, and a restore against
+a changed D is not covered by it. signoff runs the bench at the five corners, and its rows hold Furl's design
+targets of the Furl architecture, section 2.1, which the specification does not set. The figures below are
+tt_025C_1v80, from `signoff run signoff/furl.toml` in `make test` on 2026-12-21.
 
 | figure | furl_rzdfxtp_1 | dfxtp_1 | ratio | target |
 |---|---|---|---|---|
