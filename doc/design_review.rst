@@ -85,7 +85,9 @@ Severity is one of three levels:
      - the detector case of the Razor flop check judges the labelled node, and on the 59-site extracted
        layout passes at tt by 144 ps, at ff_n40C_1v95 and at sf_025C_1v80, and fails at ss_100C_1v60 and
        fs_025C_1v80. The detector_balance bench holds ERROR_L low at both latches' balance levels at six
-       corners and in 20 mismatch samples; pending ``review:R9``, ``bench:detector``, ``fault:detector_cut``
+       corners and in 20 mismatch samples at tt. At ss, 1.6 V and -40 C three balance levels of 20 samples lie
+       outside the band, and the detector_answer bench finds ERROR_L 30 to 60 ns late, over a 4 ns period
+       (``furl:spec:detector_answer_cold``); pending ``review:R9``, ``bench:detector``, ``fault:detector_cut``
    * - review R10. With a new ngspice process for each measurement, a Razor flop takes about 4,800 CPU-s a
        corner
      - medium

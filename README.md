@@ -102,28 +102,41 @@ CLK_DEL high, forces the master, main_q and the shadow from sources, and sweeps 
 master's balance level is where no current flows into it, and with CLK low the slave's is where none flows into
 main_q. `benches/detector_margin.py` then takes the distance from each balance level to the nearer edge of
 ERROR_L's low region, with the shadow at 0 and at 1, and keeps the least. signoff holds both margins at 0 mV or
-more at the five corners, at ss, 1.6 V and -40 C, and in 20 mismatch samples at tt. The figures below are from
-`signoff sim signoff/furl.toml detector_balance` on 2026-12-21 on the 59-site layout.
+more at the five corners, at ss, 1.6 V and -40 C, and in 20 mismatch samples at tt and at ss, 1.6 V and -40 C.
 
-| corner | Inv_n, Inv_p thresholds | master, slave balance | master, slave margin |
-|---|---|---|---|
-| tt_025C_1v80 | 0.654, 0.884 V | 0.775, 0.784 V | 111.7, 103.1 mV |
-| ss_100C_1v60 | 0.616, 0.824 V | 0.715, 0.720 V | 98.5, 102.5 mV |
-| ff_n40C_1v95 | 0.679, 0.938 V | 0.812, 0.824 V | 126.7, 120.8 mV |
-| sf_025C_1v80 | 0.555, 0.770 V | 0.655, 0.666 V | 94.2, 105.0 mV |
-| fs_025C_1v80 | 0.757, 1.006 V | 0.901, 0.907 V | 104.3, 98.2 mV |
-| ss, 1.6 V, -40 C | 0.613, 0.738 V | 0.682, 0.683 V | 58.6, 58.5 mV |
-| 20 mismatch samples at tt | | | least 38.7, 2.0 mV |
+The error of a cycle is read before the next CLK rise, so ERROR_L must also fall within one period of a hang.
+The detector_answer bench (`benches/detector_answer.sp`) finds the holding latch's balance level by the same DC
+sweep, then steps main_q in 50 ps from a rail to that level with the shadow at the same rail, so that the
+comparator sees no difference at first. It holds main_q there and prints the time from the end of the step to
+ERROR_L at vdd/2, with 5 fF on Q and on ERROR_L. signoff holds it to the documented period of 4 ns for both
+latches, from 0 and from vdd. The figures below are from `signoff sim signoff/furl.toml detector_balance` and
+`signoff sim signoff/furl.toml detector_answer` on 2026-12-21 on the 59-site layout. The last column gives
+the later of the two latches.
+
+| corner | Inv_n, Inv_p thresholds | master, slave balance | master, slave margin | ERROR_L low, from 0 and from vdd |
+|---|---|---|---|---|
+| tt_025C_1v80 | 0.654, 0.884 V | 0.775, 0.784 V | 111.7, 103.1 mV | 0.85, 0.59 ns |
+| ss_100C_1v60 | 0.616, 0.824 V | 0.715, 0.720 V | 98.5, 102.5 mV | 2.53, 1.27 ns |
+| ff_n40C_1v95 | 0.679, 0.938 V | 0.812, 0.824 V | 126.7, 120.8 mV | 0.40, 0.32 ns |
+| sf_025C_1v80 | 0.555, 0.770 V | 0.655, 0.666 V | 94.2, 105.0 mV | 0.96, 0.55 ns |
+| fs_025C_1v80 | 0.757, 1.006 V | 0.901, 0.907 V | 104.3, 98.2 mV | 0.74, 0.64 ns |
+| ss, 1.6 V, -40 C | 0.613, 0.738 V | 0.682, 0.683 V | 58.6, 58.5 mV | does not answer within a cycle: 59.8, 30.4 ns |
+| 20 mismatch samples at tt | | | least 38.7, 2.0 mV | |
+| 20 mismatch samples at ss, 1.6 V, -40 C | | | least -1.2, -44.1 mV, outside in 1 and 2 samples | |
 
 The master's balance level was compared once with a second method on the extracted netlist at tt. Its loop was
 opened in two DC sweeps, master forced with master_n read and master_n forced with master read, and the two
 curves cross at 0.7752 V, against the bench's 0.7753 V (a scratch ngspice run on 2026-12-21, not kept).
 
-The band is narrowest with slow devices in the cold, where the latches' and the detector's devices have little
-overdrive. There the margin of 58.6 mV is less than two standard deviations of the master's balance level over
-the mismatch samples at tt (31.9 mV), and no mismatch sample was run at that corner. The slave's balance level
-spreads more (48.2 mV), and in one of the 20 samples it lies only 2.0 mV inside ERROR_L's low region, so the
-slave's margin holds these samples with almost no room.
+The detector does not work with slow devices at 1.6 V and -40 C, and the three rows that fail there stand on
+signoff/pending. Held at a balance level of 0.682 V, it brings ERROR_L low only after 30 ns from vdd and 60 ns
+from 0, several periods late. At that level the detector's inverters barely conduct. One 0.42 um nfet of Inv_n
+carries about 15 nA with 0.8 V across it, and one 0.64 um hvt pfet of Inv_p about 34 nA (a scratch ngspice run
+of single devices, not kept). Their outputs therefore take tens of ns to cross the next gates' thresholds. The
+band there is also narrow, 0.613 to 0.738 V. In 20 mismatch samples at that corner the master's balance level
+spreads by 29.8 mV (one standard deviation) and the slave's by 45.5 mV, so one master sample and two slave
+samples fall outside the band. At tt the two spread by 31.9 and 48.2 mV. The least slave sample there lies only
+2.0 mV inside ERROR_L's low region, so the slave's margin holds the tt samples with almost no room.
 
 Furl draws no nfet narrower than 0.42 um. The kit's rules allow 0.36 um under areaid.standardc, but the kit's
 ngspice models have no sky130_fd_pr__nfet_01v8 bin under 0.42 um ("could not find a valid modelname"), so
