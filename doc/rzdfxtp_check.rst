@@ -14,8 +14,9 @@ the restore cycle and the metastability detector, as the Furl architecture state
 7.1 and 7.2. Each behaviour is printed as 0 or 1 beside the times and voltages that decide it. The early, late
 and restore cases pass on both netlists, and so does the detector case. On the extracted layout detect rises
 144 ps before main_q leaves the window. With main_q held at any of four levels between the thresholds, detect
-asserts on both netlists. The detector's band against the latches' balance levels is judged apart from this
-check, by the detector_balance bench that signoff runs (README).
+asserts on both netlists. The detector's band against the latches' balance levels, and the time ERROR_L takes
+to fall with main_q held at them, are judged apart from this check, by the detector_balance and detector_answer
+benches that signoff runs (README).
 
 An earlier schematic fed main_q through a second inverter of master_n, outside the master's loop. While the
 master hung, that inverter left main_q near its old value, so the detector saw main_q only after the master had
@@ -387,7 +388,8 @@ Not checked
 -----------
 
 - The five corners on the layout and the schematic at tt only, with no scaled supply and no mismatch. The
-  detector_balance bench covers the band against the balance levels with mismatch, but not this transient.
+  detector_balance bench covers the band against the balance levels with mismatch, and the detector_answer
+  bench a main_q held at those levels, but neither the bisected hang of this check.
 - The extracted netlist carries capacitance only, without wiring resistance.
 - One period and one offset each for the early and late cases. The window's edges, the short-path case (D just
   after CLK_DEL's rise plus hold) and the second period of the Furl architecture, section 7.1, are not measured.

@@ -425,25 +425,27 @@ described in Layout generators (in doc/).
 ## Budget
 
 The times below were measured by `.ci/run` on a clean clone with an empty HOME, on the 8-core development
-machine on 2026-12-21, at commit 432180d, with the detector_balance bench. The layout row is make's stage time
-less the set-up it prints, and includes signoff's extraction of dfxtp_1 for the tau benches. The blocks stage
-runs the routed block and the placement test: Yosys, the synthesised block, a fixed placement for each cell, the
-planted abstract and 68 pin-access runs, side by side on the machine's cores, then the placement test's runs on
-both tap grids. The pin-access runs take most of it. The stage took 335 s at commit 82826ea with the same cells.
-The signoff row holds the drawn checks, logic and six benches for the four cells: the kit comparison,
-rz_compare, sync2_compare, the two tau benches and detector_balance, whose 26 runs (five corners, the cold
-corner and 20 mismatch samples) run beside the others. signoff's spec check, which runs the six benches, took
-476 s of the 477 s, against 298 s at commit 82826ea without detector_balance. The budgets are the Furl
-architecture's section 10, for the 8-core CI machine. Stages not built yet show no figure. The Razor flip-flop
-check and `order.py` are not part of CI. The check's runs on the extracted layout took 10 minutes for the five
-corners side by side, and `order.py solve` 4 to 6 minutes on one core.
+machine on 2026-12-21, at commit 697691b, with the detector_answer bench and the cold mismatch rows. The whole
+run took 590 s. The layout row is make's stage time less the set-up it prints, and includes signoff's extraction
+of dfxtp_1 for the tau benches. The blocks stage runs the routed block and the placement test: Yosys, the
+synthesised block, a fixed placement for each cell, the planted abstract and 68 pin-access runs, side by side on
+the machine's cores, then the placement test's runs on both tap grids. The pin-access runs take most of it. The
+signoff row holds the drawn checks, logic and seven benches for the four cells: the kit comparison, rz_compare,
+sync2_compare, the two tau benches, detector_balance with 46 runs (five corners, the cold corner and 20
+mismatch samples each at tt and at the cold corner) and detector_answer with 24 runs. They run beside the
+others, and signoff's spec check took 352 s of the 353 s. Stage times vary from run to run on this machine. A
+clean clone of commit 432180d, with 26 detector_balance runs and no detector_answer, took 975 s in all, with
+427 s for the blocks and 476 s for the spec check. The budgets are the Furl architecture's section 10, for the
+8-core CI machine. Stages not built yet show no figure. The Razor flip-flop check and `order.py` are not part of
+CI. The check's runs on the extracted layout took 10 minutes for the five corners side by side, and `order.py
+solve` 4 to 6 minutes on one core.
 
 | stage | budget | measured |
 |---|---|---|
-| set-up (venv, pip) | 2 min | 39 s |
-| layouts, extraction, LEF (four cells and dfxtp_1) | 2 min | 13 s |
+| set-up (venv, pip) | 2 min | 16 s |
+| layouts, extraction, LEF (four cells and dfxtp_1) | 2 min | 6 s |
 | characterisation, four corners | 16 min | not built |
-| blocks (OpenROAD-flow-scripts): the routed block and the placement test, OpenROAD on the platform's scripts | 8 min | 427 s; blocks/slice and ks16 not built |
-| pytest | 4 min | 19 s |
-| signoff run signoff/furl.toml (four cells) | 20 min | 8.0 min, the six benches' runs beside the other checks |
+| blocks (OpenROAD-flow-scripts): the routed block and the placement test, OpenROAD on the platform's scripts | 8 min | 203 s; blocks/slice and ks16 not built |
+| pytest | 4 min | 12 s |
+| signoff run signoff/furl.toml (four cells) | 20 min | 5.9 min, the seven benches' runs beside the other checks |
 | signoff run signoff/ks16.toml | 10 min | not built |
